@@ -1,0 +1,1 @@
+"""SG13G2 layout primitives."""

@@ -1,0 +1,133 @@
+import atexit
+import json
+import os
+import shutil
+import sys
+import tempfile
+import xml.etree.ElementTree as ElementTree
+from functools import lru_cache
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+DBU = 0.001
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise KitError(f"{KIT} is not installed under {root}")
+    return path
+
+
+def klayout_tech():
+    return kit_root() / "libs.tech" / "klayout"
+
+
+@lru_cache(maxsize=None)
+def layers():
+    """{"Metal1.drawing": (8, 0), ...} from the kit's layer properties."""
+    path = klayout_tech() / "tech" / "sg13g2.lyp"
+    found = {}
+    for entry in ElementTree.parse(path).getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        layer, datatype = source.split("@")[0].split("/")
+        found.setdefault(name.strip(), (int(layer), int(datatype)))
+    if "Metal1.drawing" not in found:
+        raise KitError(f"no Metal1.drawing in {path}")
+    return found
+
+
+def layer(name):
+    try:
+        return layers()[name]
+    except KeyError:
+        raise KitError(f"the kit has no layer {name}") from None
+
+
+@lru_cache(maxsize=None)
+def rules():
+    """The drc_rules table of the kit's DRC tech file, in um."""
+    path = klayout_tech() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    table = json.loads(path.read_text())["drc_rules"]
+    return {key: float(value) for key, value in table.items() if isinstance(value, (int, float))}
+
+
+def rule(name):
+    try:
+        return rules()[name]
+    except KeyError:
+        raise KitError(f"the kit's DRC table has no rule {name}") from None
+
+
+def to_dbu(microns):
+    return int(round(microns / DBU))
+
+
+# PCELL LIBRARY
+
+_private_tmp = None
+
+
+def _own_tmpdir():
+    # The PCell library writes preprocessed modules into the temporary folder and deletes them,
+    # so two processes sharing one folder break each other. Each process gets its own.
+    global _private_tmp
+    if _private_tmp is None:
+        _private_tmp = tempfile.mkdtemp(prefix="watl-pcell-")
+        atexit.register(shutil.rmtree, _private_tmp, True)
+        os.environ["TMPDIR"] = _private_tmp
+        tempfile.tempdir = _private_tmp
+    return _private_tmp
+
+
+def pcell_tmpdir():
+    return _private_tmp
+
+
+def library():
+    import pya
+
+    found = pya.Library.library_by_name(LIBRARY)
+    if found is not None:
+        return found
+    _own_tmpdir()
+    python = klayout_tech() / "python"
+    for path in (python / "pycell4klayout-api" / "source" / "python", python):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+    import sg13g2_pycell_lib  # noqa: F401  registers the library
+
+    found = pya.Library.library_by_name(LIBRARY)
+    if found is None:
+        raise KitError(f"the kit's PCell library {LIBRARY} did not register")
+    return found
+
+
+def new_layout():
+    import pya
+
+    library()
+    layout = pya.Layout()
+    layout.dbu = DBU
+    layout.technology_name = TECHNOLOGY
+    return layout
+
+
+def pcell(layout, name, **params):
+    """A variant of a kit PCell; every parameter is passed as a string, as the kit expects."""
+    library()
+    cell = layout.create_cell(name, LIBRARY, {key: str(value) for key, value in params.items()})
+    if cell is None:
+        raise KitError(f"the kit has no PCell {name}")
+    return cell

@@ -1,0 +1,88 @@
+import math
+
+import pya
+
+from .. import pdk
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
+        ("Metal4", "Metal5"): "Via4"}
+
+VIA_SIZE = 0.19
+VIA_SPACE = 0.29       # the array spacing, so that large arrays need no second rule
+VIA_ENCLOSURE = 0.05
+CONT_SIZE = 0.16
+CONT_SPACE = 0.20
+CONT_ENCLOSURE = 0.07
+
+
+def um(value):
+    return pdk.to_dbu(value)
+
+
+def box(x1, y1, x2, y2):
+    return pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+
+
+class Canvas:
+    """A cell being drawn, with shapes given in um."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def index(self, name):
+        layer, datatype = pdk.layer(drawing(name))
+        return self.layout.layer(layer, datatype)
+
+    def rect(self, name, x1, y1, x2, y2):
+        self.cell.shapes(self.index(name)).insert(box(x1, y1, x2, y2))
+
+    def polygon(self, name, polygon):
+        self.cell.shapes(self.index(name)).insert(polygon)
+
+    def text(self, name, string, x, y):
+        self.cell.shapes(self.index(name)).insert(pya.Text(string, pya.Trans(um(x), um(y))))
+
+    def place(self, child, x=0.0, y=0.0):
+        return self.cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(um(x), um(y))))
+
+    def cuts(self, name, x1, y1, x2, y2, size, space):
+        """An array of square cuts centred in the box; at least one must fit."""
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        columns = math.floor((x2 - x1 + space) / (size + space) + 1e-9)
+        rows = math.floor((y2 - y1 + space) / (size + space) + 1e-9)
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no {name} fits in {x2 - x1:.3f} x {y2 - y1:.3f} um")
+        pitch = size + space
+        left = snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
+        bottom = snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.rect(name, x, y, x + size, y + size)
+        return columns * rows
+
+    def via_stack(self, lower, upper, x1, y1, x2, y2):
+        """Metal pads on every layer from lower to upper and a via array between each pair."""
+        start, stop = METALS.index(lower), METALS.index(upper)
+        for at in range(start, stop + 1):
+            self.rect(METALS[at], x1, y1, x2, y2)
+        for at in range(start, stop):
+            via = VIAS[(METALS[at], METALS[at + 1])]
+            self.cuts(f"{via}.drawing", x1 + VIA_ENCLOSURE, y1 + VIA_ENCLOSURE, x2 - VIA_ENCLOSURE,
+                      y2 - VIA_ENCLOSURE, VIA_SIZE, VIA_SPACE)
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
+
+
+def drawing(name):
+    return name if "." in name else f"{name}.drawing"
+
+
+def bbox_um(cell):
+    found = cell.bbox()
+    return found.left * pdk.DBU, found.bottom * pdk.DBU, found.right * pdk.DBU, found.top * pdk.DBU

@@ -1,0 +1,6 @@
+class BadArgument(ValueError):
+    """An argument outside its allowed values; the message names both."""
+
+    def __init__(self, argument, text):
+        super().__init__(f"{argument}: {text}")
+        self.argument = argument

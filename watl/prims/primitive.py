@@ -1,0 +1,128 @@
+import json
+import os
+import shutil
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import pya
+
+from .. import pdk
+from .draw import Canvas, box
+
+
+@dataclass
+class Primitive:
+    """A drawn cell with its netlist and the facts that the layout checks read."""
+
+    name: str
+    layout: pya.Layout
+    cell: pya.Cell
+    ports: list
+    devices: list                                # netlist lines, one per device as LVS merges it
+    pins: dict = field(default_factory=dict)     # net: [(metal, (x1, y1, x2, y2))] in um
+    units: dict = field(default_factory=dict)    # device: [footprint (x1, y1, x2, y2)] in um
+    groups: list = field(default_factory=list)   # matched groups for the centroid check
+    guard: list = field(default_factory=list)    # rings that must enclose named devices
+
+    def netlist(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}", *self.devices, f".ends {self.name}"]
+        return "\n".join(lines) + "\n"
+
+    def metadata(self):
+        return {
+            "name": self.name,
+            "kit": pdk.KIT,
+            "ports": self.ports,
+            "pins": {net: [[metal, list(area)] for metal, area in places] for net, places in self.pins.items()},
+            "units": {device: [list(area) for area in areas] for device, areas in self.units.items()},
+            "groups": self.groups,
+            "guard": self.guard,
+        }
+
+    def require_guard(self, kind, net, devices=None):
+        """State that a tap ring of this kind must enclose these devices (all of them by default)."""
+        names = sorted(self.units) if devices is None else list(devices)
+        self.guard.append({"kind": kind, "net": net, "devices": names})
+
+    def label(self, layout, cell):
+        """Port labels on metal in the top cell, one for each port that has a pin."""
+        canvas = Canvas(layout, cell)
+        for net in self.ports:
+            for metal, (x1, y1, x2, y2) in self.pins.get(net, [])[:1]:
+                canvas.rect(f"{metal}.pin", x1, y1, x2, y2)
+                canvas.text(f"{metal}.text", net, round((x1 + x2) / 2, 3), round((y1 + y2) / 2, 3))
+
+    def write(self, folder):
+        """Write NAME.gds, NAME.spice and NAME.json; the old files stay until all three are complete."""
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        scratch = Path(tempfile.mkdtemp(prefix=f".{self.name}.", dir=folder))
+        try:
+            options = pya.SaveLayoutOptions()
+            options.format = "GDS2"
+            options.gds2_write_timestamps = False
+            options.write_context_info = False
+            options.select_all_cells()
+            written = self.layout.dup()
+            written.cell(self.cell.cell_index()).name = self.name
+            kept = written.cell(self.cell.cell_index())
+            self.label(written, kept)
+            for other in [cell for cell in written.top_cells() if cell.cell_index() != kept.cell_index()]:
+                other.prune_cell()
+            written.write(str(scratch / f"{self.name}.gds"), options)
+            (scratch / f"{self.name}.spice").write_text(self.netlist())
+            (scratch / f"{self.name}.json").write_text(json.dumps(self.metadata(), indent=1, sort_keys=True) + "\n")
+            for suffix in ("json", "spice", "gds"):
+                os.replace(scratch / f"{self.name}.{suffix}", folder / f"{self.name}.{suffix}")
+        finally:
+            shutil.rmtree(scratch, ignore_errors=True)
+        return folder / f"{self.name}.gds"
+
+
+def read_gds(path):
+    """The top cell of a GDS file, for a primitive that wraps it."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(path)
+    with open(path, "rb") as stream:
+        head = stream.read(4)
+    if head != b"\x00\x06\x00\x02":   # a GDS stream starts with its HEADER record
+        raise ValueError(f"{path} is not a GDS file")
+    layout = pdk.new_layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{path} has {len(tops)} top cells")
+    return layout, tops[0]
+
+
+def load(path):
+    """A Primitive read back from NAME.gds with its NAME.json and NAME.spice, where they exist."""
+    path = Path(path)
+    layout, cell = read_gds(path)
+    meta_path, spice_path = path.with_suffix(".json"), path.with_suffix(".spice")
+    meta = json.loads(meta_path.read_text()) if meta_path.is_file() else {}
+    devices = []
+    if spice_path.is_file():
+        devices = [line for line in spice_path.read_text().splitlines()
+                   if line.strip() and not line.lower().startswith((".subckt", ".ends", "*"))]
+    ports = meta.get("ports", [])
+    return Primitive(
+        name=meta.get("name", cell.name), layout=layout, cell=cell, ports=list(ports), devices=devices,
+        pins={net: [(metal, tuple(area)) for metal, area in places] for net, places in meta.get("pins", {}).items()},
+        units={device: [tuple(area) for area in areas] for device, areas in meta.get("units", {}).items()},
+        groups=meta.get("groups", []), guard=meta.get("guard", []))
+
+
+def shapes_text(cell, layout, layer_name):
+    """Texts on one layer of the top cell."""
+    layer, datatype = pdk.layer(layer_name)
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return []
+    return [(shape.text.string, shape.text.x * pdk.DBU, shape.text.y * pdk.DBU)
+            for shape in cell.shapes(index).each() if shape.is_text()]
+
+
+__all__ = ["Primitive", "read_gds", "load", "box"]

@@ -1,0 +1,80 @@
+from pathlib import Path
+
+import pya
+
+from .. import pdk
+from .draw import CONT_ENCLOSURE, CONT_SIZE, CONT_SPACE, Canvas, bbox_um, box, snap
+from .errors import BadArgument
+from .primitive import Primitive, load
+
+KINDS = {"ptap": "vss", "ntap": "vdd"}
+IMPLANT_ENCLOSURE = 0.1     # pSD around the ptap diffusion
+WELL_ENCLOSURE = 0.4        # NWell around the ntap diffusion
+
+
+def ring(around, kind="ptap", net=None, clearance=1.0, width=0.8, name=None):
+    """A closed tap ring around a primitive or the top cell of a GDS file, tied to the inner pins of its net."""
+    if kind not in KINDS:
+        raise BadArgument("--kind", f"'{kind}' is not a ring; allowed: {', '.join(KINDS)}")
+    if not width >= 0.66:
+        raise BadArgument("--width", f"'{width}' is too narrow; allowed: 0.66 um or more")
+    if not clearance >= 0.5:
+        raise BadArgument("--clearance", f"'{clearance}' is too small; allowed: 0.5 um or more")
+    if not isinstance(around, Primitive):
+        path = Path(around)
+        if not path.is_file():
+            raise BadArgument("--around", f"'{path}' does not exist; allowed: a GDS file")
+        try:
+            around = load(path)
+        except (ValueError, RuntimeError) as error:
+            raise BadArgument("--around", f"'{path}' can't be read as GDS ({error}); allowed: a GDS file") from None
+    net = net or KINDS[kind]
+    name = name or f"{around.name}_{kind}"
+    layout = around.layout
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    canvas.place(around.cell)
+
+    left, bottom, right, top = bbox_um(around.cell)
+    if right <= left or top <= bottom:
+        raise BadArgument("--around", f"'{around.name}' is empty; allowed: a cell with shapes")
+    inner = [snap(left - clearance), snap(bottom - clearance), snap(right + clearance), snap(top + clearance)]
+    outer = [snap(inner[0] - width), snap(inner[1] - width), snap(inner[2] + width), snap(inner[3] + width)]
+    loop = pya.Region(box(*outer)) - pya.Region(box(*inner))
+
+    canvas.polygon("Activ.drawing", loop)
+    canvas.polygon("Metal1.drawing", loop)
+    if kind == "ptap":
+        canvas.polygon("pSD.drawing", loop.sized(pdk.to_dbu(IMPLANT_ENCLOSURE)))
+    else:
+        canvas.polygon("NWell.drawing", loop.sized(pdk.to_dbu(WELL_ENCLOSURE)))
+
+    # CONTACTS
+    margin = CONT_ENCLOSURE
+    gap = CONT_SPACE + margin
+    sides = [
+        (outer[0] + margin, outer[1] + margin, outer[2] - margin, inner[1] - margin),
+        (outer[0] + margin, inner[3] + margin, outer[2] - margin, outer[3] - margin),
+        (outer[0] + margin, inner[1] + gap, inner[0] - margin, inner[3] - gap),
+        (inner[2] + margin, inner[1] + gap, outer[2] - margin, inner[3] - gap),
+    ]
+    for side in sides:
+        canvas.cuts("Cont.drawing", *side, CONT_SIZE, CONT_SPACE)
+
+    # TIES TO THE INNER PINS OF THIS NET
+    for metal, (x1, y1, x2, y2) in around.pins.get(net, []):
+        if metal == "Metal1":
+            continue
+        for edge_x, strip in ((left, (outer[0], inner[0])), (right, (inner[2], outer[2]))):
+            if abs(x1 - edge_x) < 1e-3 or abs(x2 - edge_x) < 1e-3:
+                canvas.rect(metal, min(strip[0], edge_x), y1, max(strip[1], edge_x), y2)
+                canvas.via_stack("Metal1", metal, strip[0], y1, strip[1], y2)
+
+    ports = list(around.ports) + ([net] if net not in around.ports else [])
+    pins = {key: list(places) for key, places in around.pins.items()}
+    pins[net] = [("Metal1", (outer[0], outer[1], outer[2], inner[1]))] + pins.get(net, [])
+    result = Primitive(name=name, layout=layout, cell=cell, ports=ports, devices=list(around.devices), pins=pins,
+                       units={key: list(value) for key, value in around.units.items()},
+                       groups=list(around.groups), guard=list(around.guard))
+    result.require_guard(kind, net)
+    return result
