@@ -30,6 +30,15 @@ def integer():
     return parse
 
 
+def number():
+    def parse(text):
+        try:
+            return float(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    return parse
+
+
 def parser():
     top = Parser(prog="watl", description="SG13G2 layout primitives")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -48,6 +57,8 @@ def parser():
     ring.add_argument("--around", required=True)
     ring.add_argument("--kind", default="ptap")
     ring.add_argument("--net")
+    ring.add_argument("--clearance", type=number(), default=1.0, help="um from the cell's outline to the ring")
+    ring.add_argument("--width", type=number(), default=0.8, help="um of tap diffusion")
     ring.add_argument("--name")
     ring.add_argument("--out", default=".")
     return top
@@ -62,7 +73,8 @@ def main(argv=None):
             made = prims.pair(dev=arguments.dev, nx=arguments.nx, place=arguments.place,
                               dummies=arguments.dummies, name=arguments.name)
         else:
-            made = prims.ring(arguments.around, kind=arguments.kind, net=arguments.net, name=arguments.name)
+            made = prims.ring(arguments.around, kind=arguments.kind, net=arguments.net, name=arguments.name,
+                              clearance=arguments.clearance, width=arguments.width)
     except BadArgument as error:
         print(f"watl: {error}", file=sys.stderr)
         return 2

@@ -122,7 +122,7 @@ def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair", nets=None, d
     y = snap(bottom - ROW_CLEARANCE)
     for net in below:
         width = BASE_WIDTH if net in bases else TRACK_WIDTH
-        tracks[net] = (y - width, y, TRACK_METAL)
+        tracks[net] = (snap(y - width), y, TRACK_METAL)
         y = snap(y - width - TRACK_SPACE)
     # A signal track starts at its first unit and runs to the right edge, where the ports are.
     right = snap(pitch * len(order))

@@ -34,16 +34,27 @@ class Primitive:
             "name": self.name,
             "kit": pdk.KIT,
             "ports": self.ports,
-            "pins": {net: [[metal, list(area)] for metal, area in places] for net, places in self.pins.items()},
-            "units": {device: [list(area) for area in areas] for device, areas in self.units.items()},
+            "pins": {net: [[metal, rounded(area)] for metal, area in places] for net, places in self.pins.items()},
+            "units": {device: [rounded(area) for area in areas] for device, areas in self.units.items()},
             "groups": self.groups,
             "guard": self.guard,
         }
 
+    def shifted(self, dx, dy):
+        """Pins and unit footprints as a parent sees them after placing this cell at (dx, dy)."""
+        def move(area):
+            x1, y1, x2, y2 = area
+            return (round(x1 + dx, 4), round(y1 + dy, 4), round(x2 + dx, 4), round(y2 + dy, 4))
+
+        pins = {net: [(metal, move(area)) for metal, area in places] for net, places in self.pins.items()}
+        units = {device: [move(area) for area in areas] for device, areas in self.units.items()}
+        return pins, units
+
     def require_guard(self, kind, net, devices=None):
         """State that a tap ring of this kind must enclose these devices (all of them by default)."""
-        names = sorted(self.units) if devices is None else list(devices)
-        self.guard.append({"kind": kind, "net": net, "devices": names})
+        entry = {"kind": kind, "net": net, "devices": sorted(self.units) if devices is None else list(devices)}
+        if entry not in self.guard:
+            self.guard.append(entry)
 
     def label(self, layout, cell):
         """Port labels on metal in the top cell, one for each port that has a pin."""
@@ -78,6 +89,10 @@ class Primitive:
         finally:
             shutil.rmtree(scratch, ignore_errors=True)
         return folder / f"{self.name}.gds"
+
+
+def rounded(area):
+    return [round(value, 4) for value in area]
 
 
 def read_gds(path):

@@ -1,0 +1,54 @@
+VENV := build/venv
+PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+WATL := $(PY) -m watl.cli
+GDS := build/gds
+PARTS := build/gds/parts
+
+.PHONY: all setup layout prims cells check-layout signoff test clean
+
+all: signoff
+
+# SET-UP
+setup: $(VENV)/ready
+
+$(VENV)/ready: pyproject.toml
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet klayout numpy pytest
+	touch $@
+
+# LAYOUTS
+layout: prims cells
+
+prims: setup
+	$(WATL) prim pair --dev npn13G2 --nx 2 --place ABBA --dummies 1 --name pair_abba_core --out $(PARTS)
+	$(WATL) prim ring --around $(PARTS)/pair_abba_core.gds --kind ptap --name pair_abba --out $(GDS)
+	$(WATL) prim pair --dev npn13G2 --nx 2,1 --place ABBA --dummies 1 --name pair_nx21_core --out $(PARTS)
+	$(WATL) prim ring --around $(PARTS)/pair_nx21_core.gds --kind ptap --name pair_nx21 --out $(GDS)
+	$(WATL) prim pair --dev npn13G2 --nx 2 --place ABAB --dummies 1 --name pair_abab_core --out $(PARTS)
+	$(WATL) prim ring --around $(PARTS)/pair_abab_core.gds --kind ptap --name pair_abab --out $(GDS)
+	$(WATL) prim pair --dev npn13G2 --nx 1 --place AB --dummies 0 --name pair_ab_core --out $(PARTS)
+	$(WATL) prim ring --around $(PARTS)/pair_ab_core.gds --kind ptap --name pair_ab_ptap --out $(PARTS)
+	$(WATL) prim ring --around $(PARTS)/pair_ab_ptap.gds --kind ntap --name ring_double --out $(GDS)
+
+cells: setup
+	$(PY) cells/gilbert.py $(GDS)
+
+check-layout: setup
+	$(PY) -m watl.check.centroid $(wildcard $(GDS)/*.gds $(PARTS)/*.gds)
+	$(PY) -m watl.check.rings $(wildcard $(GDS)/*.gds $(PARTS)/*.gds)
+
+# SIGN-OFF
+signoff: layout
+	signoff run signoff/prims.toml
+	signoff run signoff/mixif.toml
+
+test: layout
+	$(PY) -m pytest -q tests
+	$(MAKE) --no-print-directory check-layout
+	signoff run signoff/prims.toml
+	signoff run signoff/mixif.toml
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+import sys
+from pathlib import Path
+
+from watl import prims
+from watl.netlist import NetlistError, integer, read_subckt
+from watl.prims.draw import Canvas, bbox_um, snap
+from watl.prims.primitive import Primitive
+
+SCHEMATIC = Path(__file__).with_suffix(".spice")
+ROW_GAP = 1.0
+CHANNEL_CLEARANCE = 1.0
+CHANNEL_SPACE = 0.8
+
+
+def rows_of(schematic):
+    """The RF pair and the two quad pairs, each as (A, B), bottom to top, and the dummy instance."""
+    devices = [each for each in schematic.instances if each.model == "npn13G2"]
+    dummies = [each for each in devices if len(set(each.nets)) == 1]
+    active = [each for each in devices if each not in dummies]
+    by_emitter = {}
+    for each in active:
+        by_emitter.setdefault(each.nets[2], []).append(each)
+    tails = [net for net, group in by_emitter.items() if len(group) == 2]
+    rf = sorted([each for each in active if each.nets[0] in tails], key=lambda each: each.name)
+    quads = [sorted(by_emitter[each.nets[0]], key=lambda one: one.name) for each in rf]
+    if len(quads) != 2 or len(rf) != 2 or len(dummies) != 1 or len(active) != 6:
+        raise NetlistError(f"{SCHEMATIC.name}: expected an RF pair, two quad pairs and one dummy instance")
+    return [rf, *quads], dummies[0]
+
+
+def draw(schematic):
+    rows, dummy = rows_of(schematic)
+    per_row, left_over = divmod(integer(dummy, "m"), 2 * len(rows))
+    if left_over or not per_row:
+        raise NetlistError(f"{dummy.name}: m must give the same dummies at both ends of every row")
+
+    # ROWS
+    layout = None
+    placed = []
+    for number, (a, b) in enumerate(rows):
+        units = integer(a, "m")
+        if units != integer(b, "m") or units % 2:
+            raise NetlistError(f"{a.name} and {b.name} need one even m to sit as ABBA")
+        row = prims.pair(dev="npn13G2", nx=(integer(a, "Nx"), integer(b, "Nx")), place="ABBA" * (units // 2),
+                         dummies=per_row, name=f"gilbert_row{number}", nets={"A": a.nets[:3], "B": b.nets[:3]},
+                         devices=(a.name, b.name), dummy_name=dummy.name, vss=dummy.nets[0], layout=layout)
+        layout = row.layout
+        placed.append(row)
+
+    core = layout.create_cell("gilbert_core")
+    canvas = Canvas(layout, core)
+    pins, units, groups = {}, {}, []
+    y = 0.0
+    for row in placed:
+        left, bottom, right, top = bbox_um(row.cell)
+        dy = snap(y - bottom)
+        canvas.place(row.cell, 0, dy)
+        row_pins, row_units = row.shifted(0, dy)
+        for net, places in row_pins.items():
+            pins.setdefault(net, []).extend(places)
+        for device, areas in row_units.items():
+            units.setdefault(device, []).extend(areas)
+        groups.extend(row.groups)
+        y = snap(dy + top + ROW_GAP)
+    edge = max(bbox_um(row.cell)[2] for row in placed)
+
+    # CHANNEL
+    # Nets that join rows run up a vertical Metal4 line to the right of the rows.
+    shared = [net for net in schematic.ports + [dummy.nets[0]] if net != dummy.nets[0] and len(pins.get(net, [])) > 1]
+    shared += sorted({net for net, places in pins.items() if len(places) > 1 and net not in schematic.ports})
+    x = snap(edge + CHANNEL_CLEARANCE)
+    for net in shared:
+        width = max(y2 - y1 for _, (x1, y1, x2, y2) in pins[net])
+        low = min(y1 for _, (x1, y1, x2, y2) in pins[net])
+        high = max(y2 for _, (x1, y1, x2, y2) in pins[net])
+        for metal, (x1, y1, x2, y2) in pins[net]:
+            canvas.rect(metal, x2, y1, x + width, y2)
+            canvas.via_stack(metal, "Metal4", x, y1, x + width, y2)
+        canvas.rect("Metal4", x, low, x + width, high)
+        pins[net] = [("Metal4", (x, low, x + width, high))] + pins[net]
+        x = snap(x + width + CHANNEL_SPACE)
+
+    return Primitive(name="gilbert_core", layout=layout, cell=core, ports=list(schematic.ports),
+                     devices=[each.line() for each in schematic.instances], pins=pins, units=units, groups=groups)
+
+
+def build(folder):
+    schematic = read_subckt(SCHEMATIC, "gilbert")
+    core = draw(schematic)
+    core.require_guard("ptap", net="vss")
+    cell = prims.ring(core, kind="ptap", net="vss")
+    cell.name = "gilbert"
+    return cell.write(folder)
+
+
+if __name__ == "__main__":
+    print(build(sys.argv[1] if len(sys.argv) > 1 else "build/gds"))

@@ -1,0 +1,216 @@
+import json
+import shutil
+
+import pya
+import pytest
+
+from watl import pdk, prims
+from watl.check import rings
+from watl.prims.primitive import Primitive
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    """Real cells around one ABBA pair; each is written before a larger cell takes it in."""
+    folder = tmp_path_factory.mktemp("rings")
+    core = prims.pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="core")
+    made = {"core": core.write(folder)}
+    ptap = prims.ring(core, kind="ptap", name="ptap")
+    made["ptap"] = ptap.write(folder)
+    made["ntap"] = prims.ring(core, kind="ntap", name="ntap").write(folder)
+    made["double"] = prims.ring(ptap, kind="ntap", name="double").write(folder)
+
+    # A copy of the pair placed beyond the ptap ring, named in its guard entry.
+    layout = ptap.layout
+    outside = layout.create_cell("outside")
+    outside.insert(pya.CellInstArray(ptap.cell.cell_index(), pya.Trans()))
+    shift = 70.0
+    outside.insert(pya.CellInstArray(core.cell.cell_index(), pya.Trans(pdk.to_dbu(shift), 0)))
+    units = dict(ptap.units, XQC=[(x1 + shift, y1, x2 + shift, y2) for x1, y1, x2, y2 in core.units["XQA"]])
+    made["outside"] = Primitive(name="outside", layout=layout, cell=outside, ports=ptap.ports,
+                                devices=ptap.devices, pins=ptap.pins, units=units,
+                                guard=[{"kind": "ptap", "net": "vss", "devices": ["XQA", "XQC"]}]).write(folder)
+    return made
+
+
+def variant(source, folder, edit=None, meta=None):
+    """A copy of a cell in another folder, with its top-cell shapes or its JSON changed."""
+    layout = pya.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    if edit:
+        edit(layout, top)
+    path = folder / source.name
+    layout.write(str(path))
+    data = json.loads(source.with_suffix(".json").read_text())
+    if meta:
+        meta(data)
+    path.with_suffix(".json").write_text(json.dumps(data))
+    return path
+
+
+def shapes(layout, top, name):
+    return top.shapes(layout.layer(*pdk.layer(name)))
+
+
+def replace(layout, top, name, region):
+    found = shapes(layout, top, name)
+    found.clear()
+    found.insert(region)
+
+
+def top_side(layout, top):
+    """The box of the ring's top side, from the ring's own Metal1."""
+    outer = pya.Region(shapes(layout, top, "Metal1.drawing")).bbox()
+    return pya.Box(outer.left, outer.top - pdk.to_dbu(0.8), outer.right, outer.top)
+
+
+def failed(path, text):
+    failures = rings.check(path)
+    assert failures and all("guard ring" in line for line in failures), failures
+    assert any(text in line for line in failures), failures
+
+
+# REAL RINGS
+
+@pytest.mark.parametrize("name", ["ptap", "ntap", "double"])
+def test_real_ring(cells, name):
+    assert rings.check(cells[name], require=True) == []
+    assert rings.main([str(cells[name])]) == 0
+
+
+def test_label_on_metal3_track(cells, tmp_path):
+    def edit(layout, top):
+        shapes(layout, top, "Metal1.text").clear()
+        track = json.loads(cells["ptap"].with_suffix(".json").read_text())["pins"]["vss"][1]
+        assert track[0] == "Metal3"
+        x1, y1, x2, y2 = track[1]
+        label = pya.Text("vss", pdk.to_dbu((x1 + x2) / 2), pdk.to_dbu((y1 + y2) / 2))
+        shapes(layout, top, "Metal3.text").insert(label)
+
+    assert rings.check(variant(cells["ptap"], tmp_path, edit)) == []
+
+
+# BROKEN LOOPS
+
+def test_metal1_cut(cells, tmp_path):
+    def edit(layout, top):
+        side = top_side(layout, top)
+        middle = side.center().x
+        cut = pya.Box(middle - 250, side.bottom, middle + 250, side.top)
+        replace(layout, top, "Metal1.drawing", pya.Region(shapes(layout, top, "Metal1.drawing")) - pya.Region(cut))
+
+    failed(variant(cells["ptap"], tmp_path, edit), "no closed ptap loop")
+
+
+def test_side_without_contacts(cells, tmp_path):
+    def edit(layout, top):
+        contacts = pya.Region(shapes(layout, top, "Cont.drawing"))
+        replace(layout, top, "Cont.drawing", contacts.not_overlapping(pya.Region(top_side(layout, top))))
+
+    failed(variant(cells["ptap"], tmp_path, edit), "more than 1 um from a contact")
+
+
+@pytest.mark.parametrize("extra, passes", [(0, True), (1, False)])
+def test_contact_gap(cells, tmp_path, extra, passes):
+    # Seven columns are taken out of the top side and one is put back, its gap to the left
+    # neighbour set to twice the reach plus extra database units.
+    def edit(layout, top):
+        contacts = pya.Region(shapes(layout, top, "Cont.drawing"))
+        strip = top_side(layout, top)
+        side = contacts.inside(pya.Region(strip))
+        columns = sorted({polygon.bbox().left for polygon in side.each()})
+        first = columns[len(columns) // 2]
+        taken = side.interacting(pya.Region(pya.Box(first, strip.bottom, columns[columns.index(first) + 6] + 1,
+                                                    strip.top)))
+        moved = taken.interacting(pya.Region(pya.Box(first, strip.bottom, first + 1, strip.top)))
+        left = max(polygon.bbox().right for polygon in side.each() if polygon.bbox().left < first)
+        moved.move(left + pdk.to_dbu(2 * rings.REACH) + extra - first, 0)
+        replace(layout, top, "Cont.drawing", contacts - taken + moved)
+
+    path = variant(cells["ptap"], tmp_path, edit)
+    if passes:
+        assert rings.check(path) == []
+    else:
+        failed(path, "more than 1 um from a contact")
+
+
+@pytest.mark.parametrize("name, kind, message", [("ptap", "ntap", "no ntap diffusion"),
+                                                  ("ntap", "ptap", "no closed ptap loop")])
+def test_wrong_kind(cells, tmp_path, name, kind, message):
+    def meta(data):
+        data["guard"][0]["kind"] = kind
+
+    failed(variant(cells[name], tmp_path, meta=meta), message)
+
+
+# GROUND LABEL
+
+@pytest.mark.parametrize("string", [None, "vdd"])
+def test_label(cells, tmp_path, string):
+    def edit(layout, top):
+        texts = shapes(layout, top, "Metal1.text")
+        spots = [shape.text.trans for shape in texts.each() if shape.text.string == "vss"]
+        assert spots
+        texts.clear()
+        for spot in spots if string else []:
+            texts.insert(pya.Text(string, spot))
+
+    failed(variant(cells["ptap"], tmp_path, edit), "does not reach a 'vss' label")
+
+
+# DEVICES
+
+def test_device_outside(cells):
+    failed(cells["outside"], "no closed ptap loop around XQA, XQC")
+
+
+def test_device_without_units(cells, tmp_path):
+    def meta(data):
+        data["guard"][0]["devices"].append("XQZ")
+
+    failed(variant(cells["ptap"], tmp_path, meta=meta), "XQZ has no units")
+
+
+def test_unknown_kind(cells, tmp_path):
+    def meta(data):
+        data["guard"][0]["kind"] = "deep"
+
+    failed(variant(cells["ptap"], tmp_path, meta=meta), "kind 'deep'")
+
+
+def test_no_guard(cells):
+    assert rings.check(cells["core"]) == []
+    assert "no guard rings" in rings.report(cells["core"])[1]
+    failures = rings.check(cells["core"], require=True)
+    assert len(failures) == 1 and "guard ring" in failures[0]
+
+
+def test_pair_without_ring(cells, tmp_path):
+    # The PCell's own Activ ring around each unit must not pass for a guard ring.
+    def meta(data):
+        data["units"]["XQA"] = data["units"]["XQA"][:1]
+        data["guard"] = [{"kind": "ptap", "net": "vss", "devices": ["XQA"]}]
+
+    failed(variant(cells["core"], tmp_path, meta=meta), "no closed ptap loop around XQA")
+
+
+# BROKEN INPUT
+
+@pytest.mark.parametrize("broken", ["no gds", "empty gds", "garbled gds", "no json", "empty json", "garbled json"])
+def test_broken_input(cells, tmp_path, broken, capsys):
+    path = tmp_path / cells["ptap"].name
+    shutil.copy(cells["ptap"], path)
+    shutil.copy(cells["ptap"].with_suffix(".json"), path.with_suffix(".json"))
+    target = path if "gds" in broken else path.with_suffix(".json")
+    if broken.startswith("no"):
+        target.unlink()
+    elif broken.startswith("empty"):
+        target.write_bytes(b"")
+    else:
+        target.write_bytes(b"\x00\x06\x00\x02garbled" if "gds" in broken else b"{\"guard\": [")
+    failures = rings.check(path)
+    assert len(failures) == 1 and "guard ring" in failures[0] and "can't check" in failures[0]
+    assert rings.main([str(path)]) == 1
+    out = capsys.readouterr().out
+    assert "guard ring: can't check" in out and "rings: FAIL" in out

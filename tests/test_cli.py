@@ -1,0 +1,66 @@
+import pytest
+
+from watl import prims
+from watl.prims import primitive
+
+BAD_PAIR = [
+    (["--dev", "nokit"], "--dev", "npn13G2"),
+    (["--nx", "0"], "--nx", "1 to 10"),
+    (["--nx", "11"], "--nx", "1 to 10"),
+    (["--place", "ABBC"], "--place", "letters A and B in equal counts"),
+    (["--place", "AAB"], "--place", "letters A and B in equal counts"),
+    (["--dummies", "-1"], "--dummies", "0 to 8"),
+]
+
+
+def assert_refused(result, argument, allowed, folder):
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode == 2
+    assert len(lines) == 1, result.stderr
+    assert argument in lines[0] and allowed in lines[0]
+    assert not folder.exists() or not any(folder.iterdir())
+
+
+@pytest.mark.parametrize("arguments, argument, allowed", BAD_PAIR)
+def test_pair_refuses_bad_input(watl, tmp_path, arguments, argument, allowed):
+    out = tmp_path / "out"
+    result = watl("prim", "pair", *arguments, "--out", str(out))
+    assert_refused(result, argument, allowed, out)
+
+
+def test_ring_refuses_missing_file(watl, tmp_path):
+    out = tmp_path / "out"
+    result = watl("prim", "ring", "--around", str(tmp_path / "absent.gds"), "--out", str(out))
+    assert_refused(result, "--around", "a GDS file", out)
+
+
+def test_ring_refuses_file_that_is_not_gds(watl, tmp_path):
+    text = tmp_path / "notes.gds"
+    text.write_text("* not a layout\n")
+    out = tmp_path / "out"
+    result = watl("prim", "ring", "--around", str(text), "--out", str(out))
+    assert_refused(result, "--around", "a GDS file", out)
+
+
+def test_pair_and_ring_from_the_command_line(watl, tmp_path):
+    assert watl("prim", "pair", "--nx", "2,1", "--place", "ABAB", "--name", "p", "--out", str(tmp_path)).returncode == 0
+    result = watl("prim", "ring", "--around", str(tmp_path / "p.gds"), "--kind", "ntap", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    netlist = (tmp_path / "p_ntap.spice").read_text()
+    assert "XQA c_a b_a e_a vss npn13G2 Nx=2 m=2" in netlist
+    assert "XQB c_b b_b e_b vss npn13G2 Nx=1 m=2" in netlist
+    assert netlist.splitlines()[0].split()[-1] == "vdd"
+
+
+def test_interrupted_write_keeps_the_previous_output(tmp_path, monkeypatch):
+    prims.pair(nx=1, place="AB", dummies=0, name="kept").write(tmp_path)
+    before = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
+
+    def interrupted(self, *arguments, **keywords):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(primitive.pya.Layout, "write", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        prims.pair(nx=2, place="ABBA", dummies=1, name="kept").write(tmp_path)
+    after = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
+    assert after == before
