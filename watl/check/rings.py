@@ -25,7 +25,7 @@ def report(path, require=False):
         if not guard:
             if require:
                 raise CheckError("the JSON names no guard ring")
-            return [], f"{name}: rings: pass, no guard rings to check"
+            return [], f"{name}: rings: pass, the JSON names no ring to check"
         failures = []
         for number, entry in enumerate(guard, 1):
             try:

@@ -1,0 +1,64 @@
+# watl
+
+watl is a Python library of layout primitives for the IHP SG13G2 process. Its first product is mixif, a
+double-balanced Gilbert-cell down-converter on npn13G2 (5.8 GHz RF, 5.7 GHz LO, 100 MHz IF) followed by
+a class-AB rail-to-rail IF driver, laid out as one tile and signed off after extraction over corners and
+mismatch.
+
+## Getting started
+
+The project runs on a machine with the SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, Magic, Netgen,
+ngspice and the `signoff` command. Two commands do all of the set-up on a fresh machine:
+
+```
+make          # builds every layout, then runs signoff on each configuration
+make test     # builds every layout, runs the tests and the layout checks, then signoff, and prints the open items
+```
+
+Both create a Python environment in `build/venv` with the packages that watl imports (klayout and numpy,
+and pytest for the tests).
+
+## Sign-off
+
+`signoff` is a tool the project needs and does not ship. It judges DRC, LVS, extraction and every row of
+the specification after extraction:
+
+```
+signoff run signoff/prims.toml    # one test instance of each primitive, with our own limits
+signoff run signoff/mixif.toml    # the tile's cells against the locked specification
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the list of open items in `signoff/pending`, which `make test` prints.
+
+## Primitives
+
+| command | result |
+|---|---|
+| `watl prim pair --dev npn13G2 --nx 2 --place ABBA --dummies 1` | two matched devices in one row, dummies at both ends |
+| `watl prim ring --around cell.gds --kind ptap` | a closed tap ring around the top cell of a GDS file |
+
+Each command writes `NAME.gds`, `NAME.spice` and `NAME.json` (the matched groups and guard rings that
+the layout checks read) into `--out`. In Python, `watl.prims.pair()` and `watl.prims.ring()` return a
+`Primitive` whose `.write(folder)` does the same. `--nx` sets the emitters of one unit, or one value per
+device such as `--nx 2,1`. Bad input is refused on one line with exit status 2, and nothing is written.
+
+Run the command line from a checkout as `PYTHONPATH=. build/venv/bin/python -m watl.cli`, or install the
+package with `pip install .` to get `watl` on the path.
+
+## Layout checks
+
+`make check-layout` holds every built cell to its matched groups (`watl.check.centroid`) and to its
+guard rings (`watl.check.rings`). These are the checks that signoff does not make.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| `watl/` | the library: `pdk.py`, `prims/`, `check/`, `cli.py` |
+| `cells/` | schematics (SPICE) and layout scripts |
+| `benches/` | ngspice decks |
+| `signoff/` | configurations, the locked specification, `pending` |
+| `tests/` | pytest, `tests/faults/` for planted faults |
+| `doc/` | design notes and the review table |
+| `runs/` | short reports of named runs |
