@@ -181,7 +181,7 @@ def test_unknown_kind(cells, tmp_path):
 
 def test_no_guard(cells):
     assert rings.check(cells["core"]) == []
-    assert "no guard rings" in rings.report(cells["core"])[1]
+    assert "names no ring" in rings.report(cells["core"])[1]
     failures = rings.check(cells["core"], require=True)
     assert len(failures) == 1 and "guard ring" in failures[0]
 
