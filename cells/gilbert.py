@@ -10,6 +10,7 @@ SCHEMATIC = Path(__file__).with_suffix(".spice")
 ROW_GAP = 1.0
 CHANNEL_CLEARANCE = 1.0
 CHANNEL_SPACE = 0.8
+SHIELD_WIDTH = 0.8
 
 
 def rows_of(schematic):
@@ -41,9 +42,15 @@ def draw(schematic):
         units = integer(a, "m")
         if units != integer(b, "m") or units % 2:
             raise NetlistError(f"{a.name} and {b.name} need one even m to sit as ABBA")
+        # A quad row runs its common emitter between the two LO tracks, so that both couple to it alike.
+        # The second quad row puts its B collector next to the devices, so that each output and each LO
+        # line has the near track in one row and the far track in the other.
+        near = [a.nets[1], a.nets[2]] if number else []
+        near += [b.nets[0]] if number == 2 else []
         row = prims.pair(dev="npn13G2", nx=(integer(a, "Nx"), integer(b, "Nx")), place="ABBA" * (units // 2),
                          dummies=per_row, name=f"gilbert_row{number}", nets={"A": a.nets[:3], "B": b.nets[:3]},
-                         devices=(a.name, b.name), dummy_name=dummy.name, vss=dummy.nets[0], layout=layout)
+                         devices=(a.name, b.name), dummy_name=dummy.name, vss=dummy.nets[0], layout=layout,
+                         near=near)
         layout = row.layout
         placed.append(row)
 
@@ -65,20 +72,36 @@ def draw(schematic):
     edge = max(bbox_um(row.cell)[2] for row in placed)
 
     # CHANNEL
-    # Nets that join rows run up a vertical Metal4 line to the right of the rows.
-    shared = [net for net in schematic.ports + [dummy.nets[0]] if net != dummy.nets[0] and len(pins.get(net, [])) > 1]
-    shared += sorted({net for net, places in pins.items() if len(places) > 1 and net not in schematic.ports})
+    # Nets that join rows run up vertical Metal4 lines to the right of the rows, in pairs (quad tails, LO,
+    # outputs) with a vss line between pairs to keep LO off the outputs.
+    vss = dummy.nets[0]
+    quad = [device for a, b in rows[1:] for device in (a, b)]
+    pairs = [[each.nets[0] for each in rows[0]], sorted({each.nets[1] for each in quad}),
+             sorted({each.nets[0] for each in quad})]
+    low = min(y1 for net in sum(pairs, []) for _, (x1, y1, x2, y2) in pins[net])
+    high = max(y2 for net in sum(pairs, []) for _, (x1, y1, x2, y2) in pins[net])
     x = snap(edge + CHANNEL_CLEARANCE)
-    for net in shared:
-        width = max(y2 - y1 for _, (x1, y1, x2, y2) in pins[net])
-        low = min(y1 for _, (x1, y1, x2, y2) in pins[net])
-        high = max(y2 for _, (x1, y1, x2, y2) in pins[net])
-        for metal, (x1, y1, x2, y2) in pins[net]:
-            canvas.rect(metal, x2, y1, x + width, y2)
-            canvas.via_stack(metal, "Metal4", x, y1, x + width, y2)
-        canvas.rect("Metal4", x, low, x + width, high)
-        pins[net] = [("Metal4", (x, low, x + width, high))] + pins[net]
-        x = snap(x + width + CHANNEL_SPACE)
+    shields = []
+    for number, nets in enumerate(pairs):
+        if number:
+            shields.append(x)
+            x = snap(x + SHIELD_WIDTH + CHANNEL_SPACE)
+        for net in nets:
+            width = max(y2 - y1 for _, (x1, y1, x2, y2) in pins[net])
+            top_of_net = max(y2 for _, (x1, y1, x2, y2) in pins[net])
+            bottom_of_net = min(y1 for _, (x1, y1, x2, y2) in pins[net])
+            for metal, (x1, y1, x2, y2) in pins[net]:
+                canvas.rect(metal, x2, y1, x + width, y2)
+                canvas.via_stack(metal, "Metal4", x, y1, x + width, y2)
+            canvas.rect("Metal4", x, bottom_of_net, x + width, top_of_net)
+            pins[net] = [("Metal4", (x, bottom_of_net, x + width, top_of_net))] + pins[net]
+            x = snap(x + width + CHANNEL_SPACE)
+    for metal, (x1, y1, x2, y2) in pins[vss]:
+        canvas.rect(metal, x2, y1, shields[-1] + SHIELD_WIDTH, y2)
+        for shield in shields:
+            canvas.via_stack(metal, "Metal4", shield, y1, shield + SHIELD_WIDTH, y2)
+    for shield in shields:
+        canvas.rect("Metal4", shield, min(low, *(y1 for _, (x1, y1, x2, y2) in pins[vss])), shield + SHIELD_WIDTH, high)
 
     return Primitive(name="gilbert_core", layout=layout, cell=core, ports=list(schematic.ports),
                      devices=[each.line() for each in schematic.instances], pins=pins, units=units, groups=groups)

@@ -90,8 +90,12 @@ def unit(layout, dev, nx):
 
 
 def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair", nets=None, devices=("XQA", "XQB"),
-         dummy_name="XQDUM", vss="vss", layout=None):
-    """Two matched devices in one row, units placed by the letters of `place`, dummies at both ends."""
+         dummy_name="XQDUM", vss="vss", layout=None, near=None):
+    """Two matched devices in one row, units placed by the letters of `place`, dummies at both ends.
+
+    `near` lists nets whose tracks go next to the row ahead of the default order, which lets a cell of
+    several rows give each net of a differential pair the near track once.
+    """
     counts = check_arguments(dev, nx, place, dummies)
     nets = nets or {"A": ("c_a", "b_a", "e_a"), "B": ("c_b", "b_b", "e_b")}
     layout = layout or pdk.new_layout()
@@ -110,6 +114,9 @@ def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair", nets=None, d
     above = list(dict.fromkeys([names["A"]["C"], names["B"]["C"]]))
     below = list(dict.fromkeys([names["A"]["B"], names["B"]["B"], names["A"]["E"], names["B"]["E"]]
                                + ([vss] if dummies else [])))
+    first = [net for net in (near or []) if net in above + below]
+    above = [net for net in first if net in above] + [net for net in above if net not in first]
+    below = [net for net in first if net in below] + [net for net in below if net not in first]
     clashes = set(above) & set(below)
     if clashes:
         raise BadArgument("nets", f"a collector shares a net with a base or emitter ({', '.join(sorted(clashes))})")
