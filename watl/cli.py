@@ -21,21 +21,12 @@ def nx_values(text):
     return values[0] if len(values) == 1 else values
 
 
-def integer():
+def typed(convert, noun):
     def parse(text):
         try:
-            return int(text)
+            return convert(text)
         except ValueError:
-            raise argparse.ArgumentTypeError(f"'{text}' is not an integer") from None
-    return parse
-
-
-def number():
-    def parse(text):
-        try:
-            return float(text)
-        except ValueError:
-            raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+            raise argparse.ArgumentTypeError(f"'{text}' is not {noun}") from None
     return parse
 
 
@@ -49,7 +40,7 @@ def parser():
     pair.add_argument("--dev", default="npn13G2")
     pair.add_argument("--nx", type=nx_values, default=2, help="emitters of one unit, or one value per device (2,1)")
     pair.add_argument("--place", default="ABBA")
-    pair.add_argument("--dummies", type=integer(), default=1)
+    pair.add_argument("--dummies", type=typed(int, "an integer"), default=1)
     pair.add_argument("--name", default="pair")
     pair.add_argument("--out", default=".")
 
@@ -57,8 +48,8 @@ def parser():
     ring.add_argument("--around", required=True)
     ring.add_argument("--kind", default="ptap")
     ring.add_argument("--net")
-    ring.add_argument("--clearance", type=number(), default=1.0, help="um from the cell's outline to the ring")
-    ring.add_argument("--width", type=number(), default=0.8, help="um of tap diffusion")
+    ring.add_argument("--clearance", type=typed(float, "a number"), default=1.0, help="um from the cell's outline to the ring")
+    ring.add_argument("--width", type=typed(float, "a number"), default=0.8, help="um of tap diffusion")
     ring.add_argument("--name")
     ring.add_argument("--out", default=".")
     return top

@@ -1,10 +1,9 @@
-import argparse
 import sys
 
 import pya
 
-from .. import pdk
-from .geometry import CheckError, counted, footprints, load, moments, name_of
+from . import geometry
+from .geometry import CheckError, counted, footprints, moments
 
 LIMIT = 0.005           # um, for centroids in x and y and for every pitch step
 RULES = ("centroid", "offset")
@@ -17,26 +16,8 @@ def check(path, require=False):
 
 def report(path, require=False):
     """Failure lines and a summary line for one cell. With require, a cell without groups fails."""
-    name = name_of(path)
-    try:
-        sheet = load(path)
-        name = sheet.name
-        groups = sheet.meta.get("groups", [])
-        if not groups:
-            if require:
-                raise CheckError("the JSON names no matched groups")
-            return [], f"{name}: centroid: pass, no matched groups to check"
-        failures = []
-        for number, group in enumerate(groups, 1):
-            try:
-                failures += [f"{name}: centroid: {line}" for line in check_group(sheet, number, group)]
-            except (CheckError, pdk.KitError) as error:
-                failures.append(f"{name}: centroid: can't check ({error})")
-    except (CheckError, pdk.KitError) as error:
-        return [f"{name}: centroid: can't check ({error})"], f"{name}: centroid: FAIL, not checked"
-    verdict = "FAIL" if failures else "pass"
-    tally = f"{counted(len(groups), 'group')}, {counted(len(failures), 'failure')}"
-    return failures, f"{name}: centroid: {verdict}, {tally}"
+    return geometry.report(path, require, "groups", "centroid", "centroid", "group", check_group,
+                           "no matched groups to check")
 
 
 def check_group(sheet, number, group):
@@ -127,19 +108,8 @@ def nm(sheet, value):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m watl.check.centroid",
-                                     description="Centroids of the matched groups of each cell")
-    parser.add_argument("files", nargs="+", metavar="FILE.gds")
-    parser.add_argument("--require", action="store_true", help="fail a cell whose JSON names no groups")
-    arguments = parser.parse_args(argv)
-    status = 0
-    for path in arguments.files:
-        failures, summary = report(path, arguments.require)
-        for line in failures:
-            print(line)
-        print(summary)
-        status = status or int(bool(failures))
-    return status
+    return geometry.main(argv, "python -m watl.check.centroid", "Centroids of the matched groups of each cell", report,
+                         "group")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import argparse
 import json
 from dataclasses import dataclass
 from fractions import Fraction
@@ -158,3 +159,45 @@ def trace(sheet, seed):
             reached[level] = metals[level].interacting(down) + reached[level]
             reached[level].merge()
     return dict(zip(METALS, reached))
+
+
+def report(path, require, key, label, summary, noun, checker, nothing):
+    """Failure lines and a summary line for the entries of one key of a cell's JSON.
+
+    Every failure line carries `label` and the summary line carries `summary` in its place, so that a
+    fault whose test looks for the label is not caught by a passing run.
+    """
+    name = name_of(path)
+    try:
+        sheet = load(path)
+        name = sheet.name
+        entries = sheet.meta.get(key, [])
+        if not entries:
+            if require:
+                raise CheckError(f"the JSON names no {noun}")
+            return [], f"{name}: {summary}: pass, {nothing}"
+        failures = []
+        for number, entry in enumerate(entries, 1):
+            try:
+                failures += [f"{name}: {label}: {line}" for line in checker(sheet, number, entry)]
+            except (CheckError, pdk.KitError) as error:
+                failures.append(f"{name}: {label}: can't check ({error})")
+    except (CheckError, pdk.KitError) as error:
+        return [f"{name}: {label}: can't check ({error})"], f"{name}: {summary}: FAIL, not checked"
+    verdict = "FAIL" if failures else "pass"
+    return failures, f"{name}: {summary}: {verdict}, {counted(len(entries), noun)}, {counted(len(failures), 'failure')}"
+
+
+def main(argv, program, description, reporter, noun):
+    parser = argparse.ArgumentParser(prog=program, description=description)
+    parser.add_argument("files", nargs="+", metavar="FILE.gds")
+    parser.add_argument("--require", action="store_true", help=f"fail a cell whose JSON names no {noun}")
+    arguments = parser.parse_args(argv)
+    status = 0
+    for path in arguments.files:
+        failures, summary = reporter(path, arguments.require)
+        for line in failures:
+            print(line)
+        print(summary)
+        status = status or int(bool(failures))
+    return status

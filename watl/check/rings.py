@@ -1,10 +1,9 @@
-import argparse
 import sys
 
 import pya
 
-from .. import pdk
-from .geometry import METALS, CheckError, counted, footprints, load, name_of, trace
+from . import geometry
+from .geometry import METALS, CheckError, footprints, trace
 
 REACH = 1.0             # um of tap diffusion that one contact is taken to hold, in every direction
 KINDS = ("ptap", "ntap")
@@ -17,26 +16,8 @@ def check(path, require=False):
 
 def report(path, require=False):
     """Failure lines and a summary line for one cell. With require, a cell without guard entries fails."""
-    name = name_of(path)
-    try:
-        sheet = load(path)
-        name = sheet.name
-        guard = sheet.meta.get("guard", [])
-        if not guard:
-            if require:
-                raise CheckError("the JSON names no guard ring")
-            return [], f"{name}: rings: pass, the JSON names no ring to check"
-        failures = []
-        for number, entry in enumerate(guard, 1):
-            try:
-                failures += [f"{name}: guard ring: {line}" for line in check_entry(sheet, number, entry)]
-            except (CheckError, pdk.KitError) as error:
-                failures.append(f"{name}: guard ring: can't check ({error})")
-    except (CheckError, pdk.KitError) as error:
-        return [f"{name}: guard ring: can't check ({error})"], f"{name}: rings: FAIL, not checked"
-    verdict = "FAIL" if failures else "pass"
-    tally = f"{counted(len(guard), 'ring')}, {counted(len(failures), 'failure')}"
-    return failures, f"{name}: rings: {verdict}, {tally}"
+    return geometry.report(path, require, "guard", "guard ring", "rings", "ring", check_entry,
+                           "the JSON names no ring to check")
 
 
 def check_entry(sheet, number, entry):
@@ -110,19 +91,8 @@ def enclosing(region, outlines):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m watl.check.rings",
-                                     description="Guard rings around the devices that each cell names")
-    parser.add_argument("files", nargs="+", metavar="FILE.gds")
-    parser.add_argument("--require", action="store_true", help="fail a cell whose JSON names no guard ring")
-    arguments = parser.parse_args(argv)
-    status = 0
-    for path in arguments.files:
-        failures, summary = report(path, arguments.require)
-        for line in failures:
-            print(line)
-        print(summary)
-        status = status or int(bool(failures))
-    return status
+    return geometry.main(argv, "python -m watl.check.rings", "Guard rings around the devices that each cell names",
+                         report, "ring")
 
 
 if __name__ == "__main__":
