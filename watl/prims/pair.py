@@ -124,7 +124,7 @@ def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair", nets=None, d
     tracks = {}
     y = snap(top + ROW_CLEARANCE)
     for net in above:
-        tracks[net] = (y, y + TRACK_WIDTH, TRACK_METAL)
+        tracks[net] = (y, snap(y + TRACK_WIDTH), TRACK_METAL)
         y = snap(y + TRACK_WIDTH + TRACK_SPACE)
     y = snap(bottom - ROW_CLEARANCE)
     for net in below:
@@ -142,7 +142,6 @@ def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair", nets=None, d
 
     # UNITS
     units = {}
-    emitters = {}
     for slot, letter in enumerate(order):
         shape = shapes[widest if letter == "D" else counts["AB".index(letter)]]
         x0 = snap(slot * pitch + pitch / 2 - shape.centre)
@@ -156,7 +155,6 @@ def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair", nets=None, d
             _tie_dummy(canvas, terminal, tracks[vss])
         else:
             _strap(canvas, terminal, tracks, names[letter])
-            emitters.setdefault(letter, []).append(slot)
 
     # NETLIST
     lines = []
