@@ -24,8 +24,8 @@ S1 from the second reading.
        the RF rows, needed about 148 minutes on 2 cores against 60 for CI.
      - Typical plus four combined extremes in CI, the single-axis matrix in ``make pvt``, P1dB in at most
        six steps of one run, S11 by ``.ac`` at a static LO, one row per fault.
-     - ``runs/ci-time.md`` under ``taskset -c 0,1``, renewed by every issue that adds simulation. The
-       benches themselves come with steps 3 to 5.
+     - The report *CI time*, timed under ``taskset -c 0,1`` and renewed by every issue that adds
+       simulation. The benches themselves come with steps 3 to 5.
    * - R2
      - high
      - The extracted driver is flat, so a deck cannot cut its loop, and a probe left in the schematic is an
@@ -78,7 +78,7 @@ S1 from the second reading.
      - A tile transient that saves every node needs 2.9 GB for P1dB and 10.5 GB for noise, so two runs side
        by side exhaust the machine.
      - Tile decks save only the vectors their scripts read and write only the final window of each step.
-     - Not built (step 5). Peak memory goes into ``runs/ci-time.md``.
+     - Not built (step 5). Peak memory goes into the report *CI time*.
    * - R9
      - low
      - The budget left out up to 0.7 mA through the feedback resistors when the mixer's output common mode

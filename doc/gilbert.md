@@ -57,7 +57,8 @@ capacitance on each signal net is:
 
 The capacitance from the LO lines to the outputs is 0.15 to 0.16 fF for each of the four pairs of nets.
 
-The same row layout costs about 22 % of a device's fT at typ and 25 % at fast_cold (runs/prims-signoff.md).
+The same row layout costs about 22 % of a device's fT at typ and 25 % at fast_cold, as the report
+*Primitive sign-off, pair fT* gives.
 
 ## Open items
 

@@ -9,7 +9,7 @@ planted faults.
 
 | cell | contents | state |
 |---|---|---|
-| gilbert | RF pair, switching quad and their guard ring | drawn, DRC, LVS and extraction pass (doc/gilbert.md) |
+| gilbert | RF pair, switching quad and their guard ring | drawn, DRC, LVS and extraction pass (see *Gilbert core*) |
 | mixer | gilbert, loads, RF input network, LO bias | not drawn |
 | ifdrv | fully differential IF driver with class-AB output | not designed |
 | mixif | mixer, ifdrv and the bias, with fill | not drawn |

@@ -1,0 +1,11 @@
+# CI time
+
+`.ci/run` on a fresh clone of main with an empty HOME, pinned to two cores with `taskset -c 0,1` and
+timed with `/usr/bin/time -v`. The budget is 50 minutes.
+
+| commit | wall time | largest process | what ran |
+|---|---|---|---|
+| fca7ad8 | 1 min 35 s | 0.41 GB | set-up, every layout, 86 tests, layout checks, `signoff run` of prims (pairft at 3 corners) and mixif (gilbert, fault no_guard_ring) |
+
+The tile is not drawn yet, so there is no extracted-tile transient and no figure of time points per
+second.
