@@ -44,7 +44,7 @@ class Primitive:
         """Pins and unit footprints as a parent sees them after placing this cell at (dx, dy)."""
         def move(area):
             x1, y1, x2, y2 = area
-            return (round(x1 + dx, 4), round(y1 + dy, 4), round(x2 + dx, 4), round(y2 + dy, 4))
+            return tuple(rounded((x1 + dx, y1 + dy, x2 + dx, y2 + dy)))
 
         pins = {net: [(metal, move(area)) for metal, area in places] for net, places in self.pins.items()}
         units = {device: [move(area) for area in areas] for device, areas in self.units.items()}
