@@ -35,7 +35,7 @@ cells: setup
 
 check-layout: setup
 	$(PY) -m watl.check.centroid $(wildcard $(GDS)/*.gds $(PARTS)/*.gds)
-	$(PY) -m watl.check.rings $(wildcard $(GDS)/*.gds $(PARTS)/*.gds)
+	$(PY) -m watl.check.rings $(wildcard $(GDS)/*.gds) --parts $(wildcard $(PARTS)/*.gds)
 
 # SIGN-OFF
 signoff: layout

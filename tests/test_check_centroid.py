@@ -92,7 +92,8 @@ def test_device_without_units(tmp_path):
 def test_no_groups(tmp_path):
     path = row(tmp_path, "ABBA", groups=[])
     assert centroid.check(path) == []
-    assert "no matched groups" in centroid.report(path)[1]
+    summary = centroid.report(path)[1]
+    assert "no matched groups" in summary and "pass" not in summary
     assert centroid.check(path, require=True)
 
 

@@ -1,5 +1,8 @@
 import json
+import os
 import shutil
+import subprocess
+import sys
 
 import pya
 import pytest
@@ -7,6 +10,8 @@ import pytest
 from watl import pdk, prims
 from watl.check import rings
 from watl.prims.primitive import Primitive
+
+from conftest import ROOT
 
 
 @pytest.fixture(scope="module")
@@ -73,10 +78,29 @@ def failed(path, text):
 
 # REAL RINGS
 
-@pytest.mark.parametrize("name", ["ptap", "ntap", "double"])
+@pytest.mark.parametrize("name", ["ptap", "double"])
 def test_real_ring(cells, name):
-    assert rings.check(cells[name], require=True) == []
+    failures, summary = rings.report(cells[name])
+    assert failures == [] and ": rings: pass, " in summary
     assert rings.main([str(cells[name])]) == 0
+
+
+def test_ntap_ring_alone(cells):
+    # An ntap ring is a ring the JSON may add; it does not stand in for the ptap ring to vss.
+    assert rings.check(cells["ntap"], part=True) == []
+    failed(cells["ntap"], "no closed ptap loop around npn13G2")
+
+
+def test_gap_of_one_contact_pitch(cells, tmp_path):
+    def edit(layout, top):
+        side = top_side(layout, top)
+        middle = side.center().x
+        pitch = pdk.to_dbu(pdk.rule("Cnt_a") + pdk.rule("Cnt_b1"))
+        gap = pya.Region(pya.Box(middle - pitch // 2, side.bottom, middle + pitch - pitch // 2, side.top))
+        for name in ("Activ.drawing", "Metal1.drawing", "Cont.drawing"):
+            replace(layout, top, name, pya.Region(shapes(layout, top, name)) - gap)
+
+    failed(variant(cells["ptap"], tmp_path, edit), "no closed ptap loop")
 
 
 def test_label_on_metal3_track(cells, tmp_path):
@@ -179,20 +203,87 @@ def test_unknown_kind(cells, tmp_path):
     failed(variant(cells["ptap"], tmp_path, meta=meta), "kind 'deep'")
 
 
-def test_no_guard(cells):
-    assert rings.check(cells["core"]) == []
-    assert "names no ring" in rings.report(cells["core"])[1]
-    failures = rings.check(cells["core"], require=True)
-    assert len(failures) == 1 and "guard ring" in failures[0]
+def test_part_without_ring(cells):
+    failures, summary = rings.report(cells["core"], part=True)
+    assert failures == [] and summary == "core: rings: no ring required"
+    assert "pass" not in summary
+    assert rings.main(["--parts", str(cells["core"])]) == 0
 
 
-def test_pair_without_ring(cells, tmp_path):
+def test_top_cell_without_ring(cells):
     # The PCell's own Activ ring around each unit must not pass for a guard ring.
+    failed(cells["core"], "no closed ptap loop around npn13G2 at")
+    assert rings.main([str(cells["core"])]) == 1
+
+
+def test_json_without_guard_entry(cells, tmp_path):
+    def meta(data):
+        data["guard"] = []
+
+    assert rings.check(variant(cells["ptap"], tmp_path, meta=meta)) == []
+    bare = tmp_path / "bare"
+    bare.mkdir()
+    failed(variant(cells["core"], bare, meta=meta), "no closed ptap loop")
+
+
+def test_pair_without_ring_named_in_json(cells, tmp_path):
     def meta(data):
         data["units"]["XQA"] = data["units"]["XQA"][:1]
         data["guard"] = [{"kind": "ptap", "net": "vss", "devices": ["XQA"]}]
 
-    failed(variant(cells["core"], tmp_path, meta=meta), "no closed ptap loop around XQA")
+    path = variant(cells["core"], tmp_path, meta=meta)
+    failures = rings.check(path, part=True)
+    assert len(failures) == 1 and "no closed ptap loop around XQA" in failures[0]
+
+
+def test_one_of_two_hbts_outside(tmp_path):
+    core = prims.pair(dev="npn13G2", nx=1, place="AB", dummies=0, name="two")
+    core.write(tmp_path)
+    ringed = prims.ring(core, kind="ptap", name="two_ptap")
+    path = ringed.write(tmp_path)
+    assert rings.check(path) == []
+
+    def edit(layout, top):
+        inner = layout.cell("two")
+        last = max(inner.each_inst(), key=lambda instance: instance.trans.disp.x)
+        last.transform(pya.Trans(pdk.to_dbu(40.0), 0))
+
+    def meta(data):
+        data["guard"] = []
+
+    moved = tmp_path / "moved"
+    moved.mkdir()
+    failures = rings.check(variant(path, moved, edit, meta))
+    assert len(failures) == 1 and "guard ring" in failures[0], failures
+    assert failures[0].count("npn13G2 at") == 1, failures
+
+
+def test_hbt_found_without_its_marker(cells, tmp_path):
+    # An emitter window outside any TRANS marker still counts as an HBT.
+    def edit(layout, top):
+        for cell in layout.each_cell():
+            cell.shapes(layout.layer(*pdk.layer("TRANS.drawing"))).clear()
+
+    assert rings.check(variant(cells["ptap"], tmp_path, edit)) == []
+    bare = tmp_path / "bare"
+    bare.mkdir()
+    failures = rings.check(variant(cells["core"], bare, edit))
+    assert len(failures) == 1 and failures[0].count("emitter window at") == 6 * 2, failures
+
+
+def test_gilbert_without_ring_or_its_statement(tmp_path):
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT / "cells", copy / "cells")
+    patch = ROOT / "tests" / "faults" / "no_guard_ring_unstated.patch"
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], check=True, capture_output=True)
+    script = copy / "cells" / "gilbert.py"
+    assert "require_guard" not in script.read_text()
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    subprocess.run([sys.executable, str(script), str(tmp_path / "gds")], env=environment, check=True,
+                   capture_output=True, timeout=300)
+    path = tmp_path / "gds" / "gilbert.gds"
+    assert json.loads(path.with_suffix(".json").read_text())["guard"] == []
+    failed(path, "no closed ptap loop around npn13G2 at")
 
 
 # BROKEN INPUT
@@ -214,3 +305,10 @@ def test_broken_input(cells, tmp_path, broken, capsys):
     assert rings.main([str(path)]) == 1
     out = capsys.readouterr().out
     assert "guard ring: can't check" in out and "rings: FAIL" in out
+    assert rings.main(["--parts", str(path)]) == 1
+
+
+def test_no_cells_given(capsys):
+    with pytest.raises(SystemExit) as stopped:
+        rings.main([])
+    assert stopped.value.code == 2

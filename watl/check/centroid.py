@@ -17,7 +17,7 @@ def check(path, require=False):
 def report(path, require=False):
     """Failure lines and a summary line for one cell. With require, a cell without groups fails."""
     return geometry.report(path, require, "groups", "centroid", "centroid", "group", check_group,
-                           "no matched groups to check")
+                           "no matched groups, nothing checked")
 
 
 def check_group(sheet, number, group):

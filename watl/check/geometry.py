@@ -175,7 +175,7 @@ def report(path, require, key, label, summary, noun, checker, nothing):
         if not entries:
             if require:
                 raise CheckError(f"the JSON names no {noun}")
-            return [], f"{name}: {summary}: pass, {nothing}"
+            return [], f"{name}: {summary}: {nothing}"
         failures = []
         for number, entry in enumerate(entries, 1):
             try:

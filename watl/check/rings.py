@@ -1,27 +1,68 @@
+import argparse
 import sys
 
 import pya
 
+from .. import pdk
 from . import geometry
-from .geometry import METALS, CheckError, footprints, trace
+from .geometry import METALS, CheckError, counted, footprints, trace
 
 REACH = 1.0             # um of tap diffusion that one contact is taken to hold, in every direction
 KINDS = ("ptap", "ntap")
+GROUND = "vss"
+LABEL = "guard ring"
 
 
-def check(path, require=False):
-    """Failure lines for one cell. An empty list means that every guard ring passes."""
-    return report(path, require)[0]
+def check(path, part=False):
+    """Failure lines for one cell. An empty list means that every ring it needs passes."""
+    return report(path, part)[0]
 
 
-def report(path, require=False):
-    """Failure lines and a summary line for one cell. With require, a cell without guard entries fails."""
-    return geometry.report(path, require, "guard", "guard ring", "rings", "ring", check_entry,
-                           "the JSON names no ring to check")
+def report(path, part=False):
+    """Failure lines and a summary line for one cell.
+
+    In a top cell every npn13G2, found from the device layers, must sit in a closed ptap ring tied to
+    vss. A part leaves that to the cell that places it. Rings named in the JSON are checked in both.
+    """
+    name = geometry.name_of(path)
+    try:
+        sheet = geometry.load(path)
+        name = sheet.name
+        entries = sheet.meta.get("guard", [])
+        failures = []
+        devices = [] if part else hbts(sheet)
+        if devices:
+            failures += [f"{name}: {LABEL}: {line}" for line in ring_failures(sheet, "ptap", GROUND, devices)]
+        for number, entry in enumerate(entries, 1):
+            try:
+                failures += [f"{name}: {LABEL}: {line}" for line in check_entry(sheet, number, entry)]
+            except (CheckError, pdk.KitError) as error:
+                failures.append(f"{name}: {LABEL}: can't check ({error})")
+    except (CheckError, pdk.KitError) as error:
+        return [f"{name}: {LABEL}: can't check ({error})"], f"{name}: rings: FAIL, not checked"
+    if not devices and not entries:
+        return [], f"{name}: rings: no ring required"
+    verdict = "FAIL" if failures else "pass"
+    checked = [f"{len(devices)} HBT outlines checked for a ptap ring to {GROUND}"] if devices else []
+    checked += [counted(len(entries), "ring") + " named in the JSON"] if entries else []
+    return failures, f"{name}: rings: {verdict}, {', '.join(checked)}, {counted(len(failures), 'failure')}"
+
+
+def hbts(sheet):
+    """(where, outline) of every npn13G2 from its TRANS marker, and of every emitter window outside one."""
+    windows = sheet.region("EmWind.drawing")
+    marked = sheet.region("TRANS.drawing").interacting(windows)
+    found = []
+    for noun, region in (("npn13G2", marked), ("emitter window", windows - marked)):
+        for polygon in sorted(region.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
+            centre = polygon.bbox().center()
+            where = f"{noun} at ({sheet.to_um(centre.x):.2f}, {sheet.to_um(centre.y):.2f})"
+            found.append((where, pya.Region(polygon)))
+    return found
 
 
 def check_entry(sheet, number, entry):
-    # GUARD ENTRY
+    """Failure lines for one ring that the JSON names around devices of its own."""
     if not isinstance(entry, dict):
         raise CheckError(f"guard entry {number} is not an object")
     kind, net, devices = entry.get("kind"), entry.get("net"), entry.get("devices")
@@ -31,12 +72,10 @@ def check_entry(sheet, number, entry):
         raise CheckError(f"guard entry {number} names no net")
     if not isinstance(devices, list) or not devices or not all(isinstance(device, str) for device in devices):
         raise CheckError(f"guard entry {number} names no devices ({devices!r})")
-    names = ", ".join(devices)
 
-    # DEVICES
     failures = []
     active = sheet.region("Activ.drawing")
-    boxes = []
+    outlines = pya.Region()
     for device in devices:
         found = footprints(sheet, device)
         if not found:
@@ -44,55 +83,82 @@ def check_entry(sheet, number, entry):
         for index, box in enumerate(found, 1):
             if active.overlapping(pya.Region(box)).is_empty():
                 failures.append(f"unit {index} of {device} has no Activ in its outline")
-        boxes += found
+            outlines.insert(box)
     if failures:
         return failures
+    return ring_failures(sheet, kind, net, [(", ".join(devices), outlines)])
 
+
+def ring_failures(sheet, kind, net, devices):
+    """Failure lines for (where, outline) pairs that must each lie inside a closed ring tied to net."""
     # TAP DIFFUSION
-    tap = active & sheet.region("Metal1.drawing")
+    tap = sheet.region("Activ.drawing") & sheet.region("Metal1.drawing")
     if kind == "ptap":
         tap &= sheet.region("pSD.drawing")
     else:
         tap = (tap & sheet.region("NWell.drawing")) - sheet.region("pSD.drawing")
+    tap.merge()
     contacted = (tap & sheet.region("Cont.drawing").sized(int(round(REACH / sheet.layout.dbu)))).merged()
 
-    # CLOSED LOOP
-    outlines = pya.Region()
-    for box in boxes:
-        outlines.insert(box)
-    loops = enclosing(contacted, outlines)
-    if not loops:
-        if tap.is_empty():
-            return [f"no {kind} diffusion under Metal1 for the ring around {names}"]
-        if enclosing(tap.merged(), outlines):
-            return [f"the {kind} loop around {names} has a stretch more than {REACH:g} um from a contact"]
-        return [f"no closed {kind} loop around {names}"]
-
-    # GROUND LABEL
-    for loop in loops:
-        metal = trace(sheet, pya.Region(loop))
-        for level in METALS:
-            for string, point in sheet.texts(f"{level}.text"):
-                if string == net and any(polygon.inside(point) for polygon in metal[level].each()):
-                    return []
-    return [f"the {kind} loop around {names} does not reach a '{net}' label on metal"]
+    # CLOSED LOOPS
+    problems = {}
+    for where, outline in devices:
+        loops = enclosing(contacted, outline)
+        if not loops:
+            if tap.is_empty():
+                problem = f"no {kind} diffusion under Metal1 for the ring around"
+            elif enclosing(tap, outline):
+                problem = f"a stretch of the {kind} loop more than {REACH:g} um from a contact, around"
+            else:
+                problem = f"no closed {kind} loop around"
+        elif not any(tied(sheet, loop, net) for loop in loops):
+            problem = f"the {kind} loop does not reach a '{net}' label on metal, around"
+        else:
+            continue
+        problems.setdefault(problem, []).append(where)
+    return [f"{problem} {', '.join(places)}" for problem, places in problems.items()]
 
 
-def enclosing(region, outlines):
-    """Polygons of region that have a hole holding every outline."""
+def enclosing(region, outline):
+    """Polygons of region that have a hole holding the whole outline."""
     found = []
     for polygon in region.each():
         for hole in range(polygon.holes()):
             inner = pya.Region(pya.Polygon(list(polygon.each_point_hole(hole))))
-            if (outlines - inner).is_empty():
+            if (outline - inner).is_empty():
                 found.append(polygon)
                 break
     return found
 
 
+def tied(sheet, loop, net):
+    """Whether the metal joined to the loop carries a label of net."""
+    metal = trace(sheet, pya.Region(loop))
+    for level in METALS:
+        for string, point in sheet.texts(f"{level}.text"):
+            if string == net and any(polygon.inside(point) for polygon in metal[level].each()):
+                return True
+    return False
+
+
 def main(argv=None):
-    return geometry.main(argv, "python -m watl.check.rings", "Guard rings around the devices that each cell names",
-                         report, "ring")
+    parser = argparse.ArgumentParser(prog="python -m watl.check.rings",
+                                     description="Guard rings around every npn13G2 of a top cell, and the rings"
+                                                 " that each cell's JSON names")
+    parser.add_argument("files", nargs="*", metavar="TOP.gds", help="top cells")
+    parser.add_argument("--parts", nargs="*", default=[], metavar="PART.gds",
+                        help="cells placed by other cells, which leave the ptap ring to their parent")
+    arguments = parser.parse_args(argv)
+    if not arguments.files and not arguments.parts:
+        parser.error("no cells given")
+    status = 0
+    for path, part in [(path, False) for path in arguments.files] + [(path, True) for path in arguments.parts]:
+        failures, summary = report(path, part)
+        for line in failures:
+            print(line)
+        print(summary)
+        status = status or int(bool(failures))
+    return status
 
 
 if __name__ == "__main__":
