@@ -1,6 +1,8 @@
 import json
 import os
+import re
 import shutil
+import string
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +11,12 @@ import pya
 
 from .. import pdk
 from .draw import Canvas, box
+
+AUTOMATIC_SUFFIX = re.compile(r"\$\d+$")     # KLayout's way of making a clashing cell name unique
+
+
+class CellNameError(ValueError):
+    pass
 
 
 @dataclass
@@ -76,11 +84,12 @@ class Primitive:
             options.write_context_info = False
             options.select_all_cells()
             written = self.layout.dup()
-            written.cell(self.cell.cell_index()).name = self.name
             kept = written.cell(self.cell.cell_index())
+            kept.name = self.name
             self.label(written, kept)
             for other in [cell for cell in written.top_cells() if cell.cell_index() != kept.cell_index()]:
                 other.prune_cell()
+            name_variants(written, kept)
             written.write(str(scratch / f"{self.name}.gds"), options)
             (scratch / f"{self.name}.spice").write_text(self.netlist())
             (scratch / f"{self.name}.json").write_text(json.dumps(self.metadata(), indent=1, sort_keys=True) + "\n")
@@ -89,6 +98,58 @@ class Primitive:
         finally:
             shutil.rmtree(scratch, ignore_errors=True)
         return folder / f"{self.name}.gds"
+
+
+def name_variants(layout, top):
+    """Name every PCell variant below the top cell from its parameters, then refuse ambiguous names.
+
+    Files are read together into one layout, where cells of one name merge. A KLayout name such as
+    npn13G2$1 depends on the order in which variants were made, so it can stand for other geometry in
+    another file.
+    """
+    for cell in layout.each_cell():
+        if cell.cell_index() != top.cell_index() and cell.is_pcell_variant():
+            cell.name = variant_name(cell)
+    seen = set()
+    for cell in layout.each_cell():
+        if AUTOMATIC_SUFFIX.search(cell.name):
+            raise CellNameError(f"cell {cell.name} has an automatic name; name it where it is made")
+        if cell.name in seen:
+            raise CellNameError(f"two cells are named {cell.name}")
+        seen.add(cell.name)
+
+
+def variant_name(cell):
+    """The PCell's name and each parameter that differs from its default, such as npn13G2_nx2.
+
+    A variant of defaults alone is npn13G2_default, never the bare PCell name, which files from other
+    flows use for whatever variant they made first.
+    """
+    declaration = cell.pcell_declaration()
+    values = cell.pcell_parameters_by_name()
+    parts = [declaration.name()]
+    for parameter in declaration.get_parameters():
+        value = values.get(parameter.name, parameter.default)
+        if not same_value(value, parameter.default):
+            parts.append(parameter.name.lower() + spelled(value))
+    return "_".join(parts if len(parts) > 1 else parts + ["default"])
+
+
+def same_value(value, default):
+    # The kit's PCells take every value as a string, while a declared default can be a number (Nx "1", 1).
+    if str(value) == str(default):
+        return True
+    try:
+        return float(value) == float(default)
+    except (TypeError, ValueError):
+        return False
+
+
+def spelled(value):
+    """A parameter value in characters that every cell name allows, such as 0p5u for 0.5u."""
+    text = str(value).replace(".", "p").replace("-", "m")
+    allowed = string.ascii_letters + string.digits
+    return "".join(char if char in allowed else f"x{ord(char):02x}" for char in text)
 
 
 def rounded(area):
