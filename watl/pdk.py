@@ -36,8 +36,12 @@ def klayout_tech():
 def layers():
     """{"Metal1.drawing": (8, 0), ...} from the kit's layer properties."""
     path = klayout_tech() / "tech" / "sg13g2.lyp"
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise KitError(f"can't read the layer properties {path} ({error})") from None
     found = {}
-    for entry in ElementTree.parse(path).getroot().iter("properties"):
+    for entry in root.iter("properties"):
         name, source = entry.findtext("name"), entry.findtext("source")
         if not name or not source or "/" not in source:
             continue
@@ -59,7 +63,12 @@ def layer(name):
 def rules():
     """The drc_rules table of the kit's DRC tech file, in um."""
     path = klayout_tech() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
-    table = json.loads(path.read_text())["drc_rules"]
+    try:
+        table = json.loads(path.read_text())["drc_rules"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise KitError(f"can't read the DRC table from {path} ({error!r})") from None
+    if not isinstance(table, dict):
+        raise KitError(f"the drc_rules of {path} is not a table")
     return {key: float(value) for key, value in table.items() if isinstance(value, (int, float))}
 
 

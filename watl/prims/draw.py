@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 import pya
 
@@ -8,12 +9,31 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
         ("Metal4", "Metal5"): "Via4"}
 
-VIA_SIZE = 0.19
-VIA_SPACE = 0.29       # the array spacing, so that large arrays need no second rule
-VIA_ENCLOSURE = 0.05
-CONT_SIZE = 0.16
-CONT_SPACE = 0.20
-CONT_ENCLOSURE = 0.07
+
+# CUT RULES
+# Every array takes the spacing of large arrays (Cnt_b1, V1_b1, Vn_b1), so that no array size needs a
+# second rule, and a via's metal takes the end-cap enclosure on all four sides. The kit's table keeps one
+# set of rules (Vn) for Via2 to Via4, which its rule deck reports as V2 to V4.
+CUT_RULES = {
+    "Cont": ("Cnt_a", "Cnt_b1", "Cnt_c"),
+    "Via1": ("V1_a", "V1_b1", "V1_c1"),
+    "Via2": ("Vn_a", "Vn_b1", "Vn_c1"),
+    "Via3": ("Vn_a", "Vn_b1", "Vn_c1"),
+    "Via4": ("Vn_a", "Vn_b1", "Vn_c1"),
+}
+
+
+@dataclass(frozen=True)
+class Cut:
+    size: float
+    space: float
+    enclosure: float
+
+
+def cut_rules(layer):
+    """Size, array spacing and enclosure of the Cont or ViaN cuts, from the kit's DRC table."""
+    size, space, enclosure = (pdk.rule(name) for name in CUT_RULES[layer])
+    return Cut(size, space, enclosure)
 
 
 def um(value):
@@ -71,8 +91,9 @@ class Canvas:
             self.rect(METALS[at], x1, y1, x2, y2)
         for at in range(start, stop):
             via = VIAS[(METALS[at], METALS[at + 1])]
-            self.cuts(f"{via}.drawing", x1 + VIA_ENCLOSURE, y1 + VIA_ENCLOSURE, x2 - VIA_ENCLOSURE,
-                      y2 - VIA_ENCLOSURE, VIA_SIZE, VIA_SPACE)
+            rules = cut_rules(via)
+            inset = rules.enclosure
+            self.cuts(f"{via}.drawing", x1 + inset, y1 + inset, x2 - inset, y2 - inset, rules.size, rules.space)
 
 
 def snap(value, grid=0.005):

@@ -3,21 +3,30 @@ from pathlib import Path
 import pya
 
 from .. import pdk
-from .draw import CONT_ENCLOSURE, CONT_SIZE, CONT_SPACE, Canvas, bbox_um, box, snap
+from .draw import Canvas, bbox_um, box, cut_rules, snap
 from .errors import BadArgument
 from .primitive import Primitive, load
 
 KINDS = {"ptap": "vss", "ntap": "vdd"}
-IMPLANT_ENCLOSURE = 0.1     # pSD around the ptap diffusion
-WELL_ENCLOSURE = 0.4        # NWell around the ntap diffusion
+IMPLANT_ENCLOSURE = 0.1     # pSD around the ptap diffusion, a margin over pSD_c1
+WELL_ENCLOSURE = 0.4        # NWell around the ntap diffusion, a margin over NW_e
+MIN_WIDTH = 0.66            # room for two rows of contacts, a margin over one row in its Activ
+
+
+def limits():
+    """Enclosures of the tap diffusion and the least ring width in um, never below the kit's rules."""
+    contact = cut_rules("Cont")
+    return {"implant": max(IMPLANT_ENCLOSURE, pdk.rule("pSD_c1")), "well": max(WELL_ENCLOSURE, pdk.rule("NW_e")),
+            "width": max(MIN_WIDTH, contact.size + 2 * contact.enclosure)}
 
 
 def ring(around, kind="ptap", net=None, clearance=1.0, width=0.8, name=None):
     """A closed tap ring around a primitive or the top cell of a GDS file, tied to the inner pins of its net."""
     if kind not in KINDS:
         raise BadArgument("--kind", f"'{kind}' is not a ring; allowed: {', '.join(KINDS)}")
-    if not width >= 0.66:
-        raise BadArgument("--width", f"'{width}' is too narrow; allowed: 0.66 um or more")
+    least = limits()
+    if not width >= least["width"]:
+        raise BadArgument("--width", f"'{width}' is too narrow; allowed: {least['width']:g} um or more")
     if not clearance >= 0.5:
         raise BadArgument("--clearance", f"'{clearance}' is too small; allowed: 0.5 um or more")
     if not isinstance(around, Primitive):
@@ -45,13 +54,14 @@ def ring(around, kind="ptap", net=None, clearance=1.0, width=0.8, name=None):
     canvas.polygon("Activ.drawing", loop)
     canvas.polygon("Metal1.drawing", loop)
     if kind == "ptap":
-        canvas.polygon("pSD.drawing", loop.sized(pdk.to_dbu(IMPLANT_ENCLOSURE)))
+        canvas.polygon("pSD.drawing", loop.sized(pdk.to_dbu(least["implant"])))
     else:
-        canvas.polygon("NWell.drawing", loop.sized(pdk.to_dbu(WELL_ENCLOSURE)))
+        canvas.polygon("NWell.drawing", loop.sized(pdk.to_dbu(least["well"])))
 
     # CONTACTS
-    margin = CONT_ENCLOSURE
-    gap = CONT_SPACE + margin
+    contact = cut_rules("Cont")
+    margin = contact.enclosure
+    gap = contact.space + margin
     sides = [
         (outer[0] + margin, outer[1] + margin, outer[2] - margin, inner[1] - margin),
         (outer[0] + margin, inner[3] + margin, outer[2] - margin, outer[3] - margin),
@@ -59,7 +69,7 @@ def ring(around, kind="ptap", net=None, clearance=1.0, width=0.8, name=None):
         (inner[2] + margin, inner[1] + gap, outer[2] - margin, inner[3] - gap),
     ]
     for side in sides:
-        canvas.cuts("Cont.drawing", *side, CONT_SIZE, CONT_SPACE)
+        canvas.cuts("Cont.drawing", *side, contact.size, contact.space)
 
     # TIES TO THE INNER PINS OF THIS NET
     for metal, (x1, y1, x2, y2) in around.pins.get(net, []):
