@@ -4,7 +4,7 @@ WATL := $(PY) -m watl.cli
 GDS := build/gds
 PARTS := build/gds/parts
 
-.PHONY: all setup layout prims cells check-layout signoff test clean
+.PHONY: all setup layout prims cells check-layout wire-r signoff test clean
 
 all: signoff
 
@@ -37,6 +37,10 @@ check-layout: setup
 	$(PY) -m watl.check.centroid $(wildcard $(GDS)/*.gds $(PARTS)/*.gds)
 	$(PY) -m watl.check.rings $(wildcard $(GDS)/*.gds) --parts $(wildcard $(PARTS)/*.gds)
 
+# The bound that stands in for the wire resistance extraction does not give next to an HBT
+wire-r: setup
+	$(PY) -m watl.check.wire_r $(GDS)/gilbert.gds
+
 # SIGN-OFF
 signoff: layout
 	signoff run signoff/prims.toml
@@ -45,6 +49,7 @@ signoff: layout
 test: layout
 	$(PY) -m pytest -q tests
 	$(MAKE) --no-print-directory check-layout
+	$(MAKE) --no-print-directory wire-r
 	signoff run signoff/prims.toml
 	signoff run signoff/mixif.toml
 	@echo "Open items (signoff/pending):"

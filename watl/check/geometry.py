@@ -141,23 +141,21 @@ def moments(region):
     return area, moment_x, moment_y
 
 
-def trace(sheet, seed):
-    """Metal on Metal1 to Metal5 joined to the Metal1 that touches seed, through Via1 to Via4."""
-    metals = [sheet.region(f"{metal}.drawing") for metal in METALS]
-    vias = [sheet.region(f"{via}.drawing") for via in VIAS]
+def trace(sheet, seed, level=0, metals=None, vias=None):
+    """Metal on Metal1 to Metal5 joined to the metal of one level that touches seed, through Via1 to Via4."""
+    metals = metals or [sheet.region(f"{metal}.drawing") for metal in METALS]
+    vias = vias or [sheet.region(f"{via}.drawing") for via in VIAS]
     reached = [pya.Region() for _ in METALS]
-    reached[0] = metals[0].interacting(seed)
+    reached[level] = metals[level].interacting(seed)
     counts = None
     while counts != [region.count() for region in reached]:
         counts = [region.count() for region in reached]
-        for level in range(len(VIAS)):
-            up = vias[level].interacting(reached[level]).interacting(metals[level + 1])
-            reached[level + 1] = metals[level + 1].interacting(up) + reached[level + 1]
-            reached[level + 1].merge()
-        for level in reversed(range(len(VIAS))):
-            down = vias[level].interacting(reached[level + 1]).interacting(metals[level])
-            reached[level] = metals[level].interacting(down) + reached[level]
-            reached[level].merge()
+        for lower in range(len(VIAS)):
+            up = vias[lower].interacting(reached[lower]).interacting(metals[lower + 1])
+            reached[lower + 1] = (metals[lower + 1].interacting(up) + reached[lower + 1]).merged()
+        for lower in reversed(range(len(VIAS))):
+            down = vias[lower].interacting(reached[lower + 1]).interacting(metals[lower])
+            reached[lower] = (metals[lower].interacting(down) + reached[lower]).merged()
     return dict(zip(METALS, reached))
 
 
