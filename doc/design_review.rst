@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan of watl was reviewed three times before any cell was drawn, and a person later read the plan and
-the specification again and filed more cases. This table keeps every finding with the test or run that
-covers it. Where the part is not built yet, the last column names the step of the plan that adds it, and
-the item stays on ``signoff/pending``.
+The plan of watl had one round of review before any cell was drawn, by three reviewers side by side.
+Each read the requirements and the plan and hunted one kind of fault: ordinary operation, limits, errors
+and mode changes, and the budgets. A second reading of the plan and the specification added S1. After
+the gilbert core was drawn, one reviewer read the change to the plan and worked the cases C1 to C5, and
+a probe of our own added M1. A review of what landed with the first layouts (pair, ring and gilbert
+core) asked for five repairs: the wording of this opening, and G1 to G4.
 
-Findings R1 to R9 came from the three reviews, L1 to L5 from fixing the plan against the requirements, and
-S1 from the second reading.
+This table keeps every finding with the test or run that covers it. Where the part is not built yet,
+the last column names the step of the plan that adds it, and the item stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +91,8 @@ S1 from the second reading.
      - medium
      - Faults were locked before the parts they test existed.
      - Each fault is a pending row until its part exists, then a ``[[fault]]`` of ``signoff/mixif.toml``.
-     - ``no_guard_ring`` is planted with the gilbert layout and its ring check. ``quad_nx1``,
-       ``bias_mirror_x2`` and ``out_half`` stay pending.
+     - ``no_guard_ring`` and ``no_guard_ring_unstated`` are planted with the gilbert layout and its ring
+       check. ``quad_nx1``, ``bias_mirror_x2``, ``out_half`` and ``no_startup`` stay pending.
    * - L2
      - high
      - signoff does not judge voltages across devices, and npn13G2 breaks down above 1.6 V collector to
@@ -125,3 +127,72 @@ S1 from the second reading.
        common mode with the operating point.
      - Not built. Rows ``bias_startup_idd`` and ``bias_startup_vcm`` of ``signoff/mixif.toml`` are pending
        until the reference and its ``startup`` bench exist.
+   * - C1
+     - high
+     - A ramp of vdd from discharged nodes starts a reference that has no start-up circuit, because its
+       PMOS gates start at 0 V. Held at 3.3 V from the dead state, the same reference stays off.
+     - The startup bench also starts from the dead state, and the fault ``no_startup`` removes the start-up
+       circuit and must fail the dead-state row.
+     - Not built (the bias cell, step 5). ``mixif:spec:bias_startup_idd`` and
+       ``mixif:spec:bias_startup_vcm`` stay pending, and their reasons name the fault.
+   * - C2
+     - medium
+     - Two emitters at 2.2 mA sit just below the band where fT is at least 90 % of the peak at slow_hot and
+       fast_hot, and a check at the balanced operating point sees half the on-state current.
+     - One Nx=2 unit a quad device, with the current chosen inside the band at every locked corner.
+       ``quad_bias`` steers the LO fully to one side before it reads the density.
+     - Not built (the study and the mixer, steps 3 and 4, ``watl:hand:quad_bias`` pending).
+   * - C3
+     - medium
+     - With two Nx=1 units a quad device, ``quad_nx1`` leaves three units in a row, which ``pair``
+       refuses, so the patched build crashes and counts as no catch.
+     - One Nx=2 unit a device on a 2-D common centroid, so the fault is Nx=2 to Nx=1 on the same pitch.
+     - Not built (the mixer, step 4, ``watl:fault:quad_nx1`` pending).
+   * - C4
+     - medium
+     - Capacitance-only extraction covers every cell with an HBT, so no wire resistance reaches a tile
+       figure, and about 11 Ohm of shared rail uses up the stack's headroom at slow_cold unseen.
+     - An upper bound of every net's series resistance from the drawn tracks and vias stands in, and the
+       ``tool:`` row ``watl:pex:hbt_wire_r`` names the cells it covers.
+     - ``watl.check.wire_r`` with ``tests/test_check_wire_r.py``, and the gilbert's nets in the note
+       *Wiring resistance*. The stack's rails, the driver's nets and the wiring bench come with their
+       layouts (step 8).
+   * - C5
+     - medium
+     - A ``soa`` bench over the conv transient alone misses the start-up dead state, the swing search and
+       the P1dB steps, and V_GD had no row.
+     - Every large-signal bench prints the largest device voltages over its run, V_GD included.
+     - Not built (``watl:check:soa`` pending).
+   * - M1
+     - medium
+     - fT read where \|h21\| crosses 1 lies about 18 % above f times \|h21\| at 20 GHz on this model,
+       which moves the band's lower edge and overstates the hand model's current gain.
+     - fT is f times \|h21\| at 20 GHz with the slope checked there, and the crossing is reported beside it.
+     - Not built (the study, step 3, ``watl:hand:peak_ft`` pending).
+   * - G1
+     - high
+     - The ring check passed a cell whose JSON named no ring, so a gilbert that lost both its ring and
+       its ``require_guard`` line passed ``make check-layout``.
+     - Every npn13G2 of a top cell, found from its TRANS marker and emitter windows in the GDS, must lie
+       in a closed ptap ring tied to vss. A part reports ``no ring required``, never a pass.
+     - ``tests/test_check_rings.py`` and the fault ``no_guard_ring_unstated`` in ``signoff run
+       signoff/mixif.toml``.
+   * - G2
+     - medium
+     - Magic's resistance extraction finds no terminals of npn13G2 and reports 0 resistors, so the
+       gilbert is extracted with capacitance only although the configuration asks for ``rc``.
+     - As C4.
+     - As C4.
+   * - G3
+     - medium
+     - PCell variants kept KLayout's names, so ``npn13G2`` of Nx=2 in one file and of Nx=1 in another
+       merge into one cell when a tile reads both.
+     - Every cell that ``write()`` puts into a GDS is named from its parameters (``npn13G2_nx2``).
+     - ``tests/test_names.py`` reads two pairs of different variants into one layout and counts each
+       unit's emitter windows.
+   * - G4
+     - low
+     - Six via and contact rules were typed into the drawing code, where a kit update would leave them
+       stale.
+     - They are read from the kit's rule table, each via level by its own rules.
+     - ``tests/test_pdk.py`` compares the values the drawing code uses with the kit's table.

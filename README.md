@@ -48,8 +48,17 @@ package with `pip install .` to get `watl` on the path.
 
 ## Layout checks
 
-`make check-layout` holds every built cell to its matched groups (`watl.check.centroid`) and to its
-guard rings (`watl.check.rings`). These are the checks that signoff does not make.
+`make check-layout` runs the checks that signoff does not make on every built cell:
+
+- `watl.check.centroid` holds each cell to the matched groups that its JSON names.
+- `watl.check.rings` finds every npn13G2 of a top cell (`build/gds/`) from the device layers of the GDS
+  and requires a closed ptap ring tied to vss around it, plus any further ring that the JSON names. A
+  part (`build/gds/parts/`) leaves the ptap ring to the cell that places it and is reported as
+  `no ring required` when its JSON names none.
+
+Every failure line of the ring check says "guard ring". `watl.check.wire_r` bounds the series
+resistance of a cell's nets from its drawn tracks and vias, which stands in for the wire resistance that
+extraction does not give next to an HBT (see *Wiring resistance* in `doc/`).
 
 ## Folders
 

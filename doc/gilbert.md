@@ -62,7 +62,9 @@ The same row layout costs about 22 % of a device's fT at typ and 25 % at fast_co
 
 ## Open items
 
-- Magic extracts no wire resistance next to an npn13G2. The resistance of the RF wires (rf_p, em_p,
-  x_p and their partners) is not yet estimated. It will be estimated with the mixer's layout.
+- Magic extracts no wire resistance next to an npn13G2, so the extracted netlist carries capacitance
+  only. An upper bound of each net's series resistance from the drawn tracks and vias stands in (see
+  *Wiring resistance*). Most of it lies in the single cuts where each base strap lands on its 0.3 um
+  base track. No bench adds these resistors to the extracted netlist yet.
 - No bench measures the core alone yet. The conversion gain and compression rows are measured on the
   tile once the mixer is drawn.
