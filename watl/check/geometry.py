@@ -159,6 +159,17 @@ def trace(sheet, seed, level=0, metals=None, vias=None):
     return dict(zip(METALS, reached))
 
 
+def entry_failures(sheet, entries, label, checker):
+    """Failure lines of checker over the JSON entries of one cell; an entry it can't read fails."""
+    failures = []
+    for number, entry in enumerate(entries, 1):
+        try:
+            failures += [f"{sheet.name}: {label}: {line}" for line in checker(sheet, number, entry)]
+        except (CheckError, pdk.KitError) as error:
+            failures.append(f"{sheet.name}: {label}: can't check ({error})")
+    return failures
+
+
 def report(path, require, key, label, summary, noun, checker, nothing):
     """Failure lines and a summary line for the entries of one key of a cell's JSON.
 
@@ -174,12 +185,7 @@ def report(path, require, key, label, summary, noun, checker, nothing):
             if require:
                 raise CheckError(f"the JSON names no {noun}")
             return [], f"{name}: {summary}: {nothing}"
-        failures = []
-        for number, entry in enumerate(entries, 1):
-            try:
-                failures += [f"{name}: {label}: {line}" for line in checker(sheet, number, entry)]
-            except (CheckError, pdk.KitError) as error:
-                failures.append(f"{name}: {label}: can't check ({error})")
+        failures = entry_failures(sheet, entries, label, checker)
     except (CheckError, pdk.KitError) as error:
         return [f"{name}: {label}: can't check ({error})"], f"{name}: {summary}: FAIL, not checked"
     verdict = "FAIL" if failures else "pass"

@@ -29,15 +29,9 @@ def report(path, part=False):
         sheet = geometry.load(path)
         name = sheet.name
         entries = sheet.meta.get("guard", [])
-        failures = []
         devices = [] if part else hbts(sheet)
-        if devices:
-            failures += [f"{name}: {LABEL}: {line}" for line in ring_failures(sheet, "ptap", GROUND, devices)]
-        for number, entry in enumerate(entries, 1):
-            try:
-                failures += [f"{name}: {LABEL}: {line}" for line in check_entry(sheet, number, entry)]
-            except (CheckError, pdk.KitError) as error:
-                failures.append(f"{name}: {LABEL}: can't check ({error})")
+        failures = [f"{name}: {LABEL}: {line}" for line in ring_failures(sheet, "ptap", GROUND, devices)]
+        failures += geometry.entry_failures(sheet, entries, LABEL, check_entry)
     except (CheckError, pdk.KitError) as error:
         return [f"{name}: {LABEL}: can't check ({error})"], f"{name}: rings: FAIL, not checked"
     if not devices and not entries:
