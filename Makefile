@@ -29,6 +29,14 @@ prims: setup
 	$(WATL) prim pair --dev npn13G2 --nx 1 --place AB --dummies 0 --name pair_ab_core --out $(PARTS)
 	$(WATL) prim ring --around $(PARTS)/pair_ab_core.gds --kind ptap --name pair_ab_ptap --out $(PARTS)
 	$(WATL) prim ring --around $(PARTS)/pair_ab_ptap.gds --kind ntap --name ring_double --out $(GDS)
+	$(WATL) prim pair --dev sg13_hv_nmos --place ABBA --dummies 1 --name pair_hvn_abba --out $(GDS)
+	$(WATL) prim pair --dev sg13_hv_pmos --place ABAB --dummies 1 --name pair_hvp_abab --out $(GDS)
+	$(WATL) prim mirror --dev sg13_hv_nmos --ratio 1:4 --centroid --name mirror_n14 --out $(GDS)
+	$(WATL) prim mirror --dev sg13_hv_pmos --ratio 1:3 --centroid --rows 2 --name mirror_p2d --out $(GDS)
+	$(WATL) prim resarray --dev rppd --ratio 1:4 --connect series --name resarray_r14 --out $(GDS)
+	$(WATL) prim resarray --dev rppd --units 8 --connect separate --name resarray_sep8 --out $(GDS)
+	$(WATL) prim caparray --dev cap_cmim --ratio 1:4 --name caparray_c14 --out $(GDS)
+	$(WATL) prim caparray --dev cap_cmim --units 4 --name caparray_c4 --out $(GDS)
 
 cells: setup
 	$(PY) cells/gilbert.py $(GDS)

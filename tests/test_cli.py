@@ -1,6 +1,6 @@
 import pytest
 
-from watl import prims
+from watl import pdk, prims
 from watl.prims import primitive
 
 BAD_PAIR = [
@@ -64,3 +64,33 @@ def test_interrupted_write_keeps_the_previous_output(tmp_path, monkeypatch):
         prims.pair(nx=2, place="ABBA", dummies=1, name="kept").write(tmp_path)
     after = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
     assert after == before
+
+
+BAD_INPUT = [
+    (["mirror", "--ratio", "1:0"], "--ratio", "1 to 8"),
+    (["mirror", "--ratio", "4"], "--ratio", "1 to 8"),
+    (["mirror", "--ratio", "1:x"], "--ratio", "1 to 8"),
+    (["mirror", "--dev", "nokit"], "--dev", "sg13_hv_nmos"),
+    (["mirror", "--dev", "sg13_hv_nmos", "--nwell", "vdd"], "--nwell", "sg13_hv_pmos"),
+    (["pair", "--dev", "sg13_hv_nmos", "--nwell", "vdd"], "--nwell", "sg13_hv_pmos"),
+    (["resarray", "--units", "0"], "--units", "1 to 64"),
+    (["resarray", "--units", "1000000"], "--units", "1 to 64"),
+    (["resarray", "--dev", "nokit"], "--dev", "rppd"),
+    (["caparray", "--dev", "nokit"], "--dev", "cap_cmim"),
+    (["caparray", "--units", "0"], "--units", "1 to 64"),
+]
+
+
+@pytest.mark.parametrize("arguments, argument, allowed", BAD_INPUT, ids=[" ".join(case[0]) for case in BAD_INPUT])
+def test_bad_input_is_refused_on_one_line(watl, tmp_path, arguments, argument, allowed):
+    out = tmp_path / "out"
+    result = watl("prim", *arguments, "--out", str(out))
+    assert_refused(result, argument, allowed, out)
+
+
+@pytest.mark.parametrize("side", ["--w", "--l"])
+def test_capacitor_unit_below_the_kit_minimum_is_refused(watl, tmp_path, side):
+    least = pdk.rule("Mim_a")
+    out = tmp_path / "out"
+    result = watl("prim", "caparray", side, f"{least - 0.01:g}", "--out", str(out))
+    assert_refused(result, side, f"{least:g} um or more", out)

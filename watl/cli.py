@@ -21,6 +21,14 @@ def nx_values(text):
     return values[0] if len(values) == 1 else values
 
 
+def ratio_values(text):
+    try:
+        return tuple(int(part) for part in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a ratio; allowed: two or more whole numbers 1 to 8"
+                                         " such as 1:4") from None
+
+
 def typed(convert, noun):
     def parse(text):
         try:
@@ -28,6 +36,17 @@ def typed(convert, noun):
         except ValueError:
             raise argparse.ArgumentTypeError(f"'{text}' is not {noun}") from None
     return parse
+
+
+def mos_size(command):
+    command.add_argument("--w", type=typed(float, "a number"), help="um of one unit, all fingers")
+    command.add_argument("--l", type=typed(float, "a number"), help="um")
+    command.add_argument("--ng", type=typed(int, "an integer"), help="fingers of one unit")
+
+
+def given(arguments, *names):
+    """The options that were given, so that each function keeps its own defaults."""
+    return {name: getattr(arguments, name) for name in names if getattr(arguments, name) is not None}
 
 
 def parser():
@@ -38,11 +57,46 @@ def parser():
 
     pair = kinds.add_parser("pair", help="two matched devices in one row")
     pair.add_argument("--dev", default="npn13G2")
-    pair.add_argument("--nx", type=nx_values, default=2, help="emitters of one unit, or one value per device (2,1)")
+    pair.add_argument("--nx", type=nx_values, help="emitters of one unit, or one value per device (2,1)")
+    mos_size(pair)
     pair.add_argument("--place", default="ABBA")
-    pair.add_argument("--dummies", type=typed(int, "an integer"), default=1)
+    pair.add_argument("--dummies", type=typed(int, "an integer"))
+    pair.add_argument("--nwell", help="n-well net of a pmos")
     pair.add_argument("--name", default="pair")
     pair.add_argument("--out", default=".")
+
+    mirror = kinds.add_parser("mirror", help="reference and output units of a current mirror")
+    mirror.add_argument("--dev", default="sg13_hv_nmos")
+    mirror.add_argument("--ratio", type=ratio_values, help="reference to outputs, such as 1:4 or 1:4:2")
+    mos_size(mirror)
+    mirror.add_argument("--centroid", action=argparse.BooleanOptionalAction, default=None,
+                        help="units on a common centroid (the default) or side by side")
+    mirror.add_argument("--rows", type=typed(int, "an integer"))
+    mirror.add_argument("--dummies", type=typed(int, "an integer"))
+    mirror.add_argument("--nwell", help="n-well net of a pmos")
+    mirror.add_argument("--name", default="mirror")
+    mirror.add_argument("--out", default=".")
+
+    resarray = kinds.add_parser("resarray", help="a row of resistor units")
+    resarray.add_argument("--dev", default="rppd")
+    resarray.add_argument("--units", type=typed(int, "an integer"))
+    resarray.add_argument("--w", type=typed(float, "a number"), help="um")
+    resarray.add_argument("--l", type=typed(float, "a number"), help="um")
+    resarray.add_argument("--connect", help="separate, series or parallel")
+    resarray.add_argument("--ratio", type=ratio_values, help="two matched values, such as 1:4")
+    resarray.add_argument("--dummies", type=typed(int, "an integer"))
+    resarray.add_argument("--name", default="resarray")
+    resarray.add_argument("--out", default=".")
+
+    caparray = kinds.add_parser("caparray", help="capacitor units on a common centroid")
+    caparray.add_argument("--dev", default="cap_cmim")
+    caparray.add_argument("--units", type=typed(int, "an integer"))
+    caparray.add_argument("--w", type=typed(float, "a number"), help="um")
+    caparray.add_argument("--l", type=typed(float, "a number"), help="um")
+    caparray.add_argument("--ratio", type=ratio_values, help="two matched values, such as 1:4")
+    caparray.add_argument("--dummies", type=typed(int, "an integer"), help="rings of dummy units")
+    caparray.add_argument("--name", default="caparray")
+    caparray.add_argument("--out", default=".")
 
     ring = kinds.add_parser("ring", help="a closed tap ring around a cell")
     ring.add_argument("--around", required=True)
@@ -61,8 +115,17 @@ def main(argv=None):
 
     try:
         if arguments.kind == "pair":
-            made = prims.pair(dev=arguments.dev, nx=arguments.nx, place=arguments.place,
-                              dummies=arguments.dummies, name=arguments.name)
+            made = prims.pair(name=arguments.name, **given(arguments, "dev", "nx", "w", "l", "ng", "place",
+                                                            "dummies", "nwell"))
+        elif arguments.kind == "mirror":
+            made = prims.mirror(name=arguments.name, **given(arguments, "dev", "ratio", "w", "l", "ng", "centroid",
+                                                              "rows", "dummies", "nwell"))
+        elif arguments.kind == "resarray":
+            made = prims.resarray(name=arguments.name, **given(arguments, "dev", "units", "w", "l", "connect",
+                                                                "ratio", "dummies"))
+        elif arguments.kind == "caparray":
+            made = prims.caparray(name=arguments.name, **given(arguments, "dev", "units", "w", "l", "ratio",
+                                                                "dummies"))
         else:
             made = prims.ring(arguments.around, kind=arguments.kind, net=arguments.net, name=arguments.name,
                               clearance=arguments.clearance, width=arguments.width)

@@ -130,6 +130,10 @@ def new_layout():
     layout = pya.Layout()
     layout.dbu = DBU
     layout.technology_name = TECHNOLOGY
+    # The kit's PCells add layers to a layout in the order that this process first met them, and GDS is
+    # written layer by layer, so every kit layer is made here first, in one fixed order.
+    for entry in sorted(set(layers().values())):
+        layout.layer(*entry)
     return layout
 
 

@@ -4,11 +4,13 @@ from fractions import Fraction
 import pya
 
 from .. import pdk
+from . import mos
 from .draw import Canvas, bbox_um, snap
 from .errors import BadArgument
 from .primitive import Primitive
 
 DEVICES = ("npn13G2",)
+MOS_DEFAULTS = {"w": 2.0, "l": 1.0, "ng": 2}
 NX_RANGE = (1, 10)          # the model's valid Nx
 
 TRACK_WIDTH = 0.8
@@ -33,13 +35,18 @@ class Unit:
 
 def check_arguments(dev, nx, place, dummies):
     if dev not in DEVICES:
-        raise BadArgument("--dev", f"'{dev}' is not a device; allowed: {', '.join(DEVICES)}")
+        raise BadArgument("--dev", f"'{dev}' is not a device; allowed: {', '.join(DEVICES + tuple(mos.DEVICES))}")
     counts = nx if isinstance(nx, (tuple, list)) else (nx, nx)
     if len(counts) != 2:
         raise BadArgument("--nx", "give one value for both devices or one per device, such as 2,1")
     for value in counts:
         if isinstance(value, bool) or not isinstance(value, int) or not NX_RANGE[0] <= value <= NX_RANGE[1]:
             raise BadArgument("--nx", f"'{value}' is out of range; allowed: integers {NX_RANGE[0]} to {NX_RANGE[1]}")
+    check_place(place, dummies)
+    return tuple(counts)
+
+
+def check_place(place, dummies):
     if not isinstance(place, str) or set(place) != {"A", "B"} or place.count("A") != place.count("B"):
         raise BadArgument("--place", f"'{place}' is not a placement; allowed: letters A and B in equal counts,"
                           " such as AB, ABBA or ABAB")
@@ -48,7 +55,6 @@ def check_arguments(dev, nx, place, dummies):
                           " allowed: equal centroids (ABBA) or one pitch apart (AB, ABAB)")
     if isinstance(dummies, bool) or not isinstance(dummies, int) or not 0 <= dummies <= 8:
         raise BadArgument("--dummies", f"'{dummies}' is out of range; allowed: integers 0 to 8")
-    return tuple(counts)
 
 
 def offset_in_pitches(place):
@@ -89,14 +95,23 @@ def unit(layout, dev, nx):
     return Unit(cell, nx, bbox_um(cell), sum(xs) / len(xs), terminals)
 
 
-def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair", nets=None, devices=("XQA", "XQB"),
-         dummy_name="XQDUM", vss="vss", layout=None, near=None):
+def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair", nets=None, devices=None, dummy_name=None,
+         vss="vss", layout=None, near=None, w=None, l=None, ng=None, nwell=None):
     """Two matched devices in one row, units placed by the letters of `place`, dummies at both ends.
 
     `near` lists nets whose tracks go next to the row ahead of the default order, which lets a cell of
-    several rows give each net of a differential pair the near track once.
+    several rows give each net of a differential pair the near track once. w, l and ng size one unit of
+    an HV MOS (w over all its fingers), and `nwell` names the n-well net of a pmos.
     """
+    if dev in mos.DEVICES:
+        return mos_pair(dev, nx, place, dummies, name, nets, devices, dummy_name, vss, layout, near, w, l, ng, nwell)
+    for argument, value in (("--w", w), ("--l", l), ("--ng", ng), ("--nwell", nwell)):
+        if value is not None and dev in DEVICES:
+            raise BadArgument(argument, f"'{value}' does not apply to {dev}; allowed: only with"
+                                        f" {' or '.join(mos.DEVICES)}")
     counts = check_arguments(dev, nx, place, dummies)
+    devices = devices or ("XQA", "XQB")
+    dummy_name = dummy_name or "XQDUM"
     nets = nets or {"A": ("c_a", "b_a", "e_a"), "B": ("c_b", "b_b", "e_b")}
     layout = layout or pdk.new_layout()
     cell = layout.create_cell(name)
@@ -170,6 +185,42 @@ def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair", nets=None, d
                "layer": "EmWind.drawing", "nx": list(counts)}]
     return Primitive(name=name, layout=layout, cell=cell, ports=ports, devices=lines, pins=pins, units=units,
                      groups=groups)
+
+
+def mos_pair(dev, nx, place, dummies, name, nets, devices, dummy_name, vss, layout, near, w, l, ng, nwell):
+    """An HV MOS pair in one row inside its own tap ring; the body is vss for an nmos and `nwell` for a pmos."""
+    if nx != 2:
+        raise BadArgument("--nx", f"'{nx}' does not apply to {dev}; allowed: only with {', '.join(DEVICES)}")
+    if nwell is not None and dev != "sg13_hv_pmos":
+        raise BadArgument("--nwell", f"'{nwell}' is a pmos-only option on an nmos; allowed: only with sg13_hv_pmos")
+    sizes = {key: MOS_DEFAULTS[key] if value is None else value for key, value in (("w", w), ("l", l), ("ng", ng))}
+    w, l, ng = mos.check_size(dev, sizes["w"], sizes["l"], sizes["ng"])
+    check_place(place, dummies)
+    body = (nwell or "vdd") if dev == "sg13_hv_pmos" else vss
+    nets = nets or {"A": ("d_a", "g_a", "s_a"), "B": ("d_b", "g_b", "s_b")}
+    devices = devices or ("XMA", "XMB")
+    dummy_name = dummy_name or "XMDUM"
+    layout = layout or pdk.new_layout()
+    cell = layout.create_cell(name)
+
+    shape = mos.unit(layout, dev, w, l, ng)
+    roles = {letter: mos.Role(device, *nets[letter]) for letter, device in zip("AB", devices)}
+    dummy = mos.Role(dummy_name, body, body, body)
+    grid = [[None] * dummies + list(place) + [None] * dummies]
+    drawn = mos.array(layout, cell, dev, shape, grid, roles, dummy, body, near=near)
+
+    # NETLIST
+    lines = [mos.card(roles[letter], body, dev, w, l, ng, place.count(letter)) for letter in "AB"]
+    if dummies:
+        lines.append(mos.card(dummy, body, dev, w, l, ng, 2 * dummies))
+    ports = list(dict.fromkeys([*nets["A"], *nets["B"], body]))
+    rule = "centroid" if offset_in_pitches(place) == 0 else "offset"
+    groups = [{"devices": list(devices), "place": place, "rule": rule, "pitch": drawn.pitch,
+               "layer": "GatPoly.drawing"}]
+    made = Primitive(name=name, layout=layout, cell=cell, ports=ports, devices=lines, pins=drawn.pins,
+                     units=drawn.units, groups=groups)
+    made.require_guard("ntap" if dev == "sg13_hv_pmos" else "ptap", body)
+    return made
 
 
 def _strap(canvas, terminal, tracks, names):

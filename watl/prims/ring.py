@@ -49,27 +49,7 @@ def ring(around, kind="ptap", net=None, clearance=1.0, width=0.8, name=None):
         raise BadArgument("--around", f"'{around.name}' is empty; allowed: a cell with shapes")
     inner = [snap(left - clearance), snap(bottom - clearance), snap(right + clearance), snap(top + clearance)]
     outer = [snap(inner[0] - width), snap(inner[1] - width), snap(inner[2] + width), snap(inner[3] + width)]
-    loop = pya.Region(box(*outer)) - pya.Region(box(*inner))
-
-    canvas.polygon("Activ.drawing", loop)
-    canvas.polygon("Metal1.drawing", loop)
-    if kind == "ptap":
-        canvas.polygon("pSD.drawing", loop.sized(pdk.to_dbu(least["implant"])))
-    else:
-        canvas.polygon("NWell.drawing", loop.sized(pdk.to_dbu(least["well"])))
-
-    # CONTACTS
-    contact = cut_rules("Cont")
-    margin = contact.enclosure
-    gap = contact.space + margin
-    sides = [
-        (outer[0] + margin, outer[1] + margin, outer[2] - margin, inner[1] - margin),
-        (outer[0] + margin, inner[3] + margin, outer[2] - margin, outer[3] - margin),
-        (outer[0] + margin, inner[1] + gap, inner[0] - margin, inner[3] - gap),
-        (inner[2] + margin, inner[1] + gap, outer[2] - margin, inner[3] - gap),
-    ]
-    for side in sides:
-        canvas.cuts("Cont.drawing", *side, contact.size, contact.space)
+    tap_loop(canvas, inner, outer, kind)
 
     # TIES TO THE INNER PINS OF THIS NET
     for metal, (x1, y1, x2, y2) in around.pins.get(net, []):
@@ -88,3 +68,28 @@ def ring(around, kind="ptap", net=None, clearance=1.0, width=0.8, name=None):
                        groups=list(around.groups), guard=list(around.guard))
     result.require_guard(kind, net)
     return result
+
+
+def tap_loop(canvas, inner, outer, kind, well=True):
+    """Contacted tap diffusion and Metal1 between two boxes, with its implant, or its NWell if `well`."""
+    least = limits()
+    loop = pya.Region(box(*outer)) - pya.Region(box(*inner))
+    canvas.polygon("Activ.drawing", loop)
+    canvas.polygon("Metal1.drawing", loop)
+    if kind == "ptap":
+        canvas.polygon("pSD.drawing", loop.sized(pdk.to_dbu(least["implant"])))
+    elif well:
+        canvas.polygon("NWell.drawing", loop.sized(pdk.to_dbu(least["well"])))
+
+    # CONTACTS
+    contact = cut_rules("Cont")
+    margin = contact.enclosure
+    gap = contact.space + margin
+    sides = [
+        (outer[0] + margin, outer[1] + margin, outer[2] - margin, inner[1] - margin),
+        (outer[0] + margin, inner[3] + margin, outer[2] - margin, outer[3] - margin),
+        (outer[0] + margin, inner[1] + gap, inner[0] - margin, inner[3] - gap),
+        (inner[2] + margin, inner[1] + gap, outer[2] - margin, inner[3] - gap),
+    ]
+    for side in sides:
+        canvas.cuts("Cont.drawing", *side, contact.size, contact.space)

@@ -1,0 +1,57 @@
+import math
+from fractions import Fraction
+
+from .errors import BadArgument
+
+RATIO_TERM = (1, 8)
+UNITS = (1, 64)
+GRID = 0.005
+
+
+def whole(argument, value, least, most):
+    if isinstance(value, bool) or not isinstance(value, int) or not least <= value <= most:
+        raise BadArgument(argument, f"'{value}' is out of range; allowed: whole numbers {least} to {most}")
+    return value
+
+
+def spelled(ratio):
+    return ":".join(str(term) for term in ratio)
+
+
+def ratio(value, more=False):
+    """The terms of a ratio; two of them, or two or more with `more`."""
+    count = "two or more" if more else "two"
+    allowed = f"allowed: {count} whole numbers {RATIO_TERM[0]} to {RATIO_TERM[1]} such as 1:4"
+    if not isinstance(value, (tuple, list)):
+        raise BadArgument("--ratio", f"'{value}' is not a ratio; {allowed}")
+    if len(value) < 2 or (len(value) > 2 and not more):
+        raise BadArgument("--ratio", f"'{spelled(value)}' does not give {count} values; {allowed}")
+    for term in value:
+        if isinstance(term, bool) or not isinstance(term, int) or not RATIO_TERM[0] <= term <= RATIO_TERM[1]:
+            raise BadArgument("--ratio", f"'{spelled(value)}' has a term out of range; {allowed}")
+    return tuple(value)
+
+
+def units(value, terms):
+    """The unit count, which must add up to the ratio's terms where a ratio is given."""
+    if value is not None:
+        whole("--units", value, *UNITS)
+    if terms is not None and value is not None and value != sum(terms):
+        raise BadArgument("--units", f"'{value}' disagrees with the ratio {spelled(terms)}; allowed: {sum(terms)}"
+                          " or leave it out")
+    return value
+
+
+def size(argument, value, least, largest=None):
+    """A drawn size in um, at least the kit's minimum and on the 5 nm grid."""
+    span = f"{least:g} to {largest:g} um" if largest else f"{least:g} um or more"
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BadArgument(argument, f"'{value}' is not a size; allowed: {span}")
+    if not value >= least:
+        raise BadArgument(argument, f"'{value}' is below the kit's minimum; allowed: {span}")
+    if largest and value > largest:
+        raise BadArgument(argument, f"'{value}' is too large; allowed: {span}")
+    if Fraction(str(value)) / Fraction(str(GRID)) % 1:
+        raise BadArgument(argument, f"'{value}' is off the {GRID * 1000:g} nm grid; allowed: multiples of {GRID} um"
+                          f" from {least:g} um")
+    return value

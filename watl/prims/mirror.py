@@ -1,0 +1,79 @@
+from math import ceil
+
+from .. import pdk
+from . import arguments, mos
+from .errors import BadArgument
+from .placement import PlacementError, common_centroid, pattern
+from .primitive import Primitive
+
+ROWS = (1, 4)
+REFERENCE = "XMREF"
+DUMMY = "XMDUM"
+
+
+def mirror(dev="sg13_hv_nmos", ratio=(1, 4), w=2.0, l=1.0, ng=2, centroid=True, rows=1, dummies=1, name="mirror",
+           nwell=None, layout=None):
+    """A current mirror of equal units: the diode-connected reference, then one output per further ratio term.
+
+    With `centroid` the units lie on a common centroid over `rows` rows. Where two terms are odd no such
+    grid exists, so every count is doubled and the netlist gives each device twice the units (1:3 is
+    drawn as m=2 and m=6). Without it the reference units come first and each output's follow. Every row
+    has `dummies` dummy units at both ends, and a tap ring encloses the array.
+    """
+    if dev not in mos.DEVICES:
+        raise BadArgument("--dev", f"'{dev}' is not a device for a mirror; allowed: {', '.join(mos.DEVICES)}")
+    terms = arguments.ratio(ratio, more=True)
+    w, l, ng = mos.check_size(dev, w, l, ng)
+    if not isinstance(centroid, bool):
+        raise BadArgument("--centroid", f"'{centroid}' is not a choice; allowed: True or False")
+    arguments.whole("--rows", rows, *ROWS)
+    arguments.whole("--dummies", dummies, 0, 8)
+    pmos = dev == "sg13_hv_pmos"
+    if nwell is not None and not pmos:
+        raise BadArgument("--nwell", f"'{nwell}' is a pmos-only option on an nmos; allowed: only with sg13_hv_pmos")
+    if nwell is not None and (not isinstance(nwell, str) or not nwell.isidentifier()):
+        raise BadArgument("--nwell", f"'{nwell}' is not a net name; allowed: letters, digits and _ such as vdd")
+
+    # PLACEMENT
+    counts = list(terms)
+    if centroid:
+        try:
+            grid = common_centroid(counts, rows)
+        except PlacementError:
+            counts = [2 * count for count in counts]
+            grid = common_centroid(counts, rows)
+    else:
+        order = [index for index, count in enumerate(counts) for _ in range(count)]
+        columns = ceil(len(order) / rows)
+        order += [None] * (rows * columns - len(order))
+        grid = [order[row * columns:(row + 1) * columns] for row in range(rows)]
+
+    # NETS
+    rail = "vdd" if pmos else "vss"
+    body = (nwell or rail) if pmos else rail
+    outputs = ["out"] if len(terms) == 2 else [f"out{number}" for number in range(1, len(terms))]
+    names = [REFERENCE] + (["XMOUT"] if len(terms) == 2 else [f"XMOUT{number}" for number in range(1, len(terms))])
+    roles = {0: mos.Role(REFERENCE, "ref", "ref", rail)}
+    roles.update({index: mos.Role(names[index], outputs[index - 1], "ref", rail) for index in range(1, len(terms))})
+    dummy = mos.Role(DUMMY, rail, rail, rail)
+
+    layout = layout or pdk.new_layout()
+    cell = layout.create_cell(name)
+    shape = mos.unit(layout, dev, w, l, ng)
+    padded = [[None] * dummies + row + [None] * dummies for row in grid]
+    drawn = mos.array(layout, cell, dev, shape, padded, roles, dummy, body)
+
+    # NETLIST
+    lines = [mos.card(roles[index], body, dev, w, l, ng, counts[index]) for index in range(len(terms))]
+    spare = sum(row.count(None) for row in padded)
+    if spare:
+        lines.append(mos.card(dummy, body, dev, w, l, ng, spare))
+    ports = list(dict.fromkeys(["ref", *outputs, rail, body]))
+    groups = []
+    if centroid:
+        groups.append({"devices": names, "place": pattern(grid), "rule": "centroid", "pitch": drawn.pitch,
+                       "layer": "GatPoly.drawing", "units": counts})
+    made = Primitive(name=name, layout=layout, cell=cell, ports=ports, devices=lines, pins=drawn.pins,
+                     units=drawn.units, groups=groups)
+    made.require_guard("ntap" if pmos else "ptap", body)
+    return made
