@@ -4,7 +4,7 @@ WATL := $(PY) -m watl.cli
 GDS := build/gds
 PARTS := build/gds/parts
 
-.PHONY: all setup layout prims cells check-layout wire-r signoff test clean
+.PHONY: all setup layout prims cells figures check-layout wire-r signoff test clean
 
 all: signoff
 
@@ -40,6 +40,10 @@ prims: setup
 
 cells: setup
 	$(PY) cells/gilbert.py $(GDS)
+
+# The PNGs of the page Primitives, committed with this generator
+figures: setup
+	$(PY) doc/figures.py
 
 check-layout: setup
 	$(PY) -m watl.check.centroid $(wildcard $(GDS)/*.gds $(PARTS)/*.gds)

@@ -6,7 +6,8 @@ Each read the requirements and the plan and hunted one kind of fault: ordinary o
 and mode changes, and the budgets. A second reading of the plan and the specification added S1. After
 the gilbert core was drawn, one reviewer read the change to the plan and worked the cases C1 to C5, and
 a probe of our own added M1. A review of what landed with the first layouts (pair, ring and gilbert
-core) asked for five repairs: the wording of this opening, and G1 to G4.
+core) asked for five repairs: the wording of this opening, and G1 to G4. P1 was found while the mirror
+was drawn.
 
 This table keeps every finding with the test or run that covers it. Where the part is not built yet,
 the last column names the step of the plan that adds it, and the item stays on ``signoff/pending``.
@@ -58,7 +59,10 @@ the last column names the step of the plan that adds it, and the item stays on `
      - Equal centroids only for ABBA and 2-D common centroid. AB and ABAB need equal counts, equal pitch
        and an offset of exactly one pitch.
      - ``watl.check.centroid`` with its tests in ``tests/test_check_centroid.py``, run on every built cell
-       by ``make check-layout``.
+       by ``make check-layout``. The mirror, the resistor array and the capacitor array place their units
+       through ``watl.prims.placement`` (``tests/test_placement.py``), and their own tests move one unit
+       just past 5 nm and expect a failure (``tests/test_mirror.py``, ``tests/test_pair_mos.py`` for ABBA
+       and ABAB, ``tests/test_resarray.py``, ``tests/test_caparray.py``).
    * - R6
      - medium
      - Scored at typ on the schematic, the optimiser's best point sits on the bandwidth and phase-margin
@@ -196,3 +200,11 @@ the last column names the step of the plan that adds it, and the item stays on `
        stale.
      - They are read from the kit's rule table, each via level by its own rules.
      - ``tests/test_pdk.py`` compares the values the drawing code uses with the kit's table.
+   * - P1
+     - medium
+     - The kit's PCells add layers to a layout in the order that the process first meets them, and GDS is
+       written layer by layer. An npn13G2 pair drawn after a mirror and a capacitor array in one process came out
+       with other bytes than the same pair drawn alone.
+     - ``watl.pdk.new_layout`` makes every layer of the kit's layer table first, in one fixed order.
+     - ``tests/test_determinism.py`` draws five primitives each in its own process and all in one, in
+       reverse order, and compares the bytes.

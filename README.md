@@ -36,12 +36,17 @@ failed is on the list of open items in `signoff/pending`, which `make test` prin
 | command | result |
 |---|---|
 | `watl prim pair --dev npn13G2 --nx 2 --place ABBA --dummies 1` | two matched devices in one row, dummies at both ends |
+| `watl prim pair --dev sg13_hv_nmos --w 2 --l 1 --ng 2 --place ABAB` | the same for HV MOS, inside its own tap ring |
+| `watl prim mirror --dev sg13_hv_nmos --ratio 1:4 --centroid` | reference and output units on a common centroid, in one row or on `--rows` |
+| `watl prim resarray --dev rppd --units 8 --connect separate` | rppd units with dummies, separate, in series or in parallel, or two values by `--ratio` |
+| `watl prim caparray --dev cap_cmim --ratio 1:4` | cap_cmim units on a common centroid inside a ring of dummies |
 | `watl prim ring --around cell.gds --kind ptap` | a closed tap ring around the top cell of a GDS file |
 
 Each command writes `NAME.gds`, `NAME.spice` and `NAME.json` (the matched groups and guard rings that
-the layout checks read) into `--out`. In Python, `watl.prims.pair()` and `watl.prims.ring()` return a
-`Primitive` whose `.write(folder)` does the same. `--nx` sets the emitters of one unit, or one value per
-device such as `--nx 2,1`. Bad input is refused on one line with exit status 2, and nothing is written.
+the layout checks read) into `--out`. In Python, `watl.prims.pair()`, `mirror()`, `resarray()`,
+`caparray()` and `ring()` take the same arguments and return a `Primitive` whose `.write(folder)` does
+the same. Bad input is refused on one line with exit status 2, and nothing is written. The page
+*Primitives* in `doc/` shows each call with its layout (`make figures` draws the PNGs).
 
 Run the command line from a checkout as `PYTHONPATH=. build/venv/bin/python -m watl.cli`, or install the
 package with `pip install .` to get `watl` on the path.

@@ -1,0 +1,157 @@
+# Primitives
+
+Every primitive is a function of `watl.prims` that returns a `Primitive`: the layout cell, its netlist
+and its matched groups. `.write(folder)` writes `NAME.gds`, `NAME.spice` and `NAME.json`, and leaves the
+previous files in place until all three are complete. `watl prim KIND` on the command line calls the
+same function with the same arguments. The same arguments always give the same GDS, byte for byte.
+
+```python
+from watl import prims
+
+mirror = prims.mirror(dev="sg13_hv_nmos", ratio=(1, 4), centroid=True, name="bias_n")
+mirror.write("build/gds")        # bias_n.gds, bias_n.spice, bias_n.json
+print(mirror.netlist())
+```
+
+The netlist gives each device as LVS merges it, so parallel units become `m` and shorted dummies are a
+line of their own tied to the body net. The JSON holds the ports, the footprint of every unit and the
+matched groups that `watl.check.centroid` reads back from the GDS.
+
+Bad input is refused before anything is drawn. The message names the argument and the values it
+allows, and the command line prints it on one line and exits with status 2.
+
+```
+$ watl prim mirror --ratio 1:0
+watl: --ratio: '1:0' has a term out of range; allowed: two or more whole numbers 1 to 8 such as 1:4
+```
+
+The layouts below are drawn by KLayout from the calls shown (`make figures`).
+
+## Common centroid
+
+Matched units are placed point-symmetric about the centre of their row or grid, so the centroids of
+every device agree in x and y. A device with an odd count must take the centre slot, so two odd counts
+cannot share one centroid. Every count is then doubled and the netlist says so (a 1:3 mirror is written
+with m=2 and m=6). Slot pairs are filled from the centre outwards, with each device spread evenly along
+that order, which gives BBABB for 1:4 and ABABABAB over BABABABA for 8:8 on two rows.
+
+## Pair
+
+```python
+prims.pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair_npn")
+prims.pair(dev="sg13_hv_nmos", w=2.0, l=1.0, ng=2, place="ABBA", dummies=1, name="pair_hvn")
+```
+
+![npn13G2 pair, ABBA](img/pair_npn.png)
+
+![sg13_hv_nmos pair, ABBA](img/pair_hvn.png)
+
+Two devices in one row, their units in the order of `place` (AB, ABBA, ABAB) with `dummies` units at
+both ends. For npn13G2, `nx` sets the emitters of one unit, and one value per device such as `nx=(2, 1)`
+draws the smaller unit on the larger unit's pitch. For `sg13_hv_nmos` and `sg13_hv_pmos`, `w` is the
+width of one unit over all its `ng` fingers and `l` the channel length, all in um. The kit's least finger
+width and length are read from its PCells.
+
+The MOS units have their fingers joined by a contacted poly bar above the diffusion and strapped in
+Metal1, so the gate poly of a unit stays inside its footprint. Drains and gates go up to Metal3 tracks
+above the row and sources down to tracks below it. Every MOS pair and mirror draws its own closed tap
+ring: ptap to `vss` for an nmos, ntap to `nwell` (default `vdd`) for a pmos. The units share one
+thick-oxide region, and pmos units one NWell. `nwell` on an nmos is refused. An npn13G2 pair leaves its ptap ring to the
+cell that places it (`prims.ring`).
+
+| device | ports | netlist of ABBA |
+|---|---|---|
+| npn13G2 | c_a b_a e_a c_b b_b e_b vss | `XQA c_a b_a e_a vss npn13G2 Nx=2 m=2` |
+| sg13_hv_nmos | d_a g_a s_a d_b g_b s_b vss | `XMA d_a g_a s_a vss sg13_hv_nmos w=2u l=1u ng=2 m=2` |
+| sg13_hv_pmos | d_a g_a s_a d_b g_b s_b vdd | `XMA d_a g_a s_a vdd sg13_hv_pmos w=2u l=1u ng=2 m=2` |
+
+## Mirror
+
+```python
+prims.mirror(dev="sg13_hv_nmos", ratio=(1, 4), centroid=True, name="mirror_row")
+prims.mirror(dev="sg13_hv_pmos", ratio=(1, 3), rows=2, name="mirror_2d")
+```
+
+![sg13_hv_nmos mirror 1:4 in one row](img/mirror_row.png)
+
+![sg13_hv_pmos mirror 1:3 on two rows, drawn as 2:6](img/mirror_2d.png)
+
+Units of one size (`w`, `l`, `ng`, default 2 um, 1 um and 2 fingers). The reference `ref` is
+diode-connected and drives every gate. A ratio of two terms gives one output `out`, and more terms give
+`out1`, `out2` and so on (1:4:2). The units lie on a common centroid over `rows` rows (1 to 4), with
+`dummies` units at both ends of each row. With `centroid=False` the reference units come first and the
+outputs follow. Sources go to `vss` (nmos) or `vdd` (pmos).
+
+## Resistor array
+
+```python
+prims.resarray(dev="rppd", ratio=(1, 4), connect="series", name="resarray")
+```
+
+![rppd array 1:4 in series](img/resarray.png)
+
+rppd units of one size (`w` 1 um and `l` 2 um by default) in one row, with `dummies` units at both ends
+and a ptap strip below the row that ties the substrate and the dummies to `vss`. The unit pitch is the
+largest spacing that the kit's rules ask between rppd bodies and their implants. Each unit end is
+strapped through the same via array to a Metal2 track, so every unit carries the same wiring.
+
+| connect | ports | use |
+|---|---|---|
+| separate | r1_p r1_n ... r8_p r8_n vss | units matched one against another |
+| series, parallel | p n vss | one value |
+| series or parallel with `ratio` | ra_p ra_n rb_p rb_n vss | two values interdigitated on a common centroid |
+
+Series units are written one line each with their inner nodes (rb_1, rb_2 ...), so that a simulation of
+the schematic keeps the end resistance of every unit. LVS merges them as it merges the layout.
+
+## Capacitor array
+
+```python
+prims.caparray(dev="cap_cmim", w=5.0, l=5.0, ratio=(1, 4), name="caparray")
+```
+
+![cap_cmim array 1:4 with a ring of dummies](img/caparray.png)
+
+cap_cmim units on a grid with a ring of `dummies` dummy units around it, both plates of every dummy tied
+to `vss`. Every column holds units of one device only, and the columns are ordered on a common centroid.
+One value (`units`, ports top bot vss) or two matched values (`ratio`, ports top_a top_b bot vss)
+share one Metal5 bottom plate. Each column has one identical TopMetal2 lead to its bus, north for A and
+south for B, and vss fences run between the columns, so that neighbouring leads of one net do not hide
+part of each other's fringe. A unit below the
+kit's least MIM width (rule Mim_a) or area (Mim_f) is refused.
+
+Note that the top buses lie under the vss TopMetal1 sheet, so a parent cell reaches them from below.
+
+## Ring
+
+```python
+prims.ring(prims.pair(nx=1, place="AB", dummies=0, name="pair_ab"), kind="ptap")
+```
+
+![ptap ring around an npn13G2 pair](img/ring.png)
+
+A closed ring of contacted tap diffusion and Metal1 around a `Primitive` or the top cell of a GDS file,
+tied on the right and left to the inner pins of its net. The JSON records the ring, and
+`watl.check.rings` holds it to the devices that it must enclose.
+
+## Test instances
+
+Each primitive has test instances in the primitive sign-off, each with a bench that measures what the
+layout costs after extraction. The figures below are the worst over typ, slow_hot and fast_cold, from
+`signoff run signoff/prims.toml` at db30595 (SIGNOFF PASS). The same benches on the schematics
+(`signoff sim signoff/prims.toml BENCH --schematic` at db30595) read within 3e-6 % of zero.
+
+| cell | call | figure | limit | worst |
+|---|---|---|---|---|
+| pair_hvn_abba | `pair --dev sg13_hv_nmos --place ABBA` | drain current B over A, 10 uA | within 0.5 % | -0.0025 % |
+| pair_hvp_abab | `pair --dev sg13_hv_pmos --place ABAB` | drain current B over A, 10 uA | within 0.5 % | +0.0009 % |
+| mirror_n14 | `mirror --dev sg13_hv_nmos --ratio 1:4` | output over 4 times reference, 2 uA | within 1 % | -0.0041 % |
+| mirror_p2d | `mirror --dev sg13_hv_pmos --ratio 1:3 --rows 2` | output over 3 times reference, 1 uA | within 1 % | -0.0006 % |
+| resarray_r14 | `resarray --ratio 1:4 --connect series` | R_b over 4 R_a | within 0.5 % | -0.00006 % |
+| resarray_sep8 | `resarray --units 8 --connect separate` | spread of the eight units | 0.5 % or less | 2e-13 % |
+| caparray_c14 | `caparray --ratio 1:4` | C_b over 4 C_a | within 1 % | -0.016 % |
+
+Each output is held at the reference's own V_DS, so that channel-length modulation cancels and the
+figure is the layout's alone. No mismatch is simulated in these rows. The extracted wiring adds about
+6 ohm to each 584 ohm rppd unit and about 7.6 fF to each 38.3 fF cap_cmim unit at typ, in the same
+proportion on both sides of each ratio.
