@@ -1,4 +1,5 @@
 import math
+from decimal import Decimal
 from fractions import Fraction
 
 from .errors import BadArgument
@@ -55,3 +56,8 @@ def size(argument, value, least, largest=None):
         raise BadArgument(argument, f"'{value}' is off the {GRID * 1000:g} nm grid; allowed: multiples of {GRID} um"
                           f" from {least:g} um")
     return value
+
+
+def length(value):
+    """A length in um as the netlist and the kit's PCells take it, such as 2u or 0.45u."""
+    return f"{Decimal(str(value)).normalize():f}u"

@@ -121,7 +121,7 @@ def caparray(dev="cap_cmim", w=5.0, l=5.0, units=None, ratio=None, dummies=1, na
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
 
-    unit = pdk.pcell(layout, DEVICES[dev], w=f"{w:g}u", l=f"{l:g}u")
+    unit = pdk.pcell(layout, DEVICES[dev], w=arguments.length(w), l=arguments.length(l))
     found = pya.Region(unit.begin_shapes_rec(layout.layer(*pdk.layer("TopMetal1.drawing")))).bbox()
     if found.empty():
         raise pdk.KitError(f"the kit's {DEVICES[dev]} PCell drew no top plate")
@@ -253,7 +253,7 @@ def caparray(dev="cap_cmim", w=5.0, l=5.0, units=None, ratio=None, dummies=1, na
                         tv2_space)
 
     # NETLIST
-    size = f"w={w:g}u l={l:g}u"
+    size = f"w={arguments.length(w)} l={arguments.length(l)}"
     tops = ["top"] if len(counts) == 1 else ["top_a", "top_b"]
     lines = [f"{device} {top} bot {dev} {size} m={count * factor}"
              for device, top, count in zip(names, tops, counts)]

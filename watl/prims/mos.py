@@ -5,6 +5,7 @@ from decimal import Decimal
 import pya
 
 from .. import pdk
+from .arguments import length
 from .draw import Canvas, box, cut_rules, snap
 from .errors import BadArgument
 from .ring import limits as tap_limits, tap_loop
@@ -100,20 +101,15 @@ def microns(text):
     return round(float(text[:-1]) * scale, 6)
 
 
-def spelled(value):
-    """A length for a netlist or a PCell parameter, such as 2u or 0.45u."""
-    return f"{Decimal(str(value)).normalize():f}u"
-
-
 def card(role, body, dev, w, l, ng, count):
-    return (f"{role.device} {role.drain} {role.gate} {role.source} {body} {dev} w={spelled(w)} l={spelled(l)}"
+    return (f"{role.device} {role.drain} {role.gate} {role.source} {body} {dev} w={length(w)} l={length(l)}"
             f" ng={ng} m={count}")
 
 
 # THE UNIT
 
 def unit(layout, dev, w, l, ng):
-    cell = pdk.pcell(layout, DEVICES[dev], w=spelled(w), l=spelled(l), ng=ng)
+    cell = pdk.pcell(layout, DEVICES[dev], w=length(w), l=length(l), ng=ng)
 
     def boxes(name):
         region = pya.Region(cell.begin_shapes_rec(layout.layer(*pdk.layer(name))))

@@ -62,12 +62,8 @@ def check_arguments(dev, units, w, l, connect, ratio, dummies):
     return [1] * units if connect == "separate" else [units]
 
 
-def size(value):
-    return f"{value:g}u"
-
-
 def unit(layout, dev, w, l):
-    cell = pdk.pcell(layout, dev, w=size(w), l=size(l), b=0)
+    cell = pdk.pcell(layout, dev, w=arguments.length(w), l=arguments.length(l), b=0)
     pads = pya.Region(cell.begin_shapes_rec(layout.layer(*pdk.layer("Metal1.pin")))).merged()
     boxes = sorted((polygon.bbox() for polygon in pads.each()), key=lambda found: found.bottom)
     if len(boxes) != 2:
@@ -124,14 +120,14 @@ def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=Non
             for step, slot in enumerate(resistor.slots):
                 first, second = nodes[step], nodes[step + 1]
                 top[slot], bottom[slot] = (first, second) if step % 2 == 0 else (second, first)
-                lines.append(f"{resistor.name}{step + 1} {first} {second} {vss} {dev} w={size(w)} l={size(l)} b=0 m=1")
+                lines.append(f"{resistor.name}{step + 1} {first} {second} {vss} {dev} w={arguments.length(w)} l={arguments.length(l)} b=0 m=1")
         else:
             for slot in resistor.slots:
                 top[slot], bottom[slot] = p, n
-            lines.append(f"{resistor.name} {p} {n} {vss} {dev} w={size(w)} l={size(l)} b=0 m={len(resistor.slots)}")
+            lines.append(f"{resistor.name} {p} {n} {vss} {dev} w={arguments.length(w)} l={arguments.length(l)} b=0 m={len(resistor.slots)}")
     dummy_count = order.count(None)
     if dummy_count:
-        lines.append(f"XRDUM {vss} {vss} {vss} {dev} w={size(w)} l={size(l)} b=0 m={dummy_count}")
+        lines.append(f"XRDUM {vss} {vss} {vss} {dev} w={arguments.length(w)} l={arguments.length(l)} b=0 m={dummy_count}")
 
     # UNITS
     cell = layout.create_cell(name)
