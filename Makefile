@@ -4,7 +4,7 @@ WATL := $(PY) -m watl.cli
 GDS := build/gds
 PARTS := build/gds/parts
 
-.PHONY: all setup layout prims cells figures check-layout wire-r signoff test clean
+.PHONY: all setup layout prims cells figures check-layout wire-r study peak-ft hbt-model signoff test clean
 
 all: signoff
 
@@ -53,6 +53,20 @@ check-layout: setup
 wire-r: setup
 	$(PY) -m watl.check.wire_r $(GDS)/gilbert.gds
 
+# THE HBT STUDY
+# Both write reports into runs/ that are committed; make test regenerates them and fails on any difference.
+STUDY := runs/peak-ft.md runs/peak-ft.json runs/peak-ft.svg runs/hbt-model.md
+
+study:
+	$(MAKE) --no-print-directory peak-ft
+	$(MAKE) --no-print-directory hbt-model
+
+peak-ft: setup
+	$(PY) -m watl.hand.peak_ft --out runs --work build/peak-ft
+
+hbt-model: setup
+	$(PY) -m watl.hand.hbt_model --out runs --work build/hbt-model
+
 # SIGN-OFF
 signoff: layout
 	signoff run signoff/prims.toml
@@ -62,6 +76,8 @@ test: layout
 	$(PY) -m pytest -q tests
 	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory wire-r
+	$(MAKE) --no-print-directory study
+	git diff --exit-code --stat -- $(STUDY)
 	signoff run signoff/prims.toml
 	signoff run signoff/mixif.toml
 	@echo "Open items (signoff/pending):"

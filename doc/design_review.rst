@@ -35,8 +35,8 @@ the last column names the step of the plan that adds it, and the item stays on `
        ideal element. The feedback factor on a bench (0.20) differs from the tile's (0.31 to 0.37).
      - ``ifdrv`` brings each loop's break point out as a pair of ports, joined with metal in ``mixif``. The
        loop benches put the probe between the ports of the extracted cells.
-     - Not built. Step 4 adds the ports, step 5 the loopgain bench (``mixif:spec:if_loop_pm`` and
-       ``mixif:spec:if_cm_pm`` stay pending).
+     - Not built. The driver's schematic (step 6) adds the ports and the tile the loopgain bench
+       (``mixif:spec:if_loop_pm`` and ``mixif:spec:if_cm_pm`` stay pending).
    * - R3
      - high
      - ``quad_nx1`` could not be drawn, because ``pair`` took one ``nx`` for both devices. Drawn, it moves
@@ -45,14 +45,14 @@ the last column names the step of the plan that adds it, and the item stays on `
        it (``Nx=.. m=..``). The fault names one row and may stay a listed miss.
      - ``tests/test_pair.py`` (``nx=(2, 1)`` on the larger pitch), ``tests/test_gilbert.py`` (a quad device
        at Nx=1 in the schematic is drawn at Nx=1), LVS of ``pair_nx21`` in ``signoff run
-       signoff/prims.toml``. The run of the fault on the schematic comes with the study (step 3).
+       signoff/prims.toml``. The run of the fault on the schematic comes with the mixer's schematic (step 4).
    * - R4
      - medium
      - The datasheet and the Verilog-A figures come from the sign-off run's report, which does not exist yet
        when ``rebuilt`` runs on a clean clone.
      - Only the symbol and the LEF are under ``rebuilt``. The other views are written after the run from
        ``report.json`` and our own test holds them to it.
-     - Not built (step 7, ``watl:views:*`` pending).
+     - Not built (step 10, ``watl:views:*`` pending).
    * - R5
      - medium
      - ABAB puts the two centroids one pitch apart, so a 5 nm centroid test fails every correct ABAB layout.
@@ -69,7 +69,7 @@ the last column names the step of the plan that adds it, and the item stays on `
        limits and fails at 125 C and after extraction.
      - Each trial is scored at three conditions, with margins and a wiring allowance from the first
        extracted driver.
-     - Not built (step 4, ``watl:size:*`` pending).
+     - Not built (step 7, ``watl:size:*`` pending).
    * - R7
      - medium
      - The kit's ``.spiceinit`` loads its OSDI models through ``$PDK``, which names another kit here. The
@@ -78,13 +78,15 @@ the last column names the step of the plan that adds it, and the item stays on `
      - Our runner writes a ``.spiceinit`` with absolute paths under ``$PDK_ROOT/ihp-sg13g2``. Every process
        that loads the PCells gets its own ``TMPDIR`` (``watl.pdk``).
      - ``tests/test_pdk.py`` loads the PCells in two processes started together with one shared
-       ``TMPDIR``. The runner's test with an empty HOME comes with step 3.
+       ``TMPDIR``. ``tests/test_sim.py`` runs a deck with an HV nmos and an rppd through ``watl.sim`` with an
+       empty HOME and ``PDK=nokit``, and checks that the written ``.spiceinit`` names every OSDI model of the
+       kit by absolute path.
    * - R8
      - medium
      - A tile transient that saves every node needs 2.9 GB for P1dB and 10.5 GB for noise, so two runs side
        by side exhaust the machine.
      - Tile decks save only the vectors their scripts read and write only the final window of each step.
-     - Not built (step 5). Peak memory goes into the report *CI time*.
+     - Not built (the tile, after step 6). Peak memory goes into the report *CI time*.
    * - R9
      - low
      - The budget left out up to 0.7 mA through the feedback resistors when the mixer's output common mode
@@ -102,7 +104,7 @@ the last column names the step of the plan that adds it, and the item stays on `
      - signoff does not judge voltages across devices, and npn13G2 breaks down above 1.6 V collector to
        emitter.
      - Our own SOA check reads every bench's operating point.
-     - Not built (``watl:check:soa`` pending). It comes with the first bench of the mixer (step 3).
+     - Not built (``watl:check:soa`` pending). It comes with the first bench of the mixer (step 4).
    * - L3
      - medium
      - signoff does not run the kit's antenna rules.
@@ -112,7 +114,7 @@ the last column names the step of the plan that adds it, and the item stays on `
      - medium
      - Density is checked only on a finished tile, which needs fill.
      - The tile carries fill and ``density = true``.
-     - Not built (step 5).
+     - Not built (step 8).
    * - L5
      - high
      - ``quad_nx1`` moves conversion gain by 0.02 dB and leaves P1dB alone, so it cannot fail those rows
@@ -120,7 +122,11 @@ the last column names the step of the plan that adds it, and the item stays on `
        onto the IF bin.
      - The locked ``if_out_offset`` row, and ``quad_nx1_offset`` naming it. The measurement code refuses a
        grid that cannot resolve the LO and is tested with the LO alone at the output.
-     - Not built (step 3, ``watl:fault:quad_nx1`` and the measurement tests).
+     - The measurement code: ``tests/test_measure_fourier.py`` refuses 200 points per window for the
+       7th harmonic of 5.7 GHz and every grid up to 798 points, accepts 799, and shows the 7th harmonic
+       landing on 100 MHz when fmax is understated. ``tests/test_measure_sim.py`` runs an LO alone through
+       ngspice and reads the IF bin below 1 uV. The fault comes with the mixer's schematic (step 4,
+       ``watl:fault:quad_nx1`` pending).
    * - S1
      - high
      - The on-chip reference has no reference pin and no start-up circuit is named. A self-biased reference
@@ -145,7 +151,10 @@ the last column names the step of the plan that adds it, and the item stays on `
        fast_hot, and a check at the balanced operating point sees half the on-state current.
      - One Nx=2 unit a quad device, with the current chosen inside the band at every locked corner.
        ``quad_bias`` steers the LO fully to one side before it reads the density.
-     - Not built (the study and the mixer, steps 3 and 4, ``watl:hand:quad_bias`` pending).
+     - The band per corner, V_CE and Nx is in the report *Peak fT of npn13G2* (``make peak-ft``). Its low
+       edge for an Nx=2 unit lies between 0.99 and 1.32 mA per emitter over the locked corners, the
+       largest at fast_hot and 1.5 V, so the 2.6 mA a side of the plan's budget sits just under it there.
+       ``quad_bias`` comes with the mixer (step 4, ``watl:hand:quad_bias`` pending).
    * - C3
      - medium
      - With two Nx=1 units a quad device, ``quad_nx1`` leaves three units in a row, which ``pair``
@@ -172,7 +181,10 @@ the last column names the step of the plan that adds it, and the item stays on `
      - fT read where \|h21\| crosses 1 lies about 18 % above f times \|h21\| at 20 GHz on this model,
        which moves the band's lower edge and overstates the hand model's current gain.
      - fT is f times \|h21\| at 20 GHz with the slope checked there, and the crossing is reported beside it.
-     - Not built (the study, step 3, ``watl:hand:peak_ft`` pending).
+     - ``watl.hand.peak_ft`` reads f times \|h21\| at 20 GHz and stops on a point whose slope there is
+       off 20 dB per decade by more than 1.5 dB. ``tests/test_peak_ft.py`` covers the slope just inside and
+       outside, and compares one point with gm / (2 pi (C_pi + C_mu)) of its own operating point. The
+       report *Peak fT of npn13G2* gives the crossing beside fT, 1.14 to 1.25 times higher at the peak.
    * - G1
      - high
      - The ring check passed a cell whose JSON named no ring, so a gilbert that lost both its ring and

@@ -65,11 +65,32 @@ Every failure line of the ring check says "guard ring". `watl.check.wire_r` boun
 resistance of a cell's nets from its drawn tracks and vias, which stands in for the wire resistance that
 extraction does not give next to an HBT (see *Wiring resistance* in `doc/`).
 
+## The HBT study
+
+Before the mixer is sized, two runs of our own check npn13G2 on the kit's models:
+
+```
+make peak-ft      # fT against current density, Nx 1, 2 and 4, V_CE 1.0 and 1.5 V, three HBT corners, three temperatures
+make hbt-model    # the lumped HBT model of the paper against ngspice at 5.8 GHz
+```
+
+They write `runs/peak-ft.md` (with `runs/peak-ft.svg`), `runs/peak-ft.json` (the band where fT is at
+least 90 % of the peak, which the mixer's quad bias is held to) and `runs/hbt-model.md`. These reports
+are committed. `make test` runs both again and fails if a report differs from the committed one.
+
+Our own ngspice runs go through `watl.sim`. It runs one ngspice process a deck, one thread each, on as
+many workers as there are usable cores, each worker in its own folder. It writes a `.spiceinit` into each
+folder that loads the kit's OSDI models by absolute path under `$PDK_ROOT/ihp-sg13g2`, so neither `PDK`
+nor HOME matters, and puts the deck's seed under its title. A failed run, a failed measure or a missing
+vector raises `SimError` with the deck and the line. `watl.measure` turns simulated records into
+figures: a tone from exactly one 10 ns window, conversion gain referred to the available source power,
+the input 1 dB compression point, HD3 and the amplitude at which HD3 reaches a limit.
+
 ## Folders
 
 | folder | contents |
 |---|---|
-| `watl/` | the library: `pdk.py`, `prims/`, `check/`, `cli.py` |
+| `watl/` | the library: `pdk.py`, `prims/`, `check/`, `sim/` (ngspice runner), `measure/`, `hand/` (the study), `cli.py` |
 | `cells/` | schematics (SPICE) and layout scripts |
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, the locked specification, `pending` |
