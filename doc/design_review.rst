@@ -5,7 +5,7 @@ The plan of watl had one round of review before any cell was drawn, by three rev
 Each read the requirements and the plan and hunted one kind of fault: ordinary operation, limits, errors
 and mode changes, and the budgets. A second reading of the plan and the specification added S1. After
 the gilbert core was drawn, one reviewer read the change to the plan and worked the cases C1 to C5, and
-a probe of our own added M1. A review of what landed with the first layouts (pair, ring and gilbert
+a probe of our own added M1. The study of npn13G2 found M2 and M3. A review of what landed with the first layouts (pair, ring and gilbert
 core) asked for five repairs: the wording of this opening, and G1 to G4. P1 was found while the mirror
 was drawn.
 
@@ -185,6 +185,25 @@ the last column names the step of the plan that adds it, and the item stays on `
        off 20 dB per decade by more than 1.5 dB. ``tests/test_peak_ft.py`` covers the slope just inside and
        outside, and compares one point with gm / (2 pi (C_pi + C_mu)) of its own operating point. The
        report *Peak fT of npn13G2* gives the crossing beside fT, 1.14 to 1.25 times higher at the peak.
+   * - M2
+     - medium
+     - The model heats itself (rth about 6 kK/W at Nx=2, 50 K at the peak-fT density), and its thermal pole
+       lies near 32 MHz. A finite difference of the collector current at DC follows the temperature, so it
+       puts gm 31 to 44 % above the transconductance that a 5.8 GHz signal sees.
+     - The hand model takes gm isothermally, by the finite difference with ``selft=0`` and ``dtemp`` set to
+       the rise of the operating point, and lists the self-heated value beside it.
+     - ``tests/test_hbt_model.py`` (``test_isothermal_gm_is_the_transconductance_at_frequency``) holds the
+       isothermal gm to Re y21 at 5.8 GHz. The report *Lumped HBT model against ngspice* (``make
+       hbt-model``) gives both values at both biases.
+   * - M3
+     - medium
+     - Above about 100 C the first Newton solve of the card's operating point fails at every bias, and
+       gmin stepping then passes through singular matrices, which our runner counts as a failed run. Any
+       deck with an HBT at 125 C can meet it.
+     - The sweep sets ``.nodeset`` on the emitter, the collector and the thermal node ``x1.t`` and a gmin
+       factor of 1.2. The runner keeps failing on such lines rather than passing a run that warned.
+     - ``make peak-ft`` runs all 54 sweeps, 18 of them at 125 C, with no flagged line. The mixer's benches
+       at slow_hot and fast_hot meet the same card.
    * - G1
      - high
      - The ring check passed a cell whose JSON named no ring, so a gilbert that lost both its ring and

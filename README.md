@@ -95,5 +95,5 @@ the input 1 dB compression point, HD3 and the amplitude at which HD3 reaches a l
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, the locked specification, `pending` |
 | `tests/` | pytest, `tests/faults/` for planted faults |
-| `doc/` | design notes and the review table |
+| `doc/` | design notes, the HBT study and the review table |
 | `runs/` | short reports of named runs |
