@@ -11,6 +11,7 @@ from watl import pdk
 from watl.check import centroid
 from watl.prims.caparray import caparray
 from watl.prims.errors import BadArgument
+from watl.sim import Deck, corner_libs, run
 
 GRID = 0.005
 
@@ -237,14 +238,8 @@ def test_bench_on_the_schematic_against_a_hand_calculation(tmp_path, c14):
 
     deck = (ROOT / "benches" / "caparray.sp").read_text()
     title, body = deck.split("\n", 1)
-    models = pdk.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib"
-    text = f"{title}\n.lib {models} cap_typ\n.include {ROOT / 'cells' / 'caparray_c14.spice'}\n{body}"
-    (tmp_path / "bench.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    printed = {key: float(value) for key, value in
-               re.findall(r"^(\w+)\s*=\s*([-+.\deE]+)\s*$", result.stdout, re.M)}
+    text = f"{title}\n{corner_libs(cap='typ')}\n.include {ROOT / 'cells' / 'caparray_c14.spice'}\n{body}"
+    printed = run(Deck("bench", text), tmp_path).figures
     assert printed["c_a_ff"] == pytest.approx(hand_ff, rel=0.01)
     assert printed["c_b_ff"] == pytest.approx(4 * hand_ff, rel=0.01)
     assert printed["caparray_c14_err"] == pytest.approx(0, abs=1e-6)

@@ -1,13 +1,10 @@
-import os
-import re
-import subprocess
-
 import pytest
 
 from conftest import ROOT
 from test_pair_mos import moved
 from watl import pdk, prims
 from watl.check import centroid, rings
+from watl.sim import Deck, corner_libs, run
 
 
 # NETLIST AS LVS MERGES IT
@@ -141,22 +138,15 @@ def test_same_arguments_give_the_same_bytes(tmp_path):
 
 def simulate(tmp_path, name, body, replace=None):
     """A deck on the schematics of mirror_n14 and mirror_p2d with the kit's typical HV MOS models."""
-    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
-    (tmp_path / ".spiceinit").write_text(f"osdi '{models}/osdi/psp103.osdi'\n")
     cells = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("mirror_n14", "mirror_p2d"))
     for old, new in (replace or {}).items():
         assert old in cells
         cells = cells.replace(old, new)
+    tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "cells.spice").write_text(cells)
     title, rest = body.split("\n", 1)
-    text = f"{title}\n.lib {models}/models/cornerMOShv.lib mos_tt\n.param vdd = 3.3\n.include cells.spice\n{rest}"
-    path = tmp_path / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                            env=dict(os.environ, HOME=str(tmp_path)))
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    values = dict(re.findall(r"^(\w+)\s*=\s*([-+.\deE]+)\s*$", result.stdout, re.M))
-    return {key: float(value) for key, value in values.items()}
+    text = f"{title}\n{corner_libs(mos='tt')}\n.param vdd = 3.3\n.include cells.spice\n{rest}"
+    return run(Deck(name, text), tmp_path).figures
 
 
 def bench(tmp_path, name, replace=None):

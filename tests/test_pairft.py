@@ -1,10 +1,8 @@
-import os
-import re
-import subprocess
-
 import pytest
 
 from conftest import ROOT
+from watl.sim import Deck, corner_libs
+from watl.sim import run as simulate
 
 EXTRA = "5f"
 
@@ -13,15 +11,9 @@ def run(tmp_path, name, extra_lines="", extra_control=""):
     """The pairft deck on the schematic of pair_abba, with the kit's typical HBT models."""
     deck = (ROOT / "benches" / "pairft.sp").read_text()
     title, body = deck.split("\n", 1)
-    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models", "cornerHBT.lib")
-    text = f"{title}\n.lib {models} hbt_typ\n.include {ROOT / 'cells' / 'pair_abba.spice'}\n{extra_lines}\n{body}"
+    text = f"{title}\n{corner_libs(hbt='typ')}\n.include {ROOT / 'cells' / 'pair_abba.spice'}\n{extra_lines}\n{body}"
     text = text.replace(".endc", f"{extra_control}\n.endc")
-    path = tmp_path / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    values = dict(re.findall(r"^(\w+)\s*=\s*([-+.\deE]+)\s*$", result.stdout, re.M))
-    return {key: float(value) for key, value in values.items()}
+    return simulate(Deck(name, text), tmp_path / name).figures
 
 
 def test_schematic_halves_equal_the_bare_device(tmp_path):

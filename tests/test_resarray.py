@@ -1,7 +1,5 @@
-import os
 import re
 import shutil
-import subprocess
 import time
 from pathlib import Path
 
@@ -12,6 +10,7 @@ from watl import pdk
 from watl.check import centroid
 from watl.prims.errors import BadArgument
 from watl.prims.resarray import resarray
+from watl.sim import Deck, corner_libs, run
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -203,15 +202,10 @@ def test_bench_resistance_matches_the_sheet_resistance(tmp_path):
     hand = rsh * 2.0 / 1.0 + 2 * end / 1e-6
 
     bench = (ROOT / "benches" / "resarray.sp").read_text().splitlines()
-    deck = [bench[0], f".lib {models / 'models' / 'cornerRES.lib'} res_typ",
+    deck = [bench[0], corner_libs(res="typ"),
             f".include {ROOT / 'cells' / 'resarray_r14.spice'}", f".include {ROOT / 'cells' / 'resarray_sep8.spice'}",
             *bench[1:]]
-    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
-    (tmp_path / ".spiceinit").write_text(f"osdi '{models / 'osdi' / 'r3_cmc.osdi'}'\n")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60,
-                         env=dict(os.environ, HOME=str(tmp_path)))
-    figures = dict(re.findall(r"^(\w+) = ([0-9.eE+-]+)$", run.stdout, re.MULTILINE))
-    assert {"ra_ohm", "rb_ohm", "resarray_r14_err"} <= set(figures), run.stdout + run.stderr
-    assert float(figures["ra_ohm"]) == pytest.approx(hand, rel=0.02)
-    assert float(figures["rb_ohm"]) == pytest.approx(4 * hand, rel=0.02)
-    assert abs(float(figures["resarray_r14_err"])) < 0.01
+    result = run(Deck("deck", "\n".join(deck)), tmp_path)
+    assert result.figure("ra_ohm") == pytest.approx(hand, rel=0.02)
+    assert result.figure("rb_ohm") == pytest.approx(4 * hand, rel=0.02)
+    assert abs(result.figure("resarray_r14_err")) < 0.01

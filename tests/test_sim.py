@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from watl import pdk
-from watl.sim import Deck, SimError, corner_libs, read_wrdata, run, run_many, spiceinit
+from watl.sim import Deck, SimError, corner_libs, read_wrdata, run, run_many, spiceinit, version
 from watl.sim import runner
 
 CASES = Path(__file__).parent / "cases" / "sim"
@@ -100,11 +100,29 @@ def test_a_missing_simulator_fails(tmp_path, monkeypatch):
         run(Deck("agauss", case("agauss")), tmp_path)
 
 
+def test_the_version_line_names_ngspice():
+    assert version().startswith("ngspice-")
+
+
+def stand_in(folder, monkeypatch, script):
+    """A shell script in place of ngspice."""
+    path = folder / "ngspice"
+    path.write_text(f"#!/bin/sh\n{script}\n")
+    path.chmod(0o755)
+    monkeypatch.setattr(runner, "NGSPICE", str(path))
+
+
+def test_a_version_without_a_version_line_fails(tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "echo 'no line of interest'")
+    with pytest.raises(SimError, match="printed no version line"):
+        version()
+    monkeypatch.setattr(runner, "NGSPICE", "nongspice")
+    with pytest.raises(SimError, match="nongspice is not installed"):
+        version()
+
+
 def test_a_nonzero_exit_fails(tmp_path, monkeypatch):
-    script = tmp_path / "exits"
-    script.write_text("#!/bin/sh\necho 'stopped early'\nexit 3\n")
-    script.chmod(0o755)
-    monkeypatch.setattr(runner, "NGSPICE", str(script))
+    stand_in(tmp_path, monkeypatch, "echo 'stopped early'\nexit 3")
     with pytest.raises(SimError, match="exited with 3, last line: 'stopped early'"):
         run(Deck("agauss", case("agauss")), tmp_path / "run")
 

@@ -312,20 +312,20 @@ class Row:
 class Bias:
     label: str
     density_ma: float           # collector current per emitter the sweep asks for
-    emitter_ma: float = 0.0     # emitter current per emitter that gives it
-    ic_ma: float = 0.0
-    vbe: float = 0.0            # V at the pins
-    rise: float = 0.0           # K
-    gm_internal: float = 0.0
-    gpi: float = 0.0
-    gm_heated: float = 0.0
-    gm_isothermal: float = 0.0
-    ft_ghz: float = 0.0
-    crossing_ghz: float = 0.0
-    y: tuple = ()
+    emitter_ma: float = None    # emitter current per emitter that gives it
+    ic_ma: float = None
+    vbe: float = None           # V at the pins
+    rise: float = None          # K
+    gm_internal: float = None
+    gpi: float = None
+    gm_heated: float = None
+    gm_isothermal: float = None
+    ft_ghz: float = None
+    crossing_ghz: float = None
+    y: tuple = None
     design: Match = None
-    gain: float = 0.0
-    stage_z_in: complex = 0j
+    gain: float = None
+    stage_z_in: complex = None
 
     @property
     def tag(self):

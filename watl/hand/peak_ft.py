@@ -2,8 +2,6 @@ import argparse
 import json
 import math
 import os
-import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -13,7 +11,7 @@ import numpy as np
 
 from watl import pdk
 from watl.hand.card import DEVICE, emitter_area, valid_ic_ma
-from watl.sim import Deck, SimError, corner_libs, run, run_many
+from watl.sim import Deck, SimError, corner_libs, run, run_many, version as ngspice_version
 
 ROOT = Path(__file__).resolve().parents[2]
 INSTANCE = "q.x1.qnpn13g2"      # the VBIC element inside X1
@@ -65,18 +63,6 @@ class BandError(RuntimeError):
 
 
 # NGSPICE
-
-def ngspice_version():
-    try:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SimError(f"ngspice -v: {error}") from None
-    for line in done.stdout.splitlines():
-        found = re.search(r"(ngspice-\S+.*\S)", line)
-        if found:
-            return found.group(1)
-    raise SimError("ngspice -v printed no version line")
-
 
 # DECKS
 
@@ -288,10 +274,10 @@ class Sweep:
     vce: float
     nx: int
     points: list
-    peak_ma: float = 0.0
-    peak_ft_ghz: float = 0.0
-    crossing_at_peak_ghz: float = 0.0
-    band_ma: tuple = (0.0, 0.0)
+    peak_ma: float = None
+    peak_ft_ghz: float = None
+    crossing_at_peak_ghz: float = None
+    band_ma: tuple = None
 
     @property
     def name(self):

@@ -103,6 +103,19 @@ def spiceinit(seed=1):
     return "\n".join(lines) + "\n"
 
 
+def version():
+    """The version line of the ngspice that runs every deck."""
+    try:
+        done = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimError(f"{NGSPICE} is not installed") from None
+    for line in done.stdout.splitlines():
+        found = re.search(r"(ngspice-\S+.*\S)", line)
+        if found:
+            return found.group(1)
+    raise SimError(f"{NGSPICE} -v printed no version line")
+
+
 def run(deck, folder):
     """Runs one deck in its folder and returns its figures; any failure raises SimError."""
     folder = Path(folder)
