@@ -151,7 +151,7 @@ the last column names the step of the plan that adds it, and the item stays on `
        fast_hot, and a check at the balanced operating point sees half the on-state current.
      - One Nx=2 unit a quad device, with the current chosen inside the band at every locked corner.
        ``quad_bias`` steers the LO fully to one side before it reads the density.
-     - The band per corner, V_CE and Nx is in the report *Peak fT of npn13G2* (``make peak-ft``). Its low
+     - The band per corner, V_CE and Nx is in the report *Peak fT of npn13G2* (``make peak-ft`` at 10b3d99). Its low
        edge for an Nx=2 unit lies between 0.99 and 1.32 mA per emitter over the locked corners, the
        largest at fast_hot and 1.5 V, so the 2.6 mA a side of the plan's budget sits just under it there.
        ``quad_bias`` comes with the mixer (step 4, ``watl:hand:quad_bias`` pending).
@@ -184,7 +184,8 @@ the last column names the step of the plan that adds it, and the item stays on `
      - ``watl.hand.peak_ft`` reads f times \|h21\| at 20 GHz and stops on a point whose slope there is
        off 20 dB per decade by more than 1.5 dB. ``tests/test_peak_ft.py`` covers the slope just inside and
        outside, and compares one point with gm / (2 pi (C_pi + C_mu)) of its own operating point. The
-       report *Peak fT of npn13G2* gives the crossing beside fT, 1.14 to 1.25 times higher at the peak.
+       report *Peak fT of npn13G2* (``make peak-ft`` at 10b3d99) gives the crossing beside fT, 1.14 to 1.25
+       times higher at the peak.
    * - M2
      - medium
      - The model heats itself (rth about 6 kK/W at Nx=2, 50 K at the peak-fT density), and its thermal pole
@@ -194,7 +195,7 @@ the last column names the step of the plan that adds it, and the item stays on `
        the rise of the operating point, and lists the self-heated value beside it.
      - ``tests/test_hbt_model.py`` (``test_isothermal_gm_is_the_transconductance_at_frequency``) holds the
        isothermal gm to Re y21 at 5.8 GHz. The report *Lumped HBT model against ngspice* (``make
-       hbt-model``) gives both values at both biases.
+       hbt-model`` at 10b3d99) gives both values at both biases.
    * - M3
      - medium
      - Above about 100 C the first Newton solve of the card's operating point fails at every bias, and
@@ -202,7 +203,7 @@ the last column names the step of the plan that adds it, and the item stays on `
        deck with an HBT at 125 C can meet it.
      - The sweep sets ``.nodeset`` on the emitter, the collector and the thermal node ``x1.t`` and a gmin
        factor of 1.2. The runner keeps failing on such lines rather than passing a run that warned.
-     - ``make peak-ft`` runs all 54 sweeps, 18 of them at 125 C, with no flagged line. The mixer's benches
+     - ``make peak-ft`` at 10b3d99 runs all 54 sweeps, 18 of them at 125 C, with no flagged line. The mixer's benches
        at slow_hot and fast_hot meet the same card.
    * - G1
      - high
