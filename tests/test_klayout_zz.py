@@ -21,7 +21,7 @@ def test_same_primitive_in_klayout_and_in_python(tmp_path):
     script = tmp_path / "draw.py"
     script.write_text(SCRIPT)
     batch = tmp_path / "batch"
-    result = subprocess.run([klayout, "-zz", "-rd", f"ROOT={ROOT}", "-rd", f"OUT={batch}", "-r", str(script)],
+    result = subprocess.run([klayout, "-zz", "-rx", "-rd", f"ROOT={ROOT}", "-rd", f"OUT={batch}", "-r", str(script)],
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
 

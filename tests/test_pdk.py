@@ -1,8 +1,10 @@
 import json
 import os
+import shutil
 import subprocess
 import sys
 import textwrap
+from pathlib import Path
 
 import pytest
 
@@ -11,39 +13,6 @@ from watl.prims import draw
 from watl.prims.ring import IMPLANT_ENCLOSURE, MIN_WIDTH, WELL_ENCLOSURE, limits
 
 from conftest import ROOT
-
-LOADER = textwrap.dedent("""
-    import os, sys, time
-    from pathlib import Path
-    start = Path(sys.argv[1])
-    while not start.exists():
-        time.sleep(0.01)
-    from watl import pdk
-    layout = pdk.new_layout()
-    cell = pdk.pcell(layout, "npn13G2", Nx=2)
-    private = pdk.pcell_tmpdir()
-    assert private and os.path.isdir(private) and os.environ["TMPDIR"] == private
-    print(private, cell.bbox().width())
-""")
-
-
-def test_pcells_load_in_two_processes_at_once(tmp_path):
-    start = tmp_path / "start"
-    shared = tmp_path / "shared-tmp"
-    shared.mkdir()
-    environment = dict(os.environ, PYTHONPATH=str(ROOT), TMPDIR=str(shared))
-    runs = [subprocess.Popen([sys.executable, "-c", LOADER, str(start)], env=environment, stdout=subprocess.PIPE,
-                             stderr=subprocess.PIPE, text=True) for _ in range(2)]
-    start.touch()
-    results = [run.communicate(timeout=120) + (run.returncode,) for run in runs]
-    for out, err, code in results:
-        assert code == 0, err
-    folders = [out.split()[0] for out, _, _ in results]
-    widths = {out.split()[1] for out, _, _ in results}
-    assert folders[0] != folders[1]
-    assert widths == {"8550"}
-    assert not any(os.path.exists(folder) for folder in folders)
-    assert list(shared.iterdir()) == []
 
 
 def test_layers_and_rules_come_from_the_kit():
@@ -156,3 +125,122 @@ def test_ring_margins_stand_on_the_kit_floors(monkeypatch):
     raised = dict(pdk.rules(), pSD_c1=0.15, NW_e=0.45, Cnt_a=0.6)
     monkeypatch.setattr(pdk, "rules", lambda: raised)
     assert limits() == {"implant": 0.15, "well": 0.45, "width": pytest.approx(0.6 + 2 * table["Cnt_c"])}
+
+
+# TEMPORARY FOLDER
+
+def run_python(script, environment):
+    return subprocess.run([sys.executable, "-c", textwrap.dedent(script)], env=environment, capture_output=True,
+                          text=True, timeout=300)
+
+
+def child_environment(**settings):
+    environment = {key: value for key, value in os.environ.items() if key != "TMPDIR"}
+    environment.update(PYTHONPATH=str(ROOT), **settings)
+    return environment
+
+
+def test_caller_files_outlive_a_primitive_call(tmp_path):
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    script = """
+        import tempfile
+        from watl import prims
+        pair = prims.pair(dev="npn13G2", nx=2, place="ABBA")
+        folder = tempfile.mkdtemp()
+        pair.write(folder)
+        print(folder)
+    """
+    run = run_python(script, child_environment(TMPDIR=str(shared)))
+    assert run.returncode == 0, run.stderr
+    folder = Path(run.stdout.split()[-1])
+    assert folder.is_dir(), f"{folder} went with the child"
+    assert sorted(path.suffix for path in folder.iterdir()) == [".gds", ".json", ".spice"]
+    assert folder.parent == shared
+
+
+@pytest.mark.parametrize("preset", [True, False], ids=["TMPDIR set", "TMPDIR unset"])
+def test_primitive_call_leaves_the_temporary_folder_alone(tmp_path, preset):
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    environment = child_environment(**({"TMPDIR": str(shared)} if preset else {}))
+    script = """
+        import json, os, tempfile
+        from watl import prims
+        before = [tempfile.tempdir, os.environ.get("TMPDIR")]
+        prims.pair(dev="npn13G2", nx=2, place="ABBA")
+        after = [tempfile.tempdir, os.environ.get("TMPDIR")]
+        print(json.dumps({"before": before, "after": after, "folder": tempfile.gettempdir()}))
+    """
+    run = run_python(script, environment)
+    assert run.returncode == 0, run.stderr
+    state = json.loads(run.stdout.splitlines()[-1])
+    default = run_python("import tempfile; print(tempfile.gettempdir())", environment)
+    assert default.returncode == 0, default.stderr
+    assert state["before"] == [None, str(shared) if preset else None]
+    assert state["after"] == state["before"]
+    assert state["folder"] == default.stdout.strip()
+    assert list(shared.iterdir()) == []
+
+
+TRAP = """
+    from watl import pdk, prims
+    layout = pdk.new_layout()
+    print(pdk.pcell(layout, "ptap1").bbox().width())
+    prims.pair(dev="npn13G2", nx=2, place="ABBA")
+"""
+
+
+def test_pcells_load_past_a_trap_in_the_shared_folder(tmp_path):
+    shared = tmp_path / "shared"
+    trap = shared / "ptap1_code_pre.py"
+    trap.mkdir(parents=True)
+
+    # Bytecode is allowed here, so the kit's modules also leave a __pycache__ behind.
+    environment = child_environment(TMPDIR=str(shared))
+    environment.pop("PYTHONDONTWRITEBYTECODE", None)
+    run = run_python(TRAP, environment)
+    assert run.returncode == 0, run.stderr
+    assert "ERROR" not in run.stdout + run.stderr
+    assert int(run.stdout.split()[0]) > 0
+    assert list(shared.iterdir()) == [trap]
+
+
+def test_pcells_load_past_a_trap_in_klayout(tmp_path):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    shared = tmp_path / "shared"
+    trap = shared / "ptap1_code_pre.py"
+    trap.mkdir(parents=True)
+    script = tmp_path / "draw.py"
+    script.write_text(f"import sys\nsys.path.insert(0, {str(ROOT)!r})\n" + textwrap.dedent(TRAP))
+
+    environment = child_environment(TMPDIR=str(shared), KLAYOUT_PATH=str(pdk.klayout_tech()))
+    run = subprocess.run([klayout, "-zz", "-rx", "-r", str(script)], env=environment, capture_output=True,
+                         text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    assert "ERROR" not in run.stdout + run.stderr
+    assert int(run.stdout.split()[0]) > 0
+    assert list(shared.iterdir()) == [trap]
+
+
+def test_tidy_removes_only_the_kit_modules(tmp_path):
+    mixed = tmp_path / "mixed"
+    mixed.mkdir()
+    (mixed / "a_pre.py").write_text("")
+    (mixed / "other.txt").write_text("")
+    pdk._tidy(mixed)
+    assert list(mixed.iterdir()) == [mixed / "other.txt"]
+
+    alone = tmp_path / "alone"
+    alone.mkdir()
+    (alone / "a_pre.py").write_text("")
+    pdk._tidy(alone)
+    assert not alone.exists()
+
+    cached = tmp_path / "cached"
+    (cached / "__pycache__").mkdir(parents=True)
+    (cached / "a_pre.py").write_text("")
+    (cached / "__pycache__" / "a_pre.cpython-311.pyc").write_text("")
+    pdk._tidy(cached)
+    assert not cached.exists()

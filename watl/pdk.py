@@ -1,9 +1,8 @@
-import atexit
 import json
 import os
-import shutil
 import sys
 import tempfile
+import threading
 import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 from pathlib import Path
@@ -85,39 +84,52 @@ def to_dbu(microns):
 
 # PCELL LIBRARY
 
-_private_tmp = None
+_load_lock = threading.Lock()
 
 
-def _own_tmpdir():
-    # The PCell library writes preprocessed modules into the temporary folder and deletes them,
-    # so two processes sharing one folder break each other. Each process gets its own.
-    global _private_tmp
-    if _private_tmp is None:
-        _private_tmp = tempfile.mkdtemp(prefix="watl-pcell-")
-        atexit.register(shutil.rmtree, _private_tmp, True)
-        os.environ["TMPDIR"] = _private_tmp
-        tempfile.tempdir = _private_tmp
-    return _private_tmp
+def _tidy(folder):
+    """Remove the kit's preprocessed modules from folder, then folder itself if nothing else is in it."""
+    folder = Path(folder)
+    cache = folder / "__pycache__"
+    for path in [*folder.glob("*_pre.py"), *cache.glob("*_pre.*.pyc")]:
+        path.unlink(missing_ok=True)
+    for path in (cache, folder):
+        try:
+            path.rmdir()
+        except OSError:
+            pass
 
 
-def pcell_tmpdir():
-    return _private_tmp
+def _load_kit():
+    # The PCells import cni and pypreprocessor while they draw, so these entries stay. They go at the end,
+    # as the kit's autorun puts them, so the kit never shadows a module of the caller.
+    python = klayout_tech() / "python"
+    for path in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if str(path) not in sys.path:
+            sys.path.append(str(path))
+
+    # The loader writes its preprocessed modules into tempfile.gettempdir() under fixed names and deletes
+    # them, so two processes sharing one folder break each other. It gets a folder of its own for the
+    # load only. TMPDIR is left alone because the loader reads the folder through tempfile and starts no
+    # process.
+    saved = tempfile.tempdir
+    private = tempfile.mkdtemp(prefix="watl-pcell-")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers the library
+    finally:
+        tempfile.tempdir = saved
+        _tidy(private)
 
 
 def library():
     import pya
 
-    found = pya.Library.library_by_name(LIBRARY)
-    if found is not None:
-        return found
-    _own_tmpdir()
-    python = klayout_tech() / "python"
-    for path in (python / "pycell4klayout-api" / "source" / "python", python):
-        if str(path) not in sys.path:
-            sys.path.insert(0, str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers the library
-
-    found = pya.Library.library_by_name(LIBRARY)
+    with _load_lock:
+        found = pya.Library.library_by_name(LIBRARY)
+        if found is None:
+            _load_kit()
+            found = pya.Library.library_by_name(LIBRARY)
     if found is None:
         raise KitError(f"the kit's PCell library {LIBRARY} did not register")
     return found
