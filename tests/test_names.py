@@ -121,7 +121,7 @@ def test_automatic_suffix_is_refused(tmp_path):
 
 def test_automatic_suffix_on_the_top_is_refused(tmp_path):
     made, _ = primitive_with_children("part", top="top$2")
-    with pytest.raises(CellNameError):
+    with pytest.raises(prims.BadArgument, match=r"^--name: 'top\$2'"):
         made.write(tmp_path)
     assert list(tmp_path.iterdir()) == []
 

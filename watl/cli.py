@@ -1,7 +1,9 @@
 import argparse
 import sys
 
-from .prims.errors import BadArgument
+from .prims.errors import BadArgument, NotWritten
+
+NAME_HELP = "cell and file name: a letter, then letters, digits and _ (default: made from the parameters)"
 
 
 class Parser(argparse.ArgumentParser):
@@ -62,7 +64,7 @@ def parser():
     pair.add_argument("--place", default="ABBA")
     pair.add_argument("--dummies", type=typed(int, "an integer"))
     pair.add_argument("--nwell", help="n-well net of a pmos")
-    pair.add_argument("--name", default="pair")
+    pair.add_argument("--name", help=NAME_HELP)
     pair.add_argument("--out", default=".")
 
     mirror = kinds.add_parser("mirror", help="reference and output units of a current mirror")
@@ -74,7 +76,7 @@ def parser():
     mirror.add_argument("--rows", type=typed(int, "an integer"))
     mirror.add_argument("--dummies", type=typed(int, "an integer"))
     mirror.add_argument("--nwell", help="n-well net of a pmos")
-    mirror.add_argument("--name", default="mirror")
+    mirror.add_argument("--name", help=NAME_HELP)
     mirror.add_argument("--out", default=".")
 
     resarray = kinds.add_parser("resarray", help="a row of resistor units")
@@ -85,7 +87,7 @@ def parser():
     resarray.add_argument("--connect", help="separate, series or parallel")
     resarray.add_argument("--ratio", type=ratio_values, help="two matched values, such as 1:4")
     resarray.add_argument("--dummies", type=typed(int, "an integer"))
-    resarray.add_argument("--name", default="resarray")
+    resarray.add_argument("--name", help=NAME_HELP)
     resarray.add_argument("--out", default=".")
 
     caparray = kinds.add_parser("caparray", help="capacitor units on a common centroid")
@@ -95,16 +97,16 @@ def parser():
     caparray.add_argument("--l", type=typed(float, "a number"), help="um")
     caparray.add_argument("--ratio", type=ratio_values, help="two matched values, such as 1:4")
     caparray.add_argument("--dummies", type=typed(int, "an integer"), help="rings of dummy units")
-    caparray.add_argument("--name", default="caparray")
+    caparray.add_argument("--name", help=NAME_HELP)
     caparray.add_argument("--out", default=".")
 
     ring = kinds.add_parser("ring", help="a closed tap ring around a cell")
     ring.add_argument("--around", required=True)
     ring.add_argument("--kind", default="ptap")
     ring.add_argument("--net")
-    ring.add_argument("--clearance", type=typed(float, "a number"), default=1.0, help="um from the cell's outline to the ring")
-    ring.add_argument("--width", type=typed(float, "a number"), default=0.8, help="um of tap diffusion")
-    ring.add_argument("--name")
+    ring.add_argument("--clearance", type=typed(float, "a number"), help="um from the cell's outline to the ring (1)")
+    ring.add_argument("--width", type=typed(float, "a number"), help="um of tap diffusion (0.8)")
+    ring.add_argument("--name", help=NAME_HELP)
     ring.add_argument("--out", default=".")
     return top
 
@@ -115,27 +117,24 @@ def main(argv=None):
 
     try:
         if arguments.kind == "pair":
-            made = prims.pair(name=arguments.name, **given(arguments, "dev", "nx", "w", "l", "ng", "place",
-                                                            "dummies", "nwell"))
+            made = prims.pair(**given(arguments, "dev", "nx", "w", "l", "ng", "place", "dummies", "nwell", "name"))
         elif arguments.kind == "mirror":
-            made = prims.mirror(name=arguments.name, **given(arguments, "dev", "ratio", "w", "l", "ng", "centroid",
-                                                              "rows", "dummies", "nwell"))
+            made = prims.mirror(**given(arguments, "dev", "ratio", "w", "l", "ng", "centroid", "rows", "dummies",
+                                        "nwell", "name"))
         elif arguments.kind == "resarray":
-            made = prims.resarray(name=arguments.name, **given(arguments, "dev", "units", "w", "l", "connect",
-                                                                "ratio", "dummies"))
+            made = prims.resarray(**given(arguments, "dev", "units", "w", "l", "connect", "ratio", "dummies", "name"))
         elif arguments.kind == "caparray":
-            made = prims.caparray(name=arguments.name, **given(arguments, "dev", "units", "w", "l", "ratio",
-                                                                "dummies"))
+            made = prims.caparray(**given(arguments, "dev", "units", "w", "l", "ratio", "dummies", "name"))
         else:
-            made = prims.ring(arguments.around, kind=arguments.kind, net=arguments.net, name=arguments.name,
-                              clearance=arguments.clearance, width=arguments.width)
-    except BadArgument as error:
+            made = prims.ring(arguments.around, **given(arguments, "kind", "net", "clearance", "width", "name"))
+        written = made.write(arguments.out)
+    except (BadArgument, NotWritten) as error:
         print(f"watl: {error}", file=sys.stderr)
         return 2
     except pdk.KitError as error:
         print(f"watl: {error}", file=sys.stderr)
         return 1
-    print(made.write(arguments.out))
+    print(written)
     return 0
 
 

@@ -1,4 +1,5 @@
 import math
+import re
 from decimal import Decimal
 from fractions import Fraction
 
@@ -7,6 +8,7 @@ from .errors import BadArgument
 RATIO_TERM = (1, 8)
 UNITS = (1, 64)
 GRID = 0.005
+IDENTIFIER = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 def whole(argument, value, least, most):
@@ -61,3 +63,31 @@ def size(argument, value, least, largest=None):
 def length(value):
     """A length in um as the netlist and the kit's PCells take it, such as 2u or 0.45u."""
     return f"{Decimal(str(value)).normalize():f}u"
+
+
+def name(value):
+    """A cell name, which is also the name of its subcircuit and of its files."""
+    if not isinstance(value, str) or not IDENTIFIER.fullmatch(value):
+        raise BadArgument("--name", f"'{value}' is not a cell name; allowed: a letter, then letters, digits and _"
+                          " (a SPICE and GDS name)")
+    return value
+
+
+def named(value, kind, *parts):
+    """The given name, or one made from the kind and every parameter that shapes the cell.
+
+    Parts that are None are left out, so a parameter that does not apply leaves no trace, and each part
+    carries its own prefix, so two different calls never make the same name.
+    """
+    if value is not None:
+        return name(value)
+    return name("_".join([kind, *(str(part) for part in parts if part is not None)]))
+
+
+def token(value):
+    """A number as a name takes it, such as 0p45 for 0.45 and 2 for 2.0."""
+    return f"{Decimal(str(value)).normalize():f}".replace(".", "p")
+
+
+def ratio_token(terms):
+    return "to".join(str(term) for term in terms)

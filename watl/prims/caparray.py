@@ -106,7 +106,7 @@ def arrangement(counts, width, height):
 
 # DRAWING
 
-def caparray(dev="cap_cmim", w=5.0, l=5.0, units=None, ratio=None, dummies=1, name="caparray", layout=None):
+def caparray(dev="cap_cmim", w=5.0, l=5.0, units=None, ratio=None, dummies=1, name=None, layout=None):
     """cap_cmim units on a common centroid inside rings of dummy units tied to vss.
 
     One value (`units` in parallel, 4 when left out) has ports top, bot and vss. With ratio=(a, b) two
@@ -116,6 +116,9 @@ def caparray(dev="cap_cmim", w=5.0, l=5.0, units=None, ratio=None, dummies=1, na
     """
     rules = kit_rules()
     counts = check_arguments(dev, w, l, units, ratio, dummies, rules)
+    size = arguments.ratio_token(ratio) if ratio is not None else f"u{sum(counts)}"
+    name = arguments.named(name, "caparray", dev, f"w{arguments.token(w)}", f"l{arguments.token(l)}", size,
+                           f"d{dummies}")
     rows, order, factor = arrangement(counts, w, l)
     layout = layout or pdk.new_layout()
     cell = layout.create_cell(name)

@@ -4,3 +4,7 @@ class BadArgument(ValueError):
     def __init__(self, argument, text):
         super().__init__(f"{argument}: {text}")
         self.argument = argument
+
+
+class NotWritten(RuntimeError):
+    """A primitive that holds nothing to write, such as an empty or deleted top cell."""

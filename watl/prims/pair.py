@@ -4,7 +4,7 @@ from fractions import Fraction
 import pya
 
 from .. import pdk
-from . import mos
+from . import arguments, mos
 from .draw import Canvas, bbox_um, snap
 from .errors import BadArgument
 from .primitive import Primitive
@@ -95,13 +95,14 @@ def unit(layout, dev, nx):
     return Unit(cell, nx, bbox_um(cell), sum(xs) / len(xs), terminals)
 
 
-def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair", nets=None, devices=None, dummy_name=None,
+def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name=None, nets=None, devices=None, dummy_name=None,
          vss="vss", layout=None, near=None, w=None, l=None, ng=None, nwell=None):
     """Two matched devices in one row, units placed by the letters of `place`, dummies at both ends.
 
     `near` lists nets whose tracks go next to the row ahead of the default order, which lets a cell of
     several rows give each net of a differential pair the near track once. w, l and ng size one unit of
-    an HV MOS (w over all its fingers), and `nwell` names the n-well net of a pmos.
+    an HV MOS (w over all its fingers), and `nwell` names the n-well net of a pmos. Without `name` the
+    cell is named from its parameters, such as pair_npn13G2_nx2_ABBA_d1.
     """
     if dev in mos.DEVICES:
         return mos_pair(dev, nx, place, dummies, name, nets, devices, dummy_name, vss, layout, near, w, l, ng, nwell)
@@ -110,6 +111,8 @@ def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair", nets=None, d
             raise BadArgument(argument, f"'{value}' does not apply to {dev}; allowed: only with"
                                         f" {' or '.join(mos.DEVICES)}")
     counts = check_arguments(dev, nx, place, dummies)
+    emitters = f"nx{counts[0]}" if counts[0] == counts[1] else f"nx{counts[0]}_{counts[1]}"
+    name = arguments.named(name, "pair", dev, emitters, place, f"d{dummies}")
     devices = devices or ("XQA", "XQB")
     dummy_name = dummy_name or "XQDUM"
     nets = nets or {"A": ("c_a", "b_a", "e_a"), "B": ("c_b", "b_b", "e_b")}
@@ -195,8 +198,12 @@ def mos_pair(dev, nx, place, dummies, name, nets, devices, dummy_name, vss, layo
         raise BadArgument("--nwell", f"'{nwell}' is a pmos-only option on an nmos; allowed: only with sg13_hv_pmos")
     sizes = {key: MOS_DEFAULTS[key] if value is None else value for key, value in (("w", w), ("l", l), ("ng", ng))}
     w, l, ng = mos.check_size(dev, sizes["w"], sizes["l"], sizes["ng"])
+    if nwell is not None and (not isinstance(nwell, str) or not nwell.isidentifier()):
+        raise BadArgument("--nwell", f"'{nwell}' is not a net name; allowed: letters, digits and _ such as vdd")
     check_place(place, dummies)
     body = (nwell or "vdd") if dev == "sg13_hv_pmos" else vss
+    name = arguments.named(name, "pair", dev, f"w{arguments.token(w)}", f"l{arguments.token(l)}", f"ng{ng}", place,
+                           f"d{dummies}", f"nw{body}" if body != "vdd" and dev == "sg13_hv_pmos" else None)
     nets = nets or {"A": ("d_a", "g_a", "s_a"), "B": ("d_b", "g_b", "s_b")}
     devices = devices or ("XMA", "XMB")
     dummy_name = dummy_name or "XMDUM"

@@ -10,7 +10,9 @@ from pathlib import Path
 import pya
 
 from .. import pdk
+from . import arguments
 from .draw import Canvas, box
+from .errors import BadArgument, NotWritten
 
 AUTOMATIC_SUFFIX = re.compile(r"\$\d+$")     # KLayout's way of making a clashing cell name unique
 
@@ -74,30 +76,82 @@ class Primitive:
 
     def write(self, folder):
         """Write NAME.gds, NAME.spice and NAME.json; the old files stay until all three are complete."""
+        arguments.name(self.name)
+        written = self.subtree()
         folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        scratch = Path(tempfile.mkdtemp(prefix=f".{self.name}.", dir=folder))
+        targets = [folder / f"{self.name}.{suffix}" for suffix in ("json", "spice", "gds")]
+        made = missing_parents(folder)
         try:
+            folder.mkdir(parents=True, exist_ok=True)
+            scratch = Path(tempfile.mkdtemp(prefix=f".{self.name}.", dir=folder))
+        except OSError as error:
+            remove_folders(made)
+            raise BadArgument("--out", f"'{folder}' can't be used ({error.strerror}); allowed: a folder that can be"
+                              " made and written") from None
+        try:
+            blocked = [target.name for target in targets if target.exists() and not target.is_file()]
+            if blocked:
+                raise BadArgument("--out", f"'{folder}' holds {blocked[0]}, which is not a file; allowed: a folder"
+                                  " where NAME.gds, NAME.spice and NAME.json can be written")
             options = pya.SaveLayoutOptions()
             options.format = "GDS2"
             options.gds2_write_timestamps = False
             options.write_context_info = False
             options.select_all_cells()
-            written = self.layout.dup()
-            kept = written.cell(self.cell.cell_index())
-            kept.name = self.name
-            self.label(written, kept)
-            for other in [cell for cell in written.top_cells() if cell.cell_index() != kept.cell_index()]:
-                other.prune_cell()
-            name_variants(written, kept)
             written.write(str(scratch / f"{self.name}.gds"), options)
             (scratch / f"{self.name}.spice").write_text(self.netlist())
             (scratch / f"{self.name}.json").write_text(json.dumps(self.metadata(), indent=1, sort_keys=True) + "\n")
-            for suffix in ("json", "spice", "gds"):
-                os.replace(scratch / f"{self.name}.{suffix}", folder / f"{self.name}.{suffix}")
-        finally:
+            for target in targets:
+                os.replace(scratch / target.name, target)
+        except BaseException:
             shutil.rmtree(scratch, ignore_errors=True)
+            remove_folders(made)
+            raise
+        shutil.rmtree(scratch, ignore_errors=True)
         return folder / f"{self.name}.gds"
+
+    def subtree(self):
+        """A copy of the layout that holds this cell, named and labelled, and exactly the cells below it.
+
+        A parent built from this primitive shares its layout, so the layout can hold other top cells
+        that place this one. Only this cell's own tree is kept, whatever else the layout holds.
+        """
+        if self.cell._destroyed() or not self.layout.is_valid_cell_index(self.cell.cell_index()):
+            raise NotWritten(f"the top cell of {self.name} is no longer in its layout; nothing to write")
+        written = self.layout.dup()
+        kept = written.cell(self.cell.cell_index())
+        inside = set(kept.called_cells()) | {kept.cell_index()}
+        for index in [cell.cell_index() for cell in written.each_cell() if cell.cell_index() not in inside]:
+            written.delete_cell(index)
+        if kept.bbox().empty():
+            raise NotWritten(f"the top cell of {self.name} is empty; nothing to write")
+        inner = [variant_name(cell) if cell.is_pcell_variant() else cell.name for cell in written.each_cell()
+                 if cell.cell_index() != kept.cell_index()]
+        if self.name in inner:
+            raise BadArgument("--name", f"'{self.name}' is already the name of a cell inside it; allowed: a name that"
+                              " no cell inside uses")
+        kept.name = self.name
+        self.label(written, kept)
+        name_variants(written, kept)
+        return written
+
+
+def missing_parents(folder):
+    """The folders that mkdir would make for `folder`, deepest first."""
+    missing = []
+    for path in [folder, *folder.parents]:
+        if os.path.lexists(path):
+            break
+        missing.append(path)
+    return missing
+
+
+def remove_folders(folders):
+    for path in folders:
+        try:
+            path.rmdir()
+        except OSError:
+            break
 
 
 def name_variants(layout, top):

@@ -73,7 +73,7 @@ def unit(layout, dev, w, l):
     return Unit(cell, bbox_um(cell), bottom, top)
 
 
-def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=None, dummies=1, name="resarray",
+def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=None, dummies=1, name=None,
              layout=None, vss="vss"):
     """rppd units of one size in one row with dummies at both ends, tied to vss.
 
@@ -87,6 +87,9 @@ def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=Non
     would simulate without the end resistance of the inner contacts. LVS merges both sides alike.
     """
     counts = check_arguments(dev, units, w, l, connect, ratio, dummies)
+    size = arguments.ratio_token(ratio) if ratio is not None else f"u{sum(counts)}"
+    name = arguments.named(name, "resarray", dev, f"w{arguments.token(w)}", f"l{arguments.token(l)}", connect, size,
+                           f"d{dummies}")
     layout = layout or pdk.new_layout()
 
     # RESISTORS AND SLOTS

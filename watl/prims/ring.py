@@ -3,6 +3,7 @@ from pathlib import Path
 import pya
 
 from .. import pdk
+from . import arguments
 from .draw import Canvas, bbox_um, box, cut_rules, snap
 from .errors import BadArgument
 from .primitive import Primitive, load
@@ -11,6 +12,8 @@ KINDS = {"ptap": "vss", "ntap": "vdd"}
 IMPLANT_ENCLOSURE = 0.1     # pSD around the ptap diffusion, a margin over pSD_c1
 WELL_ENCLOSURE = 0.4        # NWell around the ntap diffusion, a margin over NW_e
 MIN_WIDTH = 0.66            # room for two rows of contacts, a margin over one row in its Activ
+CLEARANCE = 1.0
+WIDTH = 0.8
 
 
 def limits():
@@ -20,8 +23,12 @@ def limits():
             "width": max(MIN_WIDTH, contact.size + 2 * contact.enclosure)}
 
 
-def ring(around, kind="ptap", net=None, clearance=1.0, width=0.8, name=None):
-    """A closed tap ring around a primitive or the top cell of a GDS file, tied to the inner pins of its net."""
+def ring(around, kind="ptap", net=None, clearance=CLEARANCE, width=WIDTH, name=None):
+    """A closed tap ring around a primitive or the top cell of a GDS file, tied to the inner pins of its net.
+
+    Without `name` the ring is named after the cell inside and its kind, followed by each parameter that
+    differs from its default (pair_ab_ntap_vbody_c1p5).
+    """
     if kind not in KINDS:
         raise BadArgument("--kind", f"'{kind}' is not a ring; allowed: {', '.join(KINDS)}")
     least = limits()
@@ -29,6 +36,10 @@ def ring(around, kind="ptap", net=None, clearance=1.0, width=0.8, name=None):
         raise BadArgument("--width", f"'{width}' is too narrow; allowed: {least['width']:g} um or more")
     if not clearance >= 0.5:
         raise BadArgument("--clearance", f"'{clearance}' is too small; allowed: 0.5 um or more")
+    if net is not None and (not isinstance(net, str) or not net.isidentifier()):
+        raise BadArgument("--net", f"'{net}' is not a net name; allowed: letters, digits and _ such as vss")
+    if name is not None:
+        arguments.name(name)
     if not isinstance(around, Primitive):
         path = Path(around)
         if not path.is_file():
@@ -38,7 +49,9 @@ def ring(around, kind="ptap", net=None, clearance=1.0, width=0.8, name=None):
         except (ValueError, RuntimeError) as error:
             raise BadArgument("--around", f"'{path}' can't be read as GDS ({error}); allowed: a GDS file") from None
     net = net or KINDS[kind]
-    name = name or f"{around.name}_{kind}"
+    name = arguments.named(name, around.name, kind, net if net != KINDS[kind] else None,
+                           f"c{arguments.token(clearance)}" if clearance != CLEARANCE else None,
+                           f"w{arguments.token(width)}" if width != WIDTH else None)
     layout = around.layout
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)

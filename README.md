@@ -45,8 +45,11 @@ failed is on the list of open items in `signoff/pending`, which `make test` prin
 Each command writes `NAME.gds`, `NAME.spice` and `NAME.json` (the matched groups and guard rings that
 the layout checks read) into `--out`. In Python, `watl.prims.pair()`, `mirror()`, `resarray()`,
 `caparray()` and `ring()` take the same arguments and return a `Primitive` whose `.write(folder)` does
-the same. Bad input is refused on one line with exit status 2, and nothing is written. The page
-*Primitives* in `doc/` shows each call with its layout (`make figures` draws the PNGs).
+the same. Without `--name` a cell is named from its parameters (`pair_npn13G2_nx2_ABBA_d1` for the first
+command), and a given name must start with a letter and hold only letters, digits and `_`. Bad input,
+an output folder that can't be written and an empty cell are refused on one line with exit status 2,
+and nothing is written. The page *Primitives* in `doc/` shows each call with its layout and its name
+(`make figures` draws the PNGs).
 
 Run the command line from a checkout as `PYTHONPATH=. build/venv/bin/python -m watl.cli`, or install the
 package with `pip install .` to get `watl` on the path.

@@ -25,6 +25,33 @@ $ watl prim mirror --ratio 1:0
 watl: --ratio: '1:0' has a term out of range; allowed: two or more whole numbers 1 to 8 such as 1:4
 ```
 
+## Names and files
+
+A cell's name is also the name of its subcircuit and of its three files, so it must start with a
+letter and hold only letters, digits and `_`. Without `name` (or `--name`) a primitive is named from
+its kind and every parameter that shapes it, so two different calls never write the same files and the
+same call always does.
+
+| call | name |
+|---|---|
+| `pair --dev npn13G2 --nx 2 --place ABBA --dummies 1` | `pair_npn13G2_nx2_ABBA_d1` |
+| `pair --nx 2,1` | `pair_npn13G2_nx2_1_ABBA_d1` |
+| `pair --dev sg13_hv_nmos --w 2 --l 1 --ng 2 --place ABAB` | `pair_sg13_hv_nmos_w2_l1_ng2_ABAB_d1` |
+| `mirror --dev sg13_hv_nmos --ratio 1:4 --centroid` | `mirror_sg13_hv_nmos_1to4_w2_l1_ng2_cc_rows1_d1` |
+| `resarray --dev rppd --units 8 --connect separate` | `resarray_rppd_w1_l2_separate_u8_d1` |
+| `caparray --dev cap_cmim --ratio 1:4` | `caparray_cap_cmim_w5_l5_1to4_d1` |
+| `ring --around p.gds --kind ntap --clearance 1.5` | `p_ntap_c1p5` |
+
+A ring is named after the cell inside, its kind and each parameter that differs from its default. A
+decimal point is written `p`.
+
+`.write(folder)` writes exactly the cell and the cells below it, even where a parent built from the
+primitive shares its layout (a pair still writes itself after a ring was drawn around it). A name or
+folder that can't be used is refused like any other argument (`BadArgument`, exit status 2), and so is
+a name that a cell inside already has. A top cell that is empty or no longer in its layout raises
+`NotWritten` (exit status 2). In each case nothing is written, and a folder that the call made for the
+output is removed again.
+
 The layouts below are drawn by KLayout from the calls shown (`make figures`).
 
 ## Common centroid
