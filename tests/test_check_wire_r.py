@@ -1,12 +1,13 @@
 import importlib.util
 import json
+import re
 import shutil
 
 import pya
 import pytest
 
 from conftest import ROOT
-from watl import pdk
+from watl import pdk, prims
 from watl.check import wire_r
 from watl.check.geometry import load
 from watl.prims.draw import Canvas
@@ -194,8 +195,63 @@ def test_open_net_fails(tmp_path):
     assert failures == 1 and "wire is open" in lines[0]
 
 
+# OPENS
+
+def test_labels_on_two_pieces(tmp_path):
+    def draw(canvas):
+        stacked_track(canvas)
+        canvas.rect("Metal1", 0, 5, 10, 5 + WIDTH)
+        canvas.text("Metal1.text", "wire", 5, 5 + WIDTH / 2)
+
+    failed(cell(tmp_path, "split", draw), "wire is open in 2 pieces: piece 1 holds the label on Metal1 at"
+           " (5.000, 5.400); piece 2 holds the label on Metal3 at (20.000, 0.400)")
+
+
+def test_island_pin_of_a_mirror(tmp_path):
+    # A Metal3 island clear of the mirror, listed as one more vss pin and joined to nothing
+    path = prims.mirror().write(tmp_path)
+    layout = pya.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    frame = top.dbbox()
+    island = pya.DBox(frame.right + 5, frame.top + 5, frame.right + 7, frame.top + 5.5)
+    top.shapes(layout.layer(*pdk.layer("Metal3.drawing"))).insert(island)
+    layout.write(str(path))
+    meta = json.loads(path.with_suffix(".json").read_text())
+    (rail,) = meta["pins"]["vss"]
+    meta["pins"]["vss"].append(["Metal3", [island.left, island.bottom, island.right, island.top]])
+    path.with_suffix(".json").write_text(json.dumps(meta))
+
+    centre = ((rail[1][0] + rail[1][2]) / 2, (rail[1][1] + rail[1][3]) / 2)
+    failed(path, "vss is open in 2 pieces: piece 1 holds the label on Metal3 at", nets=("vss",))
+    line = wire_r.report(path, ["vss"])[0][0]
+    assert f"the pin on Metal3 at ({centre[0]:.3f}, {centre[1]:.3f}); piece 2 holds" in line
+    assert line.endswith(f"piece 2 holds the pin on Metal3 at ({island.center().x:.3f}, {island.center().y:.3f}))")
+
+
+@pytest.mark.parametrize("shift, rise, pieces", [(0, 0, 1), (2.499, 0, 1), (2.5, 0, 2), (2.501, 0, 2),
+                                                (0, 0.001, 2)])
+def test_pin_at_the_edge_of_the_labelled_piece(tmp_path, shift, rise, pieces):
+    # A 2 um Metal3 square on the top edge of the track near its end, moved right until it shares 1 nm of
+    # edge, then only a corner, then is 1 nm clear, or 1 nm above the track
+    left, bottom = LENGTH - 2.5 + shift, WIDTH + rise
+    box = [left, bottom, left + 2, bottom + 2]
+
+    def draw(canvas):
+        stacked_track(canvas)
+        canvas.rect("Metal3", *box)
+
+    path = cell(tmp_path, "edge", draw, {"wire": [["Metal3", box]]})
+    if pieces == 1:
+        lines, summary, failures = wire_r.report(path)
+        assert failures == 0, lines
+        return
+    failed(path, "wire is open in 2 pieces: piece 1 holds the label on Metal3 at (20.000, 0.400); piece 2 holds"
+           f" the pin on Metal3 at ({left + 1:.3f}, {bottom + 1:.3f})")
+
+
 def test_gilbert(tmp_path):
-    # A cell that carries the internal nets x_p and x_n in its pins only.
+    # A cell that carries the internal nets x_p and x_n in its pins only, with every figure as recorded
     spec = importlib.util.spec_from_file_location("gilbert_layout", ROOT / "cells" / "gilbert.py")
     script = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(script)
@@ -203,6 +259,17 @@ def test_gilbert(tmp_path):
     assert failures == 0, lines
     assert [line.split(":")[1].strip() for line in lines] == sorted(
         ["rf_p", "rf_n", "em_p", "em_n", "x_p", "x_n", "lo_p", "lo_n", "out_p", "out_n", "vss"])
+
+    recorded = {}
+    for row in (ROOT / "runs" / "wire-r-gilbert.md").read_text().splitlines():
+        cells = [each.strip() for each in row.strip("|").split("|")]
+        if row.startswith("|") and re.fullmatch(r"\d+\.\d", cells[1]):
+            recorded[cells[0]] = (cells[1], cells[4])
+    found = {}
+    for line in lines:
+        match = re.match(r"gilbert: (\w+): (\S+) ohm at hrhc \(metal \S+, vias \S+\), (\S+) ohm typ", line)
+        found[match[1]] = (match[2], match[3])
+    assert len(recorded) == 11 and found == recorded
 
 
 # FAILURES
@@ -221,6 +288,11 @@ def test_label_metal_missing(tmp_path):
         canvas.rect("Metal2", 0, 0, 10, WIDTH)
 
     failed(cell(tmp_path, "bare", draw), "the wire label at (5.000, 0.400) lies on no Metal3")
+
+
+def test_pin_metal_missing(tmp_path):
+    failed(cell(tmp_path, "track", stacked_track, {"wire": [["Metal2", [10, 0, 12, WIDTH]]]}),
+           "the wire pin at (11.000, 0.400) lies on no Metal2")
 
 
 def test_net_not_in_cell(tmp_path, capsys):
@@ -253,6 +325,10 @@ def test_no_net_at_all(tmp_path):
 def test_malformed_pins(tmp_path, pins):
     path = cell(tmp_path, "pins", lambda canvas: canvas.rect("Metal3", 0, 0, 10, 1), {"inner": pins})
     failed(path, "inner", nets=("inner",))
+
+
+def test_malformed_pin_of_a_labelled_net(tmp_path):
+    failed(cell(tmp_path, "track", stacked_track, {"wire": [["Metal3", [0, 0, 1]]]}), "a pin of wire is not")
 
 
 # KIT FILES

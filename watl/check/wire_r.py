@@ -153,7 +153,7 @@ def spot(point):
 
 
 def pin_seeds(sheet, net):
-    """(level, centre) of each pin of the net in the JSON, for nets that carry no label."""
+    """(level, centre) of each pin of the net in the JSON."""
     pins = sheet.meta.get("pins", {})
     if not isinstance(pins, dict):
         raise CheckError("the JSON has 'pins' that are not an object")
@@ -173,26 +173,41 @@ def nets_of(sheet):
     return sorted(labelled | set(pins if isinstance(pins, dict) else []))
 
 
+def metal_regions(sheet):
+    # Shapes that meet only at a corner are kept apart, because a join of no width carries no current
+    # and the cover would count nothing for it.
+    return [sheet.region(f"{metal}.drawing").merged(True, 0) for metal in METALS]
+
+
 def measure(sheet, net, metals=None, vias=None):
-    """The squares and via arrays of one net, found from its labels on metal or else from its pins."""
-    metals = metals or [sheet.region(f"{metal}.drawing") for metal in METALS]
+    """The squares and via arrays of one net, whose labels on metal and pins must all lie on one piece."""
+    metals = metals or metal_regions(sheet)
     vias = vias or [sheet.region(f"{via}.drawing") for via in VIAS]
 
     # SEEDS
     seeds = [(level, point, "label") for level, metal in enumerate(METALS)
              for string, point in sheet.texts(f"{metal}.text") if string == net]
-    seeds = seeds or [(level, point, "pin") for level, point in pin_seeds(sheet, net)]
+    seeds += [(level, point, "pin") for level, point in pin_seeds(sheet, net)]
     if not seeds:
         raise CheckError(f"no label or pin of {net} in the cell")
     for level, point, kind in seeds:
         if metals[level].interacting(spot(point)).is_empty():
             raise CheckError(f"the {net} {kind} at {where(sheet, point)} lies on no {METALS[level]}")
-    level, point, kind = seeds[0]
-    reached = list(trace(sheet, spot(point), level, metals, vias).values())
-    for other, far, far_kind in seeds[1:]:
-        if reached[other].interacting(spot(far)).is_empty():
-            raise CheckError(f"{net} is open, its {far_kind} on {METALS[other]} at {where(sheet, far)} is not"
-                             f" joined to its {kind} on {METALS[level]} at {where(sheet, point)}")
+
+    # PIECES
+    pieces = []
+    for seed in seeds:
+        level, point, _ = seed
+        held = next((piece for piece in pieces if not piece[0][level].interacting(spot(point)).is_empty()), None)
+        if held is None:
+            held = (list(trace(sheet, spot(point), level, metals, vias).values()), [])
+            pieces.append(held)
+        held[1].append(seed)
+    if len(pieces) > 1:
+        found = [f"piece {number} holds {listed([seen(sheet, seed) for seed in held])}"
+                 for number, (_, held) in enumerate(pieces, 1)]
+        raise CheckError(f"{net} is open in {len(pieces)} pieces: {'; '.join(found)}")
+    reached = pieces[0][0]
 
     # METAL
     squares = {}
@@ -219,6 +234,15 @@ def measure(sheet, net, metals=None, vias=None):
 
 def where(sheet, point):
     return f"({sheet.to_um(point.x):.3f}, {sheet.to_um(point.y):.3f})"
+
+
+def seen(sheet, seed):
+    level, point, kind = seed
+    return f"the {kind} on {METALS[level]} at {where(sheet, point)}"
+
+
+def listed(items):
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
 
 
 # MAXIMAL RECTANGLES
@@ -282,7 +306,7 @@ def report(path, nets=(), bound=None, typical=None):
         nets = list(nets) or nets_of(sheet)
         if not nets:
             raise CheckError("no net is labelled on metal or named in the pins")
-        metals = [sheet.region(f"{metal}.drawing") for metal in METALS]
+        metals = metal_regions(sheet)
         vias = [sheet.region(f"{via}.drawing") for via in VIAS]
     except (CheckError, pdk.KitError) as error:
         return [f"{name}: wire_r: can't bound ({error})"], f"{name}: wire resistance: FAIL, not bounded", 1

@@ -11,8 +11,8 @@ python -m watl.check.wire_r build/gds/gilbert.gds [NET ...]
 
 Without NET it bounds every net that has a label on a metal text layer or a pin in the cell's JSON. It
 prints one line per net and a summary line naming the largest bound. A net that is not in the cell, a
-missing or unreadable GDS, a label on no metal, an open net or a missing kit value each give a line that
-names the problem, and the exit status is 1.
+missing or unreadable GDS, a label or pin on no metal, an open net or a missing kit value each give a
+line that names the problem, and the exit status is 1.
 
 ## Method
 
@@ -20,6 +20,12 @@ A net is traced from its label, on any of Metal1 to Metal5, through every metal 
 that joins it. An internal net without a label, such as x_p in the gilbert, is traced from the pins
 that the JSON gives for it. The Metal1 of a PCell is part of the net wherever it touches the net's
 metal, because the shapes are flattened and merged before the trace.
+
+Every label of the net and every pin in the JSON (taken at the centre of its box) must lie on the one
+piece of metal that the trace finds. Otherwise the net is open, and its line gives the number of pieces
+and the labels and pins on each, with layer and position in um. Shapes of one layer join where they
+overlap or share an edge. Shapes that meet only at a corner are separate pieces, because a join of no
+width carries no current.
 
 Each merged metal polygon is covered by maximal rectangles, that is rectangles inside the polygon that
 can't grow in any direction. We collect them by cutting the polygon into bands at every vertex, in x and
@@ -53,7 +59,8 @@ any one path. For the gilbert's vss, which takes in the guard ring and every dum
 
 - The spreading of current where it enters a rectangle is covered by the one extra square per
   rectangle. This holds for landings that are not much narrower than the track they land on. A single
-  cut on a plate many um wide can spread by more than one square, which the bound does not cover.
+  cut on a plate many um wide can spread by more than one square, which the bound does not cover, and
+  neither is a join of two shapes along a short piece of edge (down to one database unit).
 - The cuts of one array share the current equally, in parallel. Cuts more than 0.5 um apart are
   separate arrays in series, even where two tracks overlap all along, which can only raise the bound.
 - Cont (contacts to diffusion and poly), EmWind and everything inside a device are out of scope, and
