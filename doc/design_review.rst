@@ -7,7 +7,8 @@ and mode changes, and the budgets. A second reading of the plan and the specific
 the gilbert core was drawn, one reviewer read the change to the plan and worked the cases C1 to C5, and
 a probe of our own added M1. The study of npn13G2 found M2 and M3. A review of what landed with the first layouts (pair, ring and gilbert
 core) asked for five repairs: the wording of this opening, and G1 to G4. P1 was found while the mirror
-was drawn.
+was drawn. U1 to U4 were found by using the library from the README and the Python API alone, as a new
+user would, on main at 4accc08.
 
 This table keeps every finding with the test or run that covers it. Where the part is not built yet,
 the last column names the step of the plan that adds it, and the item stays on ``signoff/pending``.
@@ -75,12 +76,12 @@ the last column names the step of the plan that adds it, and the item stays on `
      - The kit's ``.spiceinit`` loads its OSDI models through ``$PDK``, which names another kit here. The
        PCell library writes and deletes modules in the shared temporary folder, so two processes break each
        other.
-     - Our runner writes a ``.spiceinit`` with absolute paths under ``$PDK_ROOT/ihp-sg13g2``. Every process
-       that loads the PCells gets its own ``TMPDIR`` (``watl.pdk``).
-     - ``tests/test_pdk.py`` loads the PCells in two processes started together with one shared
-       ``TMPDIR``. ``tests/test_sim.py`` runs a deck with an HV nmos and an rppd through ``watl.sim`` with an
-       empty HOME and ``PDK=nokit``, and checks that the written ``.spiceinit`` names every OSDI model of the
-       kit by absolute path.
+     - Our runner writes a ``.spiceinit`` with absolute paths under ``$PDK_ROOT/ihp-sg13g2``. The PCell
+       loader runs in a private temporary folder of its own, as U1 describes.
+     - ``tests/test_pdk.py`` loads the PCells in Python and in ``klayout -zz -rx`` past a directory put at
+       the shared ``$TMPDIR/ptap1_code_pre.py``. ``tests/test_sim.py`` runs a deck with an HV nmos and an
+       rppd through ``watl.sim`` with an empty HOME and ``PDK=nokit``, and checks that the written
+       ``.spiceinit`` names every OSDI model of the kit by absolute path.
    * - R8
      - medium
      - A tile transient that saves every node needs 2.9 GB for P1dB and 10.5 GB for noise, so two runs side
@@ -240,3 +241,66 @@ the last column names the step of the plan that adds it, and the item stays on `
      - ``watl.pdk.new_layout`` makes every layer of the kit's layer table first, in one fixed order.
      - ``tests/test_determinism.py`` draws five primitives each in its own process and all in one, in
        reverse order, and compares the bytes.
+   * - U1
+     - high
+     - A primitive call pointed ``tempfile.tempdir`` and ``TMPDIR`` of the whole process at a private folder
+       and removed that folder at exit, so a caller's ``tempfile.mkdtemp()`` made after the first PCell,
+       with the files written into it, was deleted when the process ended. Child processes that honour
+       ``TMPDIR`` (ngspice, Magic) were caught the same way. This is also P5 of *Design review of the watl
+       plan* (Review of the fourth change to the plan).
+     - ``tempfile.tempdir`` points at a private folder under a lock only while the kit's loader runs and is
+       restored afterwards. The loader reads the folder through ``tempfile`` and starts no process, so
+       ``TMPDIR`` is left alone. Straight after the load only the kit's ``*_pre.py`` modules and their
+       cached bytecode are removed, then the folder if it is empty. The kit's python folders are appended
+       to ``sys.path``, as the kit's own autorun does, and stay because its PCells import from them while
+       they draw. The ``klayout -zz`` of the tests runs with ``-rx``, because the kit's autorun macro loads
+       the library in the shared folder (it prints an error past the trap below).
+     - ``tests/test_pdk.py``: a file written into ``tempfile.mkdtemp()`` after a primitive call still
+       exists after the child process ends; ``tempfile.gettempdir()``, ``tempfile.tempdir`` and ``TMPDIR``
+       are unchanged by a call, with ``TMPDIR`` set beforehand and not; the tidy step removes only the
+       kit's modules. These four failed at 4accc08. A directory at the shared
+       ``$TMPDIR/ptap1_code_pre.py`` does not break a load in Python or in ``klayout -zz -rx`` with the kit
+       on ``KLAYOUT_PATH``, and nothing of ours is left beside it. Those two passed at 4accc08 as well,
+       because the old private folder also kept the load away from the trap. They replace a two-process
+       race that could fail only by chance.
+   * - U2
+     - high
+     - A ring built from a pair shares the pair's layout, and ``write()`` pruned every top cell but its own.
+       The pair is no longer a top cell once the ring places it, so ``pair.write()`` pruned the ring and the
+       pair with it and reported a 66-byte GDS with no cell as written.
+     - ``write()`` keeps exactly its own cell and the cells below it, whatever else the layout holds, and
+       refuses with ``NotWritten`` (exit status 2 on the command line) a top cell that is empty or no
+       longer in its layout. Nothing is written then.
+     - ``tests/test_write.py``: a pair and a mirror each write the same bytes after a ring was built from
+       them as before; an empty and a deleted top cell are refused in Python and on the command line. Each
+       failed at 4accc08.
+   * - U3
+     - medium
+     - ``--out`` below a file, ``--out /dev/null`` and a read-only folder ended in a traceback. ``--name ""``
+       wrote hidden files that KLayout cannot read back, ``--name a/b`` gave a traceback and ``name="my
+       pair"`` wrote ``.subckt my pair``. Two commands of the README's table both wrote ``pair.gds``.
+     - A name must start with a letter and hold only letters, digits and ``_``. A bad name, a name that a
+       cell inside already has, and an output folder that can't be made or written are refused with one
+       line naming the argument, exit status 2 and ``BadArgument`` with the same text in Python. A folder
+       that the call made is removed again. Without a name, a primitive is named from its kind and every
+       parameter that shapes it (``pair_npn13G2_nx2_ABBA_d1``).
+     - ``tests/test_write.py``: nine bad names on the command line and in each of the four primitives,
+       three for the ring; the three bad folders, the read-only one made immutable when the tests run as
+       root; a folder standing where ``NAME.gds`` goes; the README's five primitive commands and a ring in
+       one folder leave six files;
+       default names for each kind and twelve different pair calls with twelve names. Each failed at
+       4accc08. Every GDS, SPICE and JSON file of ``make layout`` came out byte-identical before and
+       after.
+   * - U4
+     - medium
+     - The wiring bound looked at a net's JSON pins only when the net had no label, so a mirror with a
+       Metal3 island listed as a ``vss`` pin and joined to nothing was bounded as one net.
+     - Every label and every pin of a net must lie on one connected piece of metal, or the net fails with
+       a line that gives each piece and the labels and pins on it. Shapes that meet only at a corner are
+       separate pieces.
+     - ``tests/test_check_wire_r.py``: the mirror's island, a pin that touches the track only at a corner,
+       lies 1 nm beside it or 1 nm above it, a pin on no metal and a garbled pin of a labelled net failed
+       at 4accc08 and fail the net now. A net with two labels on two pieces already failed at 4accc08,
+       and its test now also requires the pieces to be named. A pin sharing 1 nm of edge with the track
+       and the eleven gilbert nets, each held to its figures in the report *Wire resistance of the
+       gilbert*, pass before and after.
