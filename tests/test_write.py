@@ -151,7 +151,8 @@ def test_default_names_follow_the_parameters():
     assert prims.caparray().name == "caparray_cap_cmim_w5_l5_u4_d1"
     pair = prims.pair(nx=1, place="AB", dummies=0, name="p")
     assert prims.ring(pair).name == "p_ptap"
-    assert prims.ring(pair, kind="ntap", net="vbody", clearance=1.5, width=1.0).name == "p_ntap_vbody_c1p5_w1"
+    assert prims.ring(pair, kind="ntap", net="vbody", clearance=1.5, width=1.0).name == "p_ntap_netvbody_c1p5_w1"
+    assert prims.ring(pair, net="c1p5").name != prims.ring(pair, clearance=1.5).name
 
 
 def test_different_calls_get_different_default_names():
@@ -162,6 +163,18 @@ def test_different_calls_get_different_default_names():
     ]
     names = [prims.pair(**call).name for call in calls]
     assert len(set(names)) == len(names), names
+
+
+def test_arguments_that_only_python_gives_change_the_default_name():
+    plain = prims.pair(nx=1, place="AB", dummies=0)
+    nets = {"A": ("o_p", "l_p", "x"), "B": ("o_n", "l_n", "x")}
+    calls = [dict(nets=nets), dict(devices=("XQ1", "XQ2")), dict(dummy_name="XQD"), dict(vss="gnd"),
+             dict(near=["c_a"]), dict(nets=nets, vss="gnd")]
+    names = [prims.pair(nx=1, place="AB", dummies=0, **call).name for call in calls]
+    assert len(set(names + [plain.name])) == len(names) + 1, names
+    assert prims.pair(nx=1, place="AB", dummies=0, nets=nets).name == names[0]
+    assert prims.pair(nx=1, place="AB", dummies=0, vss="vss").name == plain.name
+    assert prims.resarray(units=2, vss="gnd").name != prims.resarray(units=2).name
 
 
 # OUTPUT FOLDER

@@ -1,3 +1,5 @@
+import hashlib
+import json
 import math
 import re
 from decimal import Decimal
@@ -91,3 +93,12 @@ def token(value):
 
 def ratio_token(terms):
     return "to".join(str(term) for term in terms)
+
+
+def digest(**values):
+    """A short hash of the values that are set, for arguments too long to spell in a name, or None."""
+    given = {key: value for key, value in values.items() if value is not None}
+    if not given:
+        return None
+    text = json.dumps(given, sort_keys=True, default=sorted)
+    return "h" + hashlib.sha1(text.encode()).hexdigest()[:8]

@@ -112,7 +112,8 @@ def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name=None, nets=None, dev
                                         f" {' or '.join(mos.DEVICES)}")
     counts = check_arguments(dev, nx, place, dummies)
     emitters = f"nx{counts[0]}" if counts[0] == counts[1] else f"nx{counts[0]}_{counts[1]}"
-    name = arguments.named(name, "pair", dev, emitters, place, f"d{dummies}")
+    name = arguments.named(name, "pair", dev, emitters, place, f"d{dummies}", wiring(nets, devices, dummy_name, vss,
+                                                                                   near))
     devices = devices or ("XQA", "XQB")
     dummy_name = dummy_name or "XQDUM"
     nets = nets or {"A": ("c_a", "b_a", "e_a"), "B": ("c_b", "b_b", "e_b")}
@@ -203,7 +204,8 @@ def mos_pair(dev, nx, place, dummies, name, nets, devices, dummy_name, vss, layo
     check_place(place, dummies)
     body = (nwell or "vdd") if dev == "sg13_hv_pmos" else vss
     name = arguments.named(name, "pair", dev, f"w{arguments.token(w)}", f"l{arguments.token(l)}", f"ng{ng}", place,
-                           f"d{dummies}", f"nw{body}" if body != "vdd" and dev == "sg13_hv_pmos" else None)
+                           f"d{dummies}", f"nw{body}" if body != "vdd" and dev == "sg13_hv_pmos" else None,
+                           wiring(nets, devices, dummy_name, vss, near))
     nets = nets or {"A": ("d_a", "g_a", "s_a"), "B": ("d_b", "g_b", "s_b")}
     devices = devices or ("XMA", "XMB")
     dummy_name = dummy_name or "XMDUM"
@@ -228,6 +230,12 @@ def mos_pair(dev, nx, place, dummies, name, nets, devices, dummy_name, vss, layo
                      units=drawn.units, groups=groups)
     made.require_guard("ntap" if dev == "sg13_hv_pmos" else "ptap", body)
     return made
+
+
+def wiring(nets, devices, dummy_name, vss, near):
+    """The name part of the arguments that only Python gives, where any differs from its default."""
+    return arguments.digest(nets=nets, devices=devices, dummy_name=dummy_name, vss=None if vss == "vss" else vss,
+                            near=near)
 
 
 def _strap(canvas, terminal, tracks, names):

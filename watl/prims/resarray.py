@@ -89,7 +89,7 @@ def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=Non
     counts = check_arguments(dev, units, w, l, connect, ratio, dummies)
     size = arguments.ratio_token(ratio) if ratio is not None else f"u{sum(counts)}"
     name = arguments.named(name, "resarray", dev, f"w{arguments.token(w)}", f"l{arguments.token(l)}", connect, size,
-                           f"d{dummies}")
+                           f"d{dummies}", arguments.digest(vss=None if vss == "vss" else vss))
     layout = layout or pdk.new_layout()
 
     # RESISTORS AND SLOTS

@@ -27,7 +27,7 @@ def ring(around, kind="ptap", net=None, clearance=CLEARANCE, width=WIDTH, name=N
     """A closed tap ring around a primitive or the top cell of a GDS file, tied to the inner pins of its net.
 
     Without `name` the ring is named after the cell inside and its kind, followed by each parameter that
-    differs from its default (pair_ab_ntap_vbody_c1p5).
+    differs from its default (pair_ab_ntap_netvbody_c1p5).
     """
     if kind not in KINDS:
         raise BadArgument("--kind", f"'{kind}' is not a ring; allowed: {', '.join(KINDS)}")
@@ -49,7 +49,7 @@ def ring(around, kind="ptap", net=None, clearance=CLEARANCE, width=WIDTH, name=N
         except (ValueError, RuntimeError) as error:
             raise BadArgument("--around", f"'{path}' can't be read as GDS ({error}); allowed: a GDS file") from None
     net = net or KINDS[kind]
-    name = arguments.named(name, around.name, kind, net if net != KINDS[kind] else None,
+    name = arguments.named(name, around.name, kind, f"net{net}" if net != KINDS[kind] else None,
                            f"c{arguments.token(clearance)}" if clearance != CLEARANCE else None,
                            f"w{arguments.token(width)}" if width != WIDTH else None)
     layout = around.layout

@@ -43,7 +43,9 @@ same call always does.
 | `ring --around p.gds --kind ntap --clearance 1.5` | `p_ntap_c1p5` |
 
 A ring is named after the cell inside, its kind and each parameter that differs from its default. A
-decimal point is written `p`.
+decimal point is written `p`. Arguments that only Python takes (the nets, device names and substrate net
+of a pair, the substrate net of a resistor array) add `_h` and eight hexadecimal digits of a hash of
+their values where they differ from the defaults.
 
 `.write(folder)` writes exactly the cell and the cells below it, even where a parent built from the
 primitive shares its layout (a pair still writes itself after a ring was drawn around it). A name or
