@@ -225,3 +225,16 @@ def test_a_folder_in_place_of_an_output_file_is_refused_before_anything_is_repla
     with pytest.raises(prims.BadArgument, match="^--out: .*p.gds"):
         pair.write(tmp_path)
     assert sorted(path.name for path in tmp_path.iterdir()) == ["p.gds"]
+
+
+# NET NAMES
+
+@pytest.mark.parametrize("value", ["v\u00e4", "v b", "1v", ""])
+def test_net_names_are_netlist_names(value):
+    with pytest.raises(prims.BadArgument, match="^--nwell: .*letters, digits and _"):
+        prims.pair(dev="sg13_hv_pmos", nwell=value)
+    with pytest.raises(prims.BadArgument, match="^--nwell: .*letters, digits and _"):
+        prims.mirror(dev="sg13_hv_pmos", nwell=value)
+    pair = prims.pair(nx=1, place="AB", dummies=0, name="inner")
+    with pytest.raises(prims.BadArgument, match="^--net: .*letters, digits and _"):
+        prims.ring(pair, net=value)

@@ -11,6 +11,7 @@ RATIO_TERM = (1, 8)
 UNITS = (1, 64)
 GRID = 0.005
 IDENTIFIER = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 def whole(argument, value, least, most):
@@ -72,6 +73,13 @@ def name(value):
     if not isinstance(value, str) or not IDENTIFIER.fullmatch(value):
         raise BadArgument("--name", f"'{value}' is not a cell name; allowed: a letter, then letters, digits and _"
                           " (a SPICE and GDS name)")
+    return value
+
+
+def net(argument, value, example):
+    """A net name of the netlist, or None where the caller keeps its default."""
+    if value is not None and (not isinstance(value, str) or not NET.fullmatch(value)):
+        raise BadArgument(argument, f"'{value}' is not a net name; allowed: letters, digits and _ such as {example}")
     return value
 
 

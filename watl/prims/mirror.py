@@ -31,8 +31,7 @@ def mirror(dev="sg13_hv_nmos", ratio=(1, 4), w=2.0, l=1.0, ng=2, centroid=True, 
     pmos = dev == "sg13_hv_pmos"
     if nwell is not None and not pmos:
         raise BadArgument("--nwell", f"'{nwell}' is a pmos-only option on an nmos; allowed: only with sg13_hv_pmos")
-    if nwell is not None and (not isinstance(nwell, str) or not nwell.isidentifier()):
-        raise BadArgument("--nwell", f"'{nwell}' is not a net name; allowed: letters, digits and _ such as vdd")
+    arguments.net("--nwell", nwell, "vdd")
     name = arguments.named(name, "mirror", dev, arguments.ratio_token(terms), f"w{arguments.token(w)}",
                            f"l{arguments.token(l)}", f"ng{ng}", "cc" if centroid else "side", f"rows{rows}",
                            f"d{dummies}", f"nw{nwell}" if pmos and nwell not in (None, "vdd") else None)

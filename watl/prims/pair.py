@@ -199,8 +199,7 @@ def mos_pair(dev, nx, place, dummies, name, nets, devices, dummy_name, vss, layo
         raise BadArgument("--nwell", f"'{nwell}' is a pmos-only option on an nmos; allowed: only with sg13_hv_pmos")
     sizes = {key: MOS_DEFAULTS[key] if value is None else value for key, value in (("w", w), ("l", l), ("ng", ng))}
     w, l, ng = mos.check_size(dev, sizes["w"], sizes["l"], sizes["ng"])
-    if nwell is not None and (not isinstance(nwell, str) or not nwell.isidentifier()):
-        raise BadArgument("--nwell", f"'{nwell}' is not a net name; allowed: letters, digits and _ such as vdd")
+    arguments.net("--nwell", nwell, "vdd")
     check_place(place, dummies)
     body = (nwell or "vdd") if dev == "sg13_hv_pmos" else vss
     name = arguments.named(name, "pair", dev, f"w{arguments.token(w)}", f"l{arguments.token(l)}", f"ng{ng}", place,

@@ -36,8 +36,7 @@ def ring(around, kind="ptap", net=None, clearance=CLEARANCE, width=WIDTH, name=N
         raise BadArgument("--width", f"'{width}' is too narrow; allowed: {least['width']:g} um or more")
     if not clearance >= 0.5:
         raise BadArgument("--clearance", f"'{clearance}' is too small; allowed: 0.5 um or more")
-    if net is not None and (not isinstance(net, str) or not net.isidentifier()):
-        raise BadArgument("--net", f"'{net}' is not a net name; allowed: letters, digits and _ such as vss")
+    arguments.net("--net", net, "vss")
     if name is not None:
         arguments.name(name)
     if not isinstance(around, Primitive):
