@@ -1,10 +1,11 @@
+from dataclasses import dataclass
 from pathlib import Path
 
 import pya
 
 from .. import pdk
 from . import arguments
-from .draw import Canvas, bbox_um, box, cut_rules, snap
+from .draw import METALS, Canvas, bbox_um, box, cut_rules, snap, um
 from .errors import BadArgument
 from .primitive import Primitive, load
 
@@ -14,6 +15,9 @@ WELL_ENCLOSURE = 0.4        # NWell around the ntap diffusion, a margin over NW_
 MIN_WIDTH = 0.66            # room for two rows of contacts, a margin over one row in its Activ
 CLEARANCE = 1.0
 WIDTH = 0.8
+LAYERS = METALS + ["TopMetal1"]
+SPACE_RULES = {"Metal1": "M1_b", "TopMetal1": "TM1_b"}     # Mn_b for Metal2 to Metal5
+JOIN = 0.3                  # pin spans closer than this on one side share one via stack, a margin over Mn_b
 
 
 def limits():
@@ -51,26 +55,49 @@ def ring(around, kind="ptap", net=None, clearance=CLEARANCE, width=WIDTH, name=N
     name = arguments.named(name, around.name, kind, f"net{net}" if net != KINDS[kind] else None,
                            f"c{arguments.token(clearance)}" if clearance != CLEARANCE else None,
                            f"w{arguments.token(width)}" if width != WIDTH else None)
+    edges = bbox_um(around.cell)
+    if edges[2] <= edges[0] or edges[3] <= edges[1]:
+        raise BadArgument("--around", f"'{around.name}' is empty; allowed: a cell with shapes")
+
+    # KEEP-OUTS OF THE RING'S N-WELL
+    # Diffusion outside the n-wells inside keeps NW_d and NW_f from the ring's n-well (NW_d1 and NW_f1 under
+    # thick oxide), and an n-well inside that is not on the ring's net keeps the spacing between n-wells of
+    # different nets.
+    wells = flat(around, "NWell.drawing")
+    same = kind == "ntap" and {entry.get("net") for entry in around.guard if entry.get("kind") == "ntap"} == {net}
+    inner = [snap(edges[0] - clearance), snap(edges[1] - clearance), snap(edges[2] + clearance),
+             snap(edges[3] + clearance)]
+    if kind == "ntap":
+        outside = flat(around, "Activ.drawing") - wells
+        oxide = flat(around, "ThickGateOx.drawing")
+        away = [(outside - oxide, max(pdk.rule("NW_d"), pdk.rule("NW_f"))),
+                (outside & oxide, max(pdk.rule("NW_d1"), pdk.rule("NW_f1")))]
+        if not same:
+            away.append((wells, max(pdk.rule("NW_b1"), pdk.rule("NBL_d"))))
+        for region, space in away:
+            if region.is_empty():
+                continue
+            reach = space + least["well"]
+            found = [value * pdk.DBU for value in (region.bbox().left, region.bbox().bottom, region.bbox().right,
+                                                   region.bbox().top)]
+            inner = [min(inner[0], snap(found[0] - reach)), min(inner[1], snap(found[1] - reach)),
+                     max(inner[2], snap(found[2] + reach)), max(inner[3], snap(found[3] + reach))]
+    outer = [snap(inner[0] - width), snap(inner[1] - width), snap(inner[2] + width), snap(inner[3] + width)]
+
     layout = around.layout
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     canvas.place(around.cell)
-
-    left, bottom, right, top = bbox_um(around.cell)
-    if right <= left or top <= bottom:
-        raise BadArgument("--around", f"'{around.name}' is empty; allowed: a cell with shapes")
-    inner = [snap(left - clearance), snap(bottom - clearance), snap(right + clearance), snap(top + clearance)]
-    outer = [snap(inner[0] - width), snap(inner[1] - width), snap(inner[2] + width), snap(inner[3] + width)]
     tap_loop(canvas, inner, outer, kind)
+    if same and not wells.is_empty():
+        close_wells(canvas, outer, wells)
 
     # TIES TO THE INNER PINS OF THIS NET
-    for metal, (x1, y1, x2, y2) in around.pins.get(net, []):
-        if metal == "Metal1":
-            continue
-        for edge_x, strip in ((left, (outer[0], inner[0])), (right, (inner[2], outer[2]))):
-            if abs(x1 - edge_x) < 1e-3 or abs(x2 - edge_x) < 1e-3:
-                canvas.rect(metal, min(strip[0], edge_x), y1, max(strip[1], edge_x), y2)
-                canvas.via_stack("Metal1", metal, strip[0], y1, strip[1], y2)
+    tied = tie(canvas, around, net, edges, inner, outer)
+    if not tied and around.pins.get(net):
+        raise BadArgument("--net", f"'{net}' is a port of {around.name}, but no pin of it faces the ring with only"
+                                   " wells and implants in between; allowed: a net with a pin end clear to the"
+                                   " cell's edge")
 
     ports = list(around.ports) + ([net] if net not in around.ports else [])
     pins = {key: list(places) for key, places in around.pins.items()}
@@ -78,8 +105,144 @@ def ring(around, kind="ptap", net=None, clearance=CLEARANCE, width=WIDTH, name=N
     result = Primitive(name=name, layout=layout, cell=cell, ports=ports, devices=list(around.devices), pins=pins,
                        units={key: list(value) for key, value in around.units.items()},
                        groups=list(around.groups), guard=list(around.guard))
-    result.require_guard(kind, net)
+    guarded = diffused(around)
+    if guarded:
+        result.require_guard(kind, net, guarded)
     return result
+
+
+def diffused(around):
+    """Devices whose every unit holds diffusion, which the ring guards; capacitors and resistors hold none."""
+    activ = flat(around, "Activ.drawing")
+    return sorted(device for device, areas in around.units.items()
+                  if areas and all(not (activ & pya.Region(box(*area))).is_empty() for area in areas))
+
+
+def flat(around, name):
+    index = around.layout.find_layer(*pdk.layer(name))
+    if index is None:
+        return pya.Region()
+    return pya.Region(around.cell.begin_shapes_rec(index)).merged()
+
+
+def close_wells(canvas, outer, wells):
+    """Fill every gap narrower than NW_b between the ring's n-well and the n-well inside, which share a net."""
+    half = pdk.to_dbu(pdk.rule("NW_b") / 2)
+    ring_well = flat_of(canvas, "NWell.drawing")
+    both = ring_well + wells
+    closed = both.sized(half, 5).sized(-half, 5) & pya.Region(box(*outer)).sized(pdk.to_dbu(limits()["well"]))
+    fill = closed - both
+    if not fill.is_empty():
+        canvas.polygon("NWell.drawing", fill.merged())
+
+
+def flat_of(canvas, name):
+    return pya.Region(canvas.cell.shapes(canvas.index(name))).merged()
+
+
+# TIES
+
+@dataclass(frozen=True)
+class Side:
+    """A side of the ring, outwards along x (axis 0) or y (axis 1) in the direction of `sign`."""
+
+    axis: int
+    sign: int
+
+    def edge(self, area):
+        return area[self.axis + (2 if self.sign > 0 else 0)]
+
+    def rect(self, along, across):
+        """A box from spans along the side's normal and across it, as (x1, y1, x2, y2)."""
+        (a1, a2), (c1, c2) = sorted(along), sorted(across)
+        return (a1, c1, a2, c2) if self.axis == 0 else (c1, a1, c2, a2)
+
+
+# Tracks run along x to the cell's left and right edges, so only those sides are tied.
+SIDES = (Side(0, -1), Side(0, 1))
+
+
+def tie(canvas, around, net, edges, inner, outer):
+    """Bridges from every pin end of net that faces the ring across to it, and via stacks in the ring.
+
+    A pin is tied on a side where its end lies on the cell's edge, or where only wells and implants lie
+    between its end and the edge. Pins of one side whose spans overlap share one via stack, to avoid
+    two cut arrays on one spot.
+    """
+    pins = around.pins.get(net, [])
+    if not pins:
+        return 0
+    metals = {level: flat(around, f"{level}.drawing") for level in LAYERS}
+    tied = 0
+    for side in SIDES:
+        edge, ring_in, ring_out = side.edge(edges), side.edge(inner), side.edge(outer)
+        spans = []
+        for metal, area in pins:
+            if metal not in LAYERS:
+                continue
+            end = side.edge(area)
+            low, high = area[1 - side.axis], area[3 - side.axis]
+            if not clear(metals, metal, area, side.rect((end, edge), (low, high))):
+                continue
+            canvas.rect(metal, *side.rect((end, ring_out), (low, high)))
+            spans.append((low, high, LAYERS.index(metal)))
+            tied += 1
+        for low, high, highest in joined(spans):
+            canvas.via_stack("Metal1", LAYERS[min(highest, len(METALS) - 1)], *side.rect((ring_in, ring_out),
+                                                                                         (low, high)))
+        for low, high, level in spans:
+            if LAYERS[level] == "TopMetal1":
+                top_via(canvas, side, edge, ring_out, low, high)
+    return tied
+
+
+def clear(metals, metal, pin, corridor):
+    """Whether nothing of the cell's metal but the pin's own piece lies in the corridor or near it on its layer."""
+    x1, y1, x2, y2 = corridor
+    if abs(x2 - x1) < 1e-6 or abs(y2 - y1) < 1e-6:
+        return True
+    region = pya.Region(box(*corridor))
+    own = metals[metal].interacting(pya.Region(box(*pin)))
+    for level, found in metals.items():
+        if level == metal:
+            space = um(pdk.rule(SPACE_RULES.get(level, "Mn_b")))
+            if not ((found - own) & region.sized(space)).is_empty():
+                return False
+        elif not (found & region).is_empty():
+            return False
+    return True
+
+
+def joined(spans):
+    """Spans (low, high, level) merged where they overlap or lie closer than JOIN, with their highest level."""
+    merged = []
+    for low, high, level in sorted(spans):
+        if merged and low < merged[-1][1] + JOIN:
+            last = merged[-1]
+            merged[-1] = (last[0], max(last[1], high), max(last[2], level))
+        else:
+            merged.append((low, high, level))
+    return merged
+
+
+def top_via(canvas, side, edge, ring_out, low, high):
+    """TopVia1 cuts under a TopMetal1 bridge, on Metal5 that reaches from the ring to Mn_b short of the cell.
+
+    The ring's side is narrower than TopMetal1's enclosure of its via allows, so the cuts sit partly over
+    the clearance.
+    """
+    cut, space = pdk.rule("TV1_a"), pdk.rule("TV1_b")
+    below, above = pdk.rule("TV1_c"), pdk.rule("TV1_d")
+    short = snap(edge + side.sign * pdk.rule("Mn_b"))
+    canvas.rect("Metal5", *side.rect((short, ring_out), (low, high)))
+    near = snap(short + side.sign * below)
+    far = snap(ring_out - side.sign * above)
+    try:
+        canvas.cuts("TopVia1.drawing", *side.rect((near, far), (low + above, high - above)), cut, space)
+    except ValueError:
+        raise BadArgument("--clearance", f"clearance and width leave no room for a TopVia1 at the cell's edge;"
+                                         f" allowed: clearance plus width of"
+                                         f" {above + cut + below + pdk.rule('Mn_b'):g} um or more") from None
 
 
 def tap_loop(canvas, inner, outer, kind, well=True):

@@ -1,0 +1,181 @@
+import pya
+import pytest
+
+from watl import pdk, prims
+from watl.check import geometry
+from watl.prims.draw import Canvas
+from watl.prims.errors import BadArgument
+from watl.prims.primitive import Primitive
+
+
+def dbu(microns):
+    return pdk.to_dbu(microns)
+
+
+def flat(made, name):
+    index = made.layout.find_layer(*pdk.layer(name))
+    if index is None:
+        return pya.Region()
+    return pya.Region(made.cell.begin_shapes_rec(index)).merged()
+
+
+def own(made, name):
+    """Shapes that the ring cell draws itself, without the cell inside."""
+    return pya.Region(made.cell.shapes(made.layout.layer(*pdk.layer(name)))).merged()
+
+
+def joined(made, metal, area):
+    """Whether the ring's own Metal1 reaches the metal under area through the vias up to Metal5."""
+    sheet = geometry.Sheet(made.name, made.layout, made.cell, {})
+    reached = geometry.trace(sheet, own(made, "Metal1.drawing"))
+    return not (reached[metal] & pya.Region(sheet.box(area))).is_empty()
+
+
+@pytest.fixture(scope="module")
+def pmos_pair():
+    return prims.pair(dev="sg13_hv_pmos", w=2.0, l=1.0, ng=2, place="ABAB", dummies=1, name="hvp")
+
+
+# TIES
+
+def test_ntap_ring_ties_the_pmos_body(pmos_pair):
+    # The body track ends 0.4 um short of the n-well edge on both sides.
+    made = prims.ring(pmos_pair, kind="ntap")
+    track = pmos_pair.pins["vdd"][0]
+    assert track[0] == "Metal3"
+    assert joined(made, "Metal3", track[1])
+
+
+def test_ptap_ring_ties_the_nmos_body():
+    inside = prims.mirror(dev="sg13_hv_nmos", ratio=(1, 2), centroid=True, name="mn12")
+    made = prims.ring(inside, kind="ptap")
+    assert joined(made, "Metal3", inside.pins["vss"][0][1])
+
+
+def test_cuts_of_one_side_never_overlap():
+    # Four rows of body tracks and the Metal2 bus that joins them all end at the right edge.
+    inside = prims.mirror(dev="sg13_hv_pmos", ratio=(1, 4, 2), w=2.0, l=0.5, ng=1, rows=4, centroid=True,
+                          name="mp142")
+    made = prims.ring(inside, kind="ntap")
+    for via, rule in (("Via1", "V1_a"), ("Via2", "Vn_a")):
+        size = dbu(pdk.rule(rule))
+        shapes = [polygon.bbox() for polygon in flat(made, f"{via}.drawing").each()]
+        assert shapes and {(box.width(), box.height()) for box in shapes} == {(size, size)}, via
+
+
+# N-WELLS
+
+def test_same_net_wells_merge(pmos_pair):
+    made = prims.ring(pmos_pair, kind="ntap")
+    wells = flat(made, "NWell.drawing")
+    space = dbu(pdk.rule("NW_b"))
+    assert wells.space_check(space).is_empty()
+    assert wells.notch_check(space).is_empty()
+
+
+def test_other_net_wells_keep_apart():
+    inside = prims.pair(dev="sg13_hv_pmos", w=2.0, l=1.0, ng=2, place="ABAB", dummies=1, nwell="vbody", name="vb")
+    made = prims.ring(inside, kind="ntap")
+    ring_well = own(made, "NWell.drawing")
+    space = dbu(max(pdk.rule("NW_b1"), pdk.rule("NBL_d")))
+    assert ring_well.separation_check(flat(inside, "NWell.drawing"), space).is_empty()
+    assert not ring_well.separation_check(flat(inside, "NWell.drawing"), space + 10).is_empty()
+    assert made.ports[-1] == "vdd" and "vdd" not in inside.ports
+
+
+@pytest.mark.parametrize("inside", ["nmos_pair", "resistors"])
+def test_ntap_ring_at_least_clearance_keeps_substrate_ties_away(inside):
+    made_inside = {"nmos_pair": lambda: prims.pair(dev="sg13_hv_nmos", place="AB", dummies=0, name="hvn"),
+                   "resistors": lambda: prims.resarray(units=2, name="r2")}[inside]()
+    made = prims.ring(made_inside, kind="ntap", clearance=0.5, width=0.66)
+    outside = flat(made_inside, "Activ.drawing") - flat(made_inside, "NWell.drawing")
+    space = dbu(max(pdk.rule("NW_d"), pdk.rule("NW_f")))
+    assert own(made, "NWell.drawing").separation_check(outside, space).is_empty()
+
+
+# TOPMETAL1
+
+@pytest.mark.parametrize("clearance,width", [(1.0, 0.8), (0.5, 0.66)])
+def test_ring_around_a_cap_array(clearance, width):
+    inside = prims.caparray(dev="cap_cmim", w=2.0, l=2.0, ratio=(1, 1), name="c11")
+    assert inside.pins["vss"][0][0] == "TopMetal1"
+    made = prims.ring(inside, kind="ptap", clearance=clearance, width=width)
+    cuts = own(made, "TopVia1.drawing")
+    assert not cuts.is_empty()
+    top, metal5 = flat(made, "TopMetal1.drawing"), flat(made, "Metal5.drawing")
+    size = dbu(pdk.rule("TV1_a"))
+    for polygon in cuts.each():
+        cut = polygon.bbox()
+        assert (cut.width(), cut.height()) == (size, size)
+        assert (pya.Region(cut.enlarged(dbu(pdk.rule("TV1_d")), dbu(pdk.rule("TV1_d")))) - top).is_empty()
+        assert (pya.Region(cut.enlarged(dbu(pdk.rule("TV1_c")), dbu(pdk.rule("TV1_c")))) - metal5).is_empty()
+    # the Metal5 under the cuts keeps Mn_b from the cell inside and reaches down to the ring
+    assert own(made, "Metal5.drawing").separation_check(flat(inside, "Metal5.drawing"),
+                                                        dbu(pdk.rule("Mn_b"))).is_empty()
+    sheet = geometry.Sheet(made.name, made.layout, made.cell, {})
+    reached = geometry.trace(sheet, own(made, "Metal1.drawing"))
+    assert (cuts - reached["Metal5"]).is_empty()
+    assert not top.interacting(pya.Region(sheet.box(inside.pins["vss"][0][1]))).interacting(cuts).is_empty()
+
+
+def test_ring_around_a_ring_around_a_cap_array():
+    inside = prims.ring(prims.caparray(dev="cap_cmim", w=2.0, l=2.0, ratio=(1, 1), name="c11b"), kind="ptap")
+    made = prims.ring(inside, kind="ntap", name="c11b_double")
+    assert made.ports[-1] == "vdd"
+
+
+# PINS THAT CAN'T REACH THE RING
+
+def synthetic(name, blocker_y=None, blocker_metal="Metal3"):
+    """A vdd track from x 2 to 6 between two tracks of net x, which block both of its ends.
+
+    With blocker_y the left blocker moves up to start at that y, off the track's corridor.
+    """
+    layout = pdk.new_layout()
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    canvas.rect("Metal3", 2.0, 0.0, 6.0, 0.5)
+    canvas.rect("Metal3", 6.4, 0.0, 8.0, 0.5)
+    left = (0.0, 0.0, 1.6, 0.5) if blocker_y is None else (0.0, blocker_y, 1.6, blocker_y + 0.5)
+    canvas.rect(blocker_metal, *left)
+    pins = {"vdd": [("Metal3", (2.0, 0.0, 6.0, 0.5))], "x": [("Metal3", (6.4, 0.0, 8.0, 0.5))]}
+    return Primitive(name=name, layout=layout, cell=cell, ports=["vdd", "x"], devices=[], pins=pins)
+
+
+def test_refuses_a_net_whose_pins_are_blocked():
+    with pytest.raises(BadArgument) as raised:
+        prims.ring(synthetic("blocked"), kind="ntap")
+    assert raised.value.argument == "--net" and "'vdd'" in str(raised.value)
+
+
+def test_metal_of_another_layer_blocks_too():
+    with pytest.raises(BadArgument):
+        prims.ring(synthetic("blocked2", blocker_metal="Metal2"), kind="ntap")
+
+
+@pytest.mark.parametrize("start,ties", [(0.71, True), (0.705, False)])
+def test_blocker_just_past_the_metal_space(start, ties):
+    # The corridor from the track's left end to the edge must keep Mn_b (0.21 um) from other Metal3.
+    inside = synthetic(f"near{int(start * 1000)}", blocker_y=start)
+    if ties:
+        made = prims.ring(inside, kind="ntap")
+        assert joined(made, "Metal3", (2.0, 0.0, 6.0, 0.5))
+    else:
+        with pytest.raises(BadArgument):
+            prims.ring(inside, kind="ntap")
+
+
+def test_refusal_from_the_command_line(watl, tmp_path):
+    synthetic("blocked_cli").write(tmp_path)
+    out = tmp_path / "out"
+    result = watl("prim", "ring", "--around", str(tmp_path / "blocked_cli.gds"), "--kind", "ntap", "--out", str(out))
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and "--net" in lines[0]
+    assert not out.exists()
+
+
+def test_a_net_that_is_no_port_inside_needs_no_tie():
+    inside = synthetic("free")
+    made = prims.ring(inside, kind="ptap")
+    assert made.ports == ["vdd", "x", "vss"]
