@@ -2,7 +2,7 @@ VENV := build/venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 WATL := $(PY) -m watl.cli
 GDS := build/gds
-PARTS := build/gds/parts
+INNER := build/gds/inner
 
 .PHONY: all setup layout prims cells figures check-layout wire-r study peak-ft hbt-model signoff test clean
 
@@ -20,15 +20,11 @@ $(VENV)/ready: pyproject.toml
 layout: prims cells
 
 prims: setup
-	$(WATL) prim pair --dev npn13G2 --nx 2 --place ABBA --dummies 1 --name pair_abba_core --out $(PARTS)
-	$(WATL) prim ring --around $(PARTS)/pair_abba_core.gds --kind ptap --name pair_abba --out $(GDS)
-	$(WATL) prim pair --dev npn13G2 --nx 2,1 --place ABBA --dummies 1 --name pair_nx21_core --out $(PARTS)
-	$(WATL) prim ring --around $(PARTS)/pair_nx21_core.gds --kind ptap --name pair_nx21 --out $(GDS)
-	$(WATL) prim pair --dev npn13G2 --nx 2 --place ABAB --dummies 1 --name pair_abab_core --out $(PARTS)
-	$(WATL) prim ring --around $(PARTS)/pair_abab_core.gds --kind ptap --name pair_abab --out $(GDS)
-	$(WATL) prim pair --dev npn13G2 --nx 1 --place AB --dummies 0 --name pair_ab_core --out $(PARTS)
-	$(WATL) prim ring --around $(PARTS)/pair_ab_core.gds --kind ptap --name pair_ab_ptap --out $(PARTS)
-	$(WATL) prim ring --around $(PARTS)/pair_ab_ptap.gds --kind ntap --name ring_double --out $(GDS)
+	$(WATL) prim pair --dev npn13G2 --nx 2 --place ABBA --dummies 1 --name pair_abba --out $(GDS)
+	$(WATL) prim pair --dev npn13G2 --nx 2,1 --place ABBA --dummies 1 --name pair_nx21 --out $(GDS)
+	$(WATL) prim pair --dev npn13G2 --nx 2 --place ABAB --dummies 1 --name pair_abab --out $(GDS)
+	$(WATL) prim pair --dev npn13G2 --nx 1 --place AB --dummies 0 --name pair_ab --out $(INNER)
+	$(WATL) prim ring --around $(INNER)/pair_ab.gds --kind ntap --name ring_double --out $(GDS)
 	$(WATL) prim pair --dev sg13_hv_nmos --place ABBA --dummies 1 --name pair_hvn_abba --out $(GDS)
 	$(WATL) prim pair --dev sg13_hv_pmos --place ABAB --dummies 1 --name pair_hvp_abab --out $(GDS)
 	$(WATL) prim mirror --dev sg13_hv_nmos --ratio 1:4 --centroid --name mirror_n14 --out $(GDS)
@@ -37,6 +33,16 @@ prims: setup
 	$(WATL) prim resarray --dev rppd --units 8 --connect separate --name resarray_sep8 --out $(GDS)
 	$(WATL) prim caparray --dev cap_cmim --ratio 1:4 --name caparray_c14 --out $(GDS)
 	$(WATL) prim caparray --dev cap_cmim --units 4 --name caparray_c4 --out $(GDS)
+	# Calls of a random draw that failed DRC, LVS or ran at all before (design review U5)
+	$(WATL) prim pair --dev npn13G2 --nx 8 --place AB --dummies 2 --name pair_nx8_ab --out $(GDS)
+	$(WATL) prim pair --dev npn13G2 --nx 1 --place ABAB --dummies 1 --name pair_nx1_abab --out $(GDS)
+	$(WATL) prim pair --dev npn13G2 --nx 3 --place AB --dummies 0 --name pair_nx3_ab --out $(GDS)
+	$(WATL) prim mirror --dev sg13_hv_pmos --ratio 1:4:2 --w 2 --l 0.5 --ng 1 --rows 4 --centroid --name mirror_p142 --out $(INNER)
+	$(WATL) prim ring --around $(INNER)/mirror_p142.gds --kind ntap --name mirror_p142_ntap --out $(GDS)
+	$(WATL) prim pair --dev sg13_hv_pmos --w 10 --l 2 --ng 8 --place ABAB --dummies 1 --name pair_hvp_w10 --out $(INNER)
+	$(WATL) prim ring --around $(INNER)/pair_hvp_w10.gds --kind ntap --name pair_hvp_ntap --out $(GDS)
+	$(WATL) prim caparray --dev cap_cmim --w 2 --l 2 --ratio 1:1 --name caparray_c11 --out $(INNER)
+	$(WATL) prim ring --around $(INNER)/caparray_c11.gds --kind ptap --name caparray_c11_ptap --out $(GDS)
 
 cells: setup
 	$(PY) cells/gilbert.py $(GDS)
@@ -46,8 +52,8 @@ figures: setup
 	$(PY) doc/figures.py
 
 check-layout: setup
-	$(PY) -m watl.check.centroid $(wildcard $(GDS)/*.gds $(PARTS)/*.gds)
-	$(PY) -m watl.check.rings $(wildcard $(GDS)/*.gds) --parts $(wildcard $(PARTS)/*.gds)
+	$(PY) -m watl.check.centroid $(wildcard $(GDS)/*.gds $(INNER)/*.gds)
+	$(PY) -m watl.check.rings $(wildcard $(GDS)/*.gds $(INNER)/*.gds)
 
 # The bound that stands in for the wire resistance extraction does not give next to an HBT
 wire-r: setup

@@ -50,7 +50,7 @@ def draw(schematic):
         row = prims.pair(dev="npn13G2", nx=(integer(a, "Nx"), integer(b, "Nx")), place="ABBA" * (units // 2),
                          dummies=per_row, name=f"gilbert_row{number}", nets={"A": a.nets[:3], "B": b.nets[:3]},
                          devices=(a.name, b.name), dummy_name=dummy.name, vss=dummy.nets[0], layout=layout,
-                         near=near)
+                         near=near, part=True)
         layout = row.layout
         placed.append(row)
 

@@ -12,7 +12,7 @@ WIDTH, HEIGHT = 900, 500
 # Each entry is the call as the page shows it.
 CALLS = {
     "pair_npn": 'prims.pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair_npn")',
-    "ring": 'prims.ring(prims.pair(nx=1, place="AB", dummies=0, name="pair_ab"), kind="ptap")',
+    "ring": 'prims.ring(prims.pair(nx=1, place="AB", dummies=0, part=True, name="pair_ab"), kind="ptap")',
     "pair_hvn": 'prims.pair(dev="sg13_hv_nmos", w=2.0, l=1.0, ng=2, place="ABBA", dummies=1, name="pair_hvn")',
     "mirror_row": 'prims.mirror(dev="sg13_hv_nmos", ratio=(1, 4), centroid=True, name="mirror_row")',
     "mirror_2d": 'prims.mirror(dev="sg13_hv_pmos", ratio=(1, 3), rows=2, name="mirror_2d")',

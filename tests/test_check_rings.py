@@ -18,8 +18,9 @@ from conftest import ROOT
 def cells(tmp_path_factory):
     """Real cells around one ABBA pair; each is written before a larger cell takes it in."""
     folder = tmp_path_factory.mktemp("rings")
-    core = prims.pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="core")
+    core = prims.pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="core", part=True)
     made = {"core": core.write(folder)}
+    made["complete"] = prims.pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="complete").write(folder)
     ptap = prims.ring(core, kind="ptap", name="ptap")
     made["ptap"] = ptap.write(folder)
     made["ntap"] = prims.ring(core, kind="ntap", name="ntap").write(folder)
@@ -76,18 +77,26 @@ def failed(path, text):
     assert any(text in line for line in failures), failures
 
 
+def unstated(data):
+    del data["part"]
+
+
+def stated(data):
+    data["part"] = "no substrate tie"
+
+
 # REAL RINGS
 
-@pytest.mark.parametrize("name", ["ptap", "double"])
+@pytest.mark.parametrize("name", ["ptap", "double", "complete"])
 def test_real_ring(cells, name):
     failures, summary = rings.report(cells[name])
     assert failures == [] and ": rings: pass, " in summary
     assert rings.main([str(cells[name])]) == 0
 
 
-def test_ntap_ring_alone(cells):
+def test_ntap_ring_alone(cells, tmp_path):
     # An ntap ring is a ring the JSON may add; it does not stand in for the ptap ring to vss.
-    assert rings.check(cells["ntap"], part=True) == []
+    assert rings.check(variant(cells["ntap"], tmp_path, meta=stated)) == []
     failed(cells["ntap"], "no closed ptap loop around npn13G2")
 
 
@@ -203,17 +212,45 @@ def test_unknown_kind(cells, tmp_path):
     failed(variant(cells["ptap"], tmp_path, meta=meta), "kind 'deep'")
 
 
-def test_part_without_ring(cells):
-    failures, summary = rings.report(cells["core"], part=True)
-    assert failures == [] and summary == "core: rings: no ring required"
-    assert "pass" not in summary
-    assert rings.main(["--parts", str(cells["core"])]) == 0
+def test_complete_pair_names_its_ring(cells):
+    meta = json.loads(cells["complete"].with_suffix(".json").read_text())
+    assert meta.get("part") is None
+    assert meta["guard"] == [{"kind": "ptap", "net": "vss", "devices": sorted(meta["units"])}]
+    failures, summary = rings.report(cells["complete"])
+    assert failures == [] and "6 HBT outlines checked for a ptap ring to vss" in summary
 
 
-def test_top_cell_without_ring(cells):
+def test_part_without_ring(cells, capsys):
+    statement = json.loads(cells["core"].with_suffix(".json").read_text())["part"]
+    failures, summary = rings.report(cells["core"])
+    assert failures == [] and summary.startswith("core: rings: part, ")
+    assert statement in summary and "pass" not in summary
+    assert rings.main([str(cells["core"])]) == 0
+    assert "pass" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", ["ptap", "ntap", "double"])
+def test_ring_around_a_part_states_no_part(cells, name):
+    assert "part" not in json.loads(cells[name].with_suffix(".json").read_text())
+
+
+@pytest.mark.parametrize("value", [0, 1, "", "   ", ["a parent's ring"], {"ring": "ptap"}, True])
+def test_garbled_part_statement(cells, tmp_path, value, capsys):
+    def meta(data):
+        data["part"] = value
+
+    path = variant(cells["core"], tmp_path, meta=meta)
+    failures = rings.check(path)
+    assert len(failures) == 1 and "guard ring: can't check" in failures[0], failures
+    assert rings.main([str(path)]) == 1
+    assert "rings: FAIL" in capsys.readouterr().out
+
+
+def test_top_cell_without_ring(cells, tmp_path):
     # The PCell's own Activ ring around each unit must not pass for a guard ring.
-    failed(cells["core"], "no closed ptap loop around npn13G2 at")
-    assert rings.main([str(cells["core"])]) == 1
+    bare = variant(cells["core"], tmp_path, meta=unstated)
+    failed(bare, "no closed ptap loop around npn13G2 at")
+    assert rings.main([str(bare)]) == 1
 
 
 def test_json_without_guard_entry(cells, tmp_path):
@@ -223,7 +260,7 @@ def test_json_without_guard_entry(cells, tmp_path):
     assert rings.check(variant(cells["ptap"], tmp_path, meta=meta)) == []
     bare = tmp_path / "bare"
     bare.mkdir()
-    failed(variant(cells["core"], bare, meta=meta), "no closed ptap loop")
+    failed(variant(cells["core"], bare, meta=lambda data: (meta(data), unstated(data))), "no closed ptap loop")
 
 
 def test_pair_without_ring_named_in_json(cells, tmp_path):
@@ -232,12 +269,13 @@ def test_pair_without_ring_named_in_json(cells, tmp_path):
         data["guard"] = [{"kind": "ptap", "net": "vss", "devices": ["XQA"]}]
 
     path = variant(cells["core"], tmp_path, meta=meta)
-    failures = rings.check(path, part=True)
+    failures, summary = rings.report(path)
     assert len(failures) == 1 and "no closed ptap loop around XQA" in failures[0]
+    assert ": rings: FAIL, " in summary
 
 
 def test_one_of_two_hbts_outside(tmp_path):
-    core = prims.pair(dev="npn13G2", nx=1, place="AB", dummies=0, name="two")
+    core = prims.pair(dev="npn13G2", nx=1, place="AB", dummies=0, name="two", part=True)
     core.write(tmp_path)
     ringed = prims.ring(core, kind="ptap", name="two_ptap")
     path = ringed.write(tmp_path)
@@ -267,23 +305,41 @@ def test_hbt_found_without_its_marker(cells, tmp_path):
     assert rings.check(variant(cells["ptap"], tmp_path, edit)) == []
     bare = tmp_path / "bare"
     bare.mkdir()
-    failures = rings.check(variant(cells["core"], bare, edit))
+    failures = rings.check(variant(cells["core"], bare, edit, unstated))
     assert len(failures) == 1 and failures[0].count("emitter window at") == 6 * 2, failures
 
 
-def test_gilbert_without_ring_or_its_statement(tmp_path):
+def gilbert_with_fault(tmp_path, fault):
     copy = tmp_path / "tree"
     shutil.copytree(ROOT / "cells", copy / "cells")
-    patch = ROOT / "tests" / "faults" / "no_guard_ring_unstated.patch"
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
     subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], check=True, capture_output=True)
     script = copy / "cells" / "gilbert.py"
-    assert "require_guard" not in script.read_text()
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     subprocess.run([sys.executable, str(script), str(tmp_path / "gds")], env=environment, check=True,
                    capture_output=True, timeout=300)
-    path = tmp_path / "gds" / "gilbert.gds"
-    assert json.loads(path.with_suffix(".json").read_text())["guard"] == []
+    return script, tmp_path / "gds" / "gilbert.gds"
+
+
+def test_gilbert_without_ring_or_its_statement(tmp_path, capsys):
+    script, path = gilbert_with_fault(tmp_path, "no_guard_ring_unstated")
+    assert "require_guard" not in script.read_text()
+    meta = json.loads(path.with_suffix(".json").read_text())
+    assert meta["guard"] == [] and meta.get("part") is None
     failed(path, "no closed ptap loop around npn13G2 at")
+    assert rings.main([str(path)]) == 1
+    assert "guard ring" in capsys.readouterr().out
+
+
+def test_gilbert_without_ring(tmp_path, capsys):
+    script, path = gilbert_with_fault(tmp_path, "no_guard_ring")
+    assert "cell = core\n" in script.read_text()
+    meta = json.loads(path.with_suffix(".json").read_text())
+    assert meta["guard"] and meta.get("part") is None
+    failed(path, "no closed ptap loop around npn13G2 at")
+    failed(path, "no closed ptap loop around XQ1")
+    assert rings.main([str(path)]) == 1
+    assert "guard ring" in capsys.readouterr().out
 
 
 # BROKEN INPUT
@@ -305,10 +361,15 @@ def test_broken_input(cells, tmp_path, broken, capsys):
     assert rings.main([str(path)]) == 1
     out = capsys.readouterr().out
     assert "guard ring: can't check" in out and "rings: FAIL" in out
-    assert rings.main(["--parts", str(path)]) == 1
 
 
 def test_no_cells_given(capsys):
     with pytest.raises(SystemExit) as stopped:
         rings.main([])
+    assert stopped.value.code == 2
+
+
+def test_parts_are_not_named_on_the_command_line(cells):
+    with pytest.raises(SystemExit) as stopped:
+        rings.main(["--parts", str(cells["core"])])
     assert stopped.value.code == 2

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from watl import pdk, prims
@@ -52,6 +54,18 @@ def test_pair_and_ring_from_the_command_line(watl, tmp_path):
     assert netlist.splitlines()[0].split()[-1] == "vdd"
 
 
+def test_part_from_the_command_line(watl, tmp_path):
+    result = watl("prim", "pair", "--nx", "3", "--place", "AB", "--dummies", "0", "--part", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    meta = json.loads((tmp_path / "pair_npn13G2_nx3_AB_d0_part.json").read_text())
+    assert isinstance(meta["part"], str) and meta["part"].strip()
+    assert meta["guard"] == [] and meta["pins"]["vss"]
+    result = watl("prim", "pair", "--nx", "3", "--place", "AB", "--dummies", "0", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    meta = json.loads((tmp_path / "pair_npn13G2_nx3_AB_d0.json").read_text())
+    assert meta.get("part") is None and meta["guard"][0]["kind"] == "ptap"
+
+
 def test_interrupted_write_keeps_the_previous_output(tmp_path, monkeypatch):
     prims.pair(nx=1, place="AB", dummies=0, name="kept").write(tmp_path)
     before = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
@@ -73,6 +87,7 @@ BAD_INPUT = [
     (["mirror", "--dev", "nokit"], "--dev", "sg13_hv_nmos"),
     (["mirror", "--dev", "sg13_hv_nmos", "--nwell", "vdd"], "--nwell", "sg13_hv_pmos"),
     (["pair", "--dev", "sg13_hv_nmos", "--nwell", "vdd"], "--nwell", "sg13_hv_pmos"),
+    (["pair", "--dev", "sg13_hv_nmos", "--part"], "--part", "npn13G2"),
     (["resarray", "--units", "0"], "--units", "1 to 64"),
     (["resarray", "--units", "1000000"], "--units", "1 to 64"),
     (["resarray", "--dev", "nokit"], "--dev", "rppd"),

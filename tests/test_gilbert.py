@@ -27,6 +27,7 @@ def test_layout_takes_sizes_and_names_from_the_schematic(tmp_path):
     assert sorted(meta["units"]) == ["XQ1", "XQ2", "XQ3", "XQ4", "XQ5", "XQ6", "XQDUM"]
     assert len(meta["units"]["XQDUM"]) == 6
     assert meta["guard"] and meta["guard"][0]["kind"] == "ptap"
+    assert meta.get("part") is None
 
 
 def test_odd_dummy_count_is_refused(tmp_path):

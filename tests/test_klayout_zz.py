@@ -11,7 +11,7 @@ SCRIPT = """
 import sys
 sys.path.insert(0, ROOT)
 from watl import prims
-prims.ring(prims.pair(nx=(2, 1), place="ABBA", dummies=1, name="zz_core"), name="zz").write(OUT)
+prims.pair(nx=(2, 1), place="ABBA", dummies=1, name="zz").write(OUT)
 """
 
 
@@ -26,7 +26,7 @@ def test_same_primitive_in_klayout_and_in_python(tmp_path):
     assert result.returncode == 0, result.stderr
 
     package = tmp_path / "package"
-    prims.ring(prims.pair(nx=(2, 1), place="ABBA", dummies=1, name="zz_core"), name="zz").write(package)
+    prims.pair(nx=(2, 1), place="ABBA", dummies=1, name="zz").write(package)
     for suffix in ("spice", "json"):
         assert (batch / f"zz.{suffix}").read_text() == (package / f"zz.{suffix}").read_text()
 
@@ -38,4 +38,6 @@ def test_same_primitive_in_klayout_and_in_python(tmp_path):
         shapes.append({(info.layer, info.datatype): pya.Region(top.begin_shapes_rec(index)).merged().area()
                        for index, info in zip(layout.layer_indexes(), layout.layer_infos())})
     assert shapes[0] == shapes[1]
-    assert json.loads((package / "zz.json").read_text())["groups"][0]["nx"] == [2, 1]
+    meta = json.loads((package / "zz.json").read_text())
+    assert meta["groups"][0]["nx"] == [2, 1]
+    assert meta["guard"][0]["kind"] == "ptap" and meta.get("part") is None

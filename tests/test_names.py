@@ -77,8 +77,9 @@ def test_old_names_are_caught(tmp_path):
 
 def test_variants_are_named_from_their_parameters(tmp_path):
     a, b = written_pairs(tmp_path)
-    assert sorted(cell.name for cell in read_together(a).each_cell()) == ["a", "npn13G2_nx2"]
-    assert sorted(cell.name for cell in read_together(b).each_cell()) == ["b", "npn13G2_default", "npn13G2_nx2"]
+    assert sorted(cell.name for cell in read_together(a).each_cell()) == ["a", "a_part", "npn13G2_nx2"]
+    assert sorted(cell.name for cell in read_together(b).each_cell()) == ["b", "b_part", "npn13G2_default",
+                                                                          "npn13G2_nx2"]
 
 
 def test_parameters_beyond_the_defaults_all_appear():

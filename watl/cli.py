@@ -64,6 +64,8 @@ def parser():
     pair.add_argument("--place", default="ABBA")
     pair.add_argument("--dummies", type=typed(int, "an integer"))
     pair.add_argument("--nwell", help="n-well net of a pmos")
+    pair.add_argument("--part", action="store_true", default=None,
+                      help="npn13G2 only: the bare row, for a parent that adds the ptap ring")
     pair.add_argument("--name", help=NAME_HELP)
     pair.add_argument("--out", default=".")
 
@@ -117,7 +119,8 @@ def main(argv=None):
 
     try:
         if arguments.kind == "pair":
-            made = prims.pair(**given(arguments, "dev", "nx", "w", "l", "ng", "place", "dummies", "nwell", "name"))
+            made = prims.pair(**given(arguments, "dev", "nx", "w", "l", "ng", "place", "dummies", "nwell", "part",
+                                      "name"))
         elif arguments.kind == "mirror":
             made = prims.mirror(**given(arguments, "dev", "ratio", "w", "l", "ng", "centroid", "rows", "dummies",
                                         "nwell", "name"))

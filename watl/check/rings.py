@@ -13,33 +13,45 @@ GROUND = "vss"
 LABEL = "guard ring"
 
 
-def check(path, part=False):
+def check(path):
     """Failure lines for one cell. An empty list means that every ring it needs passes."""
-    return report(path, part)[0]
+    return report(path)[0]
 
 
-def report(path, part=False):
+def report(path):
     """Failure lines and a summary line for one cell.
 
-    In a top cell every npn13G2, found from the device layers, must sit in a closed ptap ring tied to
-    vss. A part leaves that to the cell that places it. Rings named in the JSON are checked in both.
+    Every npn13G2, found from the device layers, must sit in a closed ptap ring tied to vss, unless the
+    JSON states that the cell is a part, which leaves that ring to the cell that places it. Rings named
+    in the JSON are checked in both cases.
     """
     name = geometry.name_of(path)
     try:
         sheet = geometry.load(path)
         name = sheet.name
+        part = statement(sheet)
         entries = sheet.meta.get("guard", [])
         devices = [] if part else hbts(sheet)
         failures = [f"{name}: {LABEL}: {line}" for line in ring_failures(sheet, "ptap", GROUND, devices)]
         failures += geometry.entry_failures(sheet, entries, LABEL, check_entry)
     except (CheckError, pdk.KitError) as error:
         return [f"{name}: {LABEL}: can't check ({error})"], f"{name}: rings: FAIL, not checked"
-    if not devices and not entries:
+    if not devices and not entries and not part:
         return [], f"{name}: rings: no ring required"
-    verdict = "FAIL" if failures else "pass"
+    verdict = "FAIL" if failures else "part" if part else "pass"
     checked = [f"{len(devices)} HBT outlines checked for a ptap ring to {GROUND}"] if devices else []
     checked += [counted(len(entries), "ring") + " named in the JSON"] if entries else []
-    return failures, f"{name}: rings: {verdict}, {', '.join(checked)}, {counted(len(failures), 'failure')}"
+    checked += [counted(len(failures), "failure")] if checked else []
+    checked += [f"ptap ring left to the parent ({part})"] if part else []
+    return failures, f"{name}: rings: {verdict}, {', '.join(checked)}"
+
+
+def statement(sheet):
+    """The JSON's statement of what a parent must add, or None for a complete cell."""
+    part = sheet.meta.get("part")
+    if part is not None and (not isinstance(part, str) or not part.strip()):
+        raise CheckError(f"the part statement {part!r} is not a sentence")
+    return part
 
 
 def hbts(sheet):
@@ -137,17 +149,16 @@ def tied(sheet, loop, net):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m watl.check.rings",
-                                     description="Guard rings around every npn13G2 of a top cell, and the rings"
-                                                 " that each cell's JSON names")
-    parser.add_argument("files", nargs="*", metavar="TOP.gds", help="top cells")
-    parser.add_argument("--parts", nargs="*", default=[], metavar="PART.gds",
-                        help="cells placed by other cells, which leave the ptap ring to their parent")
+                                     description="Guard rings around every npn13G2 of a cell that is not a part,"
+                                                 " and the rings that each cell's JSON names")
+    parser.add_argument("files", nargs="*", metavar="CELL.gds",
+                        help="cells, each with NAME.json beside it, which states whether the cell is a part")
     arguments = parser.parse_args(argv)
-    if not arguments.files and not arguments.parts:
+    if not arguments.files:
         parser.error("no cells given")
     status = 0
-    for path, part in [(path, False) for path in arguments.files] + [(path, True) for path in arguments.parts]:
-        failures, summary = report(path, part)
+    for path in arguments.files:
+        failures, summary = report(path)
         for line in failures:
             print(line)
         print(summary)

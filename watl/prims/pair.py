@@ -8,6 +8,7 @@ from . import arguments, mos
 from .draw import Canvas, bbox_um, snap
 from .errors import BadArgument
 from .primitive import Primitive
+from .ring import ring
 
 DEVICES = ("npn13G2",)
 MOS_DEFAULTS = {"w": 2.0, "l": 1.0, "ng": 2}
@@ -20,6 +21,7 @@ TRACK_METAL = "Metal3"
 STRAP_WIDTH = 0.6
 ROW_CLEARANCE = 0.6         # from a unit's outline to the first track
 PATCH = 0.4                 # Metal1 added beyond a thin terminal bar to land a via
+PART = "the row has no substrate tie, so the parent must enclose every device in a ptap ring tied to {vss}"
 
 
 @dataclass
@@ -96,15 +98,23 @@ def unit(layout, dev, nx):
 
 
 def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name=None, nets=None, devices=None, dummy_name=None,
-         vss="vss", layout=None, near=None, w=None, l=None, ng=None, nwell=None):
+         vss="vss", layout=None, near=None, w=None, l=None, ng=None, nwell=None, part=False):
     """Two matched devices in one row, units placed by the letters of `place`, dummies at both ends.
 
     `near` lists nets whose tracks go next to the row ahead of the default order, which lets a cell of
     several rows give each net of a differential pair the near track once. w, l and ng size one unit of
     an HV MOS (w over all its fingers), and `nwell` names the n-well net of a pmos. Without `name` the
     cell is named from its parameters, such as pair_npn13G2_nx2_ABBA_d1.
+
+    An npn13G2 row is placed as NAME_part inside a ptap ring to `vss`. With `part` the bare row is
+    returned instead, named NAME_part by default, and its JSON states the ring that the parent must add.
     """
+    if not isinstance(part, bool):
+        raise BadArgument("--part", f"'{part}' is not a switch; allowed: True or False")
     if dev in mos.DEVICES:
+        if part:
+            raise BadArgument("--part", f"'{dev}' pairs always carry their own tap ring; allowed: only with"
+                                        f" {', '.join(DEVICES)}")
         return mos_pair(dev, nx, place, dummies, name, nets, devices, dummy_name, vss, layout, near, w, l, ng, nwell)
     for argument, value in (("--w", w), ("--l", l), ("--ng", ng), ("--nwell", nwell)):
         if value is not None and dev in DEVICES:
@@ -112,8 +122,18 @@ def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name=None, nets=None, dev
                                         f" {' or '.join(mos.DEVICES)}")
     counts = check_arguments(dev, nx, place, dummies)
     emitters = f"nx{counts[0]}" if counts[0] == counts[1] else f"nx{counts[0]}_{counts[1]}"
-    name = arguments.named(name, "pair", dev, emitters, place, f"d{dummies}", wiring(nets, devices, dummy_name, vss,
-                                                                                   near))
+    top = arguments.named(name, "pair", dev, emitters, place, f"d{dummies}", wiring(nets, devices, dummy_name, vss,
+                                                                                  near))
+    inner = top if part and name else f"{top}_part"
+    row = npn_row(dev, counts, place, dummies, inner, nets, devices, dummy_name, vss, layout, near)
+    if part:
+        row.part = PART.format(vss=vss)
+        return row
+    return ring(row, kind="ptap", net=vss, name=top)
+
+
+def npn_row(dev, counts, place, dummies, name, nets, devices, dummy_name, vss, layout, near):
+    """The bare row of an npn13G2 pair, without a substrate tie."""
     devices = devices or ("XQA", "XQB")
     dummy_name = dummy_name or "XQDUM"
     nets = nets or {"A": ("c_a", "b_a", "e_a"), "B": ("c_b", "b_b", "e_b")}
@@ -131,8 +151,7 @@ def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name=None, nets=None, dev
     # TRACKS
     names = {"A": dict(zip("CBE", nets["A"])), "B": dict(zip("CBE", nets["B"]))}
     above = list(dict.fromkeys([names["A"]["C"], names["B"]["C"]]))
-    below = list(dict.fromkeys([names["A"]["B"], names["B"]["B"], names["A"]["E"], names["B"]["E"]]
-                               + ([vss] if dummies else [])))
+    below = list(dict.fromkeys([names["A"]["B"], names["B"]["B"], names["A"]["E"], names["B"]["E"], vss]))
     first = [net for net in (near or []) if net in above + below]
     above = [net for net in first if net in above] + [net for net in above if net not in first]
     below = [net for net in first if net in below] + [net for net in below if net not in first]

@@ -34,13 +34,14 @@ class Primitive:
     units: dict = field(default_factory=dict)    # device: [footprint (x1, y1, x2, y2)] in um
     groups: list = field(default_factory=list)   # matched groups for the centroid check
     guard: list = field(default_factory=list)    # rings that must enclose named devices
+    part: str = None                             # what a parent must add, for a cell that is not complete
 
     def netlist(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}", *self.devices, f".ends {self.name}"]
         return "\n".join(lines) + "\n"
 
     def metadata(self):
-        return {
+        meta = {
             "name": self.name,
             "kit": pdk.KIT,
             "ports": self.ports,
@@ -49,6 +50,9 @@ class Primitive:
             "groups": self.groups,
             "guard": self.guard,
         }
+        if self.part is not None:
+            meta["part"] = self.part
+        return meta
 
     def shifted(self, dx, dy):
         """Pins and unit footprints as a parent sees them after placing this cell at (dx, dy)."""
@@ -242,7 +246,7 @@ def load(path):
         name=meta.get("name", cell.name), layout=layout, cell=cell, ports=list(ports), devices=devices,
         pins={net: [(metal, tuple(area)) for metal, area in places] for net, places in meta.get("pins", {}).items()},
         units={device: [tuple(area) for area in areas] for device, areas in meta.get("units", {}).items()},
-        groups=meta.get("groups", []), guard=meta.get("guard", []))
+        groups=meta.get("groups", []), guard=meta.get("guard", []), part=meta.get("part"))
 
 
 def shapes_text(cell, layout, layer_name):

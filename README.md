@@ -35,7 +35,7 @@ failed is on the list of open items in `signoff/pending`, which `make test` prin
 
 | command | result |
 |---|---|
-| `watl prim pair --dev npn13G2 --nx 2 --place ABBA --dummies 1` | two matched devices in one row, dummies at both ends |
+| `watl prim pair --dev npn13G2 --nx 2 --place ABBA --dummies 1` | two matched devices in one row, dummies at both ends, inside a ptap ring to vss |
 | `watl prim pair --dev sg13_hv_nmos --w 2 --l 1 --ng 2 --place ABAB` | the same for HV MOS, inside its own tap ring |
 | `watl prim mirror --dev sg13_hv_nmos --ratio 1:4 --centroid` | reference and output units on a common centroid, in one row or on `--rows` |
 | `watl prim resarray --dev rppd --units 8 --connect separate` | rppd units with dummies, separate, in series or in parallel, or two values by `--ratio` |
@@ -51,6 +51,11 @@ an output folder that can't be written and an empty cell are refused on one line
 and nothing is written. The page *Primitives* in `doc/` shows each call with its layout and its name
 (`make figures` draws the PNGs).
 
+Without `--part`, a written cell is complete: it is DRC and LVS clean by itself, with its substrate
+tied. A cell that places several npn13G2 rows inside one ring asks for the bare rows with `--part`
+(`part=True`). The JSON of such a row holds `part`, a sentence saying what the parent must add (the ptap
+ring to vss). MOS pairs always carry their tap rings, so `--part` is refused for them.
+
 Run the command line from a checkout as `PYTHONPATH=. build/venv/bin/python -m watl.cli`, or install the
 package with `pip install .` to get `watl` on the path.
 
@@ -59,10 +64,13 @@ package with `pip install .` to get `watl` on the path.
 `make check-layout` runs the checks that signoff does not make on every built cell:
 
 - `watl.check.centroid` holds each cell to the matched groups that its JSON names.
-- `watl.check.rings` finds every npn13G2 of a top cell (`build/gds/`) from the device layers of the GDS
-  and requires a closed ptap ring tied to vss around it, plus any further ring that the JSON names. A
-  part (`build/gds/parts/`) leaves the ptap ring to the cell that places it and is reported as
-  `no ring required` when its JSON names none.
+- `watl.check.rings` finds every npn13G2 of a cell from the device layers of the GDS and requires a
+  closed ptap ring tied to vss around it, plus any further ring that the JSON names. A cell whose JSON
+  carries a `part` statement leaves the ptap ring to the cell that places it and is reported as `part`,
+  never as a pass. A statement that is not a sentence fails the check.
+
+Both checks run on `build/gds/` and on `build/gds/inner/`, which holds complete cells that other cells
+of `build/gds/` place inside a further ring.
 
 Every failure line of the ring check says "guard ring". `watl.check.wire_r` bounds the series
 resistance of a cell's nets from its drawn tracks and vias, which stands in for the wire resistance that
