@@ -8,7 +8,7 @@ the gilbert core was drawn, one reviewer read the change to the plan and worked 
 a probe of our own added M1. The study of npn13G2 found M2 and M3. A review of what landed with the first layouts (pair, ring and gilbert
 core) asked for five repairs: the wording of this opening, and G1 to G4. P1 was found while the mirror
 was drawn. U1 to U4 were found by using the library from the README and the Python API alone, as a new
-user would, on main at 4accc08.
+user would, on main at 4accc08, and U5 by two random draws of primitive calls on the same commit.
 
 This table keeps every finding with the test or run that covers it. Where the part is not built yet,
 the last column names the step of the plan that adds it, and the item stays on ``signoff/pending``.
@@ -304,3 +304,23 @@ the last column names the step of the plan that adds it, and the item stays on `
        and its test now also requires the pieces to be named. A pin sharing 1 nm of edge with the track
        and the eleven gilbert nets, each held to its figures in the report *Wire resistance of the
        gilbert*, pass before and after.
+   * - U5
+     - high
+     - Random draws of primitive calls gave cells that were not clean on their own. Every npn13G2 pair
+       without a ring failed LVS (its substrate was untied, and with no dummies its ``vss`` port had no
+       metal). An ntap ring around an HV pmos mirror or pair was not tied to the body tracks, which stop
+       inside the n-well, and failed NW.b, NW.b1, NBL.d and V1.a, and LVS lost the pmos body. A ring
+       around a capacitor array crashed on its TopMetal1 pin. This is also part of P4 of *Design review
+       of the watl plan* (Review of the fourth change to the plan).
+     - The npn13G2 pair is complete, inside its ptap ring, and a bare row is asked for with ``part=True``
+       and says so in its JSON, which the ring check reads. The gilbert asks for its rows as parts and
+       states nothing of its own. The ring ties every pin of its net whose end has only wells and
+       implants before the edge, shares one via stack among overlapping pins, lands TopMetal1 pins
+       through TopVia1, merges an n-well of its own net, keeps its n-well from other n-wells and from
+       diffusion outside them, and refuses a net that is a port inside but cannot be reached.
+     - Seven instances of ``signoff/prims.toml`` (``pair_abba``, ``pair_nx8_ab``, ``pair_nx1_abab``,
+       ``pair_nx3_ab``, ``mirror_p142_ntap``, ``pair_hvp_ntap``, ``caparray_c11_ptap``) with schematics
+       written apart. Each failed DRC or LVS, or was not drawn, at ca18c2b, and passes now (the report
+       *Cases from the random draw of primitive calls*). ``tests/test_ring.py`` (15 of 16 failed at
+       ca18c2b), ``tests/test_pair.py``, ``tests/test_check_rings.py`` with both ring faults rebuilt
+       under the new default, and ``tests/test_cli.py``.

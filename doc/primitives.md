@@ -36,6 +36,7 @@ same call always does.
 |---|---|
 | `pair --dev npn13G2 --nx 2 --place ABBA --dummies 1` | `pair_npn13G2_nx2_ABBA_d1` |
 | `pair --nx 2,1` | `pair_npn13G2_nx2_1_ABBA_d1` |
+| `pair --nx 2 --part` | `pair_npn13G2_nx2_ABBA_d1_part` |
 | `pair --dev sg13_hv_nmos --w 2 --l 1 --ng 2 --place ABAB` | `pair_sg13_hv_nmos_w2_l1_ng2_ABAB_d1` |
 | `mirror --dev sg13_hv_nmos --ratio 1:4 --centroid` | `mirror_sg13_hv_nmos_1to4_w2_l1_ng2_cc_rows1_d1` |
 | `resarray --dev rppd --units 8 --connect separate` | `resarray_rppd_w1_l2_separate_u8_d1` |
@@ -85,8 +86,16 @@ The MOS units have their fingers joined by a contacted poly bar above the diffus
 Metal1, so the gate poly of a unit stays inside its footprint. Drains and gates go up to Metal3 tracks
 above the row and sources down to tracks below it. Every MOS pair and mirror draws its own closed tap
 ring: ptap to `vss` for an nmos, ntap to `nwell` (default `vdd`) for a pmos. The units share one
-thick-oxide region, and pmos units one NWell. `nwell` on an nmos is refused. An npn13G2 pair leaves its ptap ring to the
-cell that places it (`prims.ring`).
+thick-oxide region, and pmos units one NWell. `nwell` on an nmos is refused.
+
+An npn13G2 pair is complete as well. Its row is placed as the cell `NAME_part` inside a ptap ring to `vss`,
+drawn by `prims.ring` with the ring's default clearance and width, so the pair is DRC and LVS clean by
+itself. The `vss` track below the row is drawn with or without dummies, and the ring ties to it.
+
+A cell that places several rows inside one ring (the Gilbert cell) asks for the bare row with
+`part=True` (`--part`), which is named `NAME_part` by default. Its JSON then carries `part`, a sentence that
+says what the parent must add, and `watl.check.rings` leaves the ptap ring to the parent. A complete cell
+has no `part` key. `part` with an HV MOS device is refused, because its tap ring is part of the row.
 
 | device | ports | netlist of ABBA |
 |---|---|---|
@@ -154,14 +163,35 @@ Note that the top buses lie under the vss TopMetal1 sheet, so a parent cell reac
 ## Ring
 
 ```python
-prims.ring(prims.pair(nx=1, place="AB", dummies=0, name="pair_ab"), kind="ptap")
+prims.ring(prims.pair(nx=1, place="AB", dummies=0, part=True, name="pair_ab"), kind="ptap")
 ```
 
 ![ptap ring around an npn13G2 pair](img/ring.png)
 
-A closed ring of contacted tap diffusion and Metal1 around a `Primitive` or the top cell of a GDS file,
-tied on the right and left to the inner pins of its net. The JSON records the ring, and
-`watl.check.rings` holds it to the devices that it must enclose.
+A closed ring of contacted tap diffusion and Metal1 around a `Primitive` or the top cell of a GDS file.
+The JSON records the ring, and `watl.check.rings` holds it to the devices with diffusion that it
+encloses. A ring around capacitors or resistors alone names no devices. A ring never takes over the
+`part` statement of the cell inside, so a ring of the wrong kind around a part still fails the ring
+check.
+
+The ring is tied to every pin of its net that ends at the cell's left or right edge, or that has only
+wells and implants between its end and the edge, such as a body track of an HV pmos that stops inside
+its n-well. Each such pin is carried out on its own metal to the ring, and the pins of one side whose
+spans overlap share one via stack down to Metal1. A pin on TopMetal1 lands on Metal5 through TopVia1
+cuts that sit partly over the clearance, because the ring side is narrower than TopMetal1's enclosure
+of the via allows. Where the net is a port of the cell inside and none of its pins can be reached, the
+ring is refused (`--net`, exit status 2), because the ring would otherwise form a second net of the same
+name.
+
+An ntap ring moves out, side by side, wherever the cell inside would come too close to its n-well.
+
+| inside | kept from the ring's n-well |
+|---|---|
+| diffusion outside the n-wells | NW_d and NW_f, 0.31 um (NW_d1 and NW_f1, 0.62 um, under thick oxide) |
+| an n-well on another net | NW_b1 and NBL_d, 2.2 um |
+
+An n-well inside on the ring's own net (the cell's JSON names only ntap rings of that net) is merged
+with the ring's n-well across every gap narrower than NW_b, to avoid a notch.
 
 ## Test instances
 
@@ -184,3 +214,9 @@ Each output is held at the reference's own V_DS, so that channel-length modulati
 figure is the layout's alone. No mismatch is simulated in these rows. The extracted wiring adds about
 6 ohm to each 584 ohm rppd unit and about 7.6 fF to each 38.3 fF cap_cmim unit at typ, in the same
 proportion on both sides of each ratio.
+
+Further instances are held to DRC and LVS only. They are calls of a random draw that were not clean, or
+did not run, before the repairs described in the report *Cases from the random draw of primitive calls*:
+`pair_nx8_ab`, `pair_nx1_abab` and `pair_nx3_ab` (npn13G2 pairs on their own), `mirror_p142_ntap` and
+`pair_hvp_ntap` (ntap rings around an HV pmos mirror on four rows and an HV pmos pair), and
+`caparray_c11_ptap` (a ptap ring around a capacitor array with its TopMetal1 `vss`).
