@@ -46,9 +46,9 @@ seven cells with the schematics above. Every instance failed:
 
 ## After the repair
 
-`signoff run signoff/prims.toml` passes with all eighteen instances, among them the seven above: DRC,
-LVS and extraction pass on every one, and the ten bench figures are equal to the last digit to those of
-ca18c2b. `make check-layout` passes on every cell.
+`signoff run signoff/prims.toml` at 2254972 passes with all eighteen instances, among them the seven
+above. DRC, LVS and extraction pass on every one, and every bench figure is equal to the last digit to
+that of ca18c2b. `make check-layout` passes on every cell.
 
 ## Rings around every kind of primitive
 
