@@ -13,10 +13,7 @@ def dbu(microns):
 
 
 def flat(made, name):
-    index = made.layout.find_layer(*pdk.layer(name))
-    if index is None:
-        return pya.Region()
-    return pya.Region(made.cell.begin_shapes_rec(index)).merged()
+    return geometry.Sheet(made.name, made.layout, made.cell, {}).region(name)
 
 
 def own(made, name):
@@ -143,9 +140,12 @@ def synthetic(name, blocker_y=None, blocker_metal="Metal3"):
 
 
 def test_refuses_a_net_whose_pins_are_blocked():
+    inside = synthetic("blocked")
     with pytest.raises(BadArgument) as raised:
-        prims.ring(synthetic("blocked"), kind="ntap")
+        prims.ring(inside, kind="ntap")
     assert raised.value.argument == "--net" and "'vdd'" in str(raised.value)
+    assert inside.layout.cell("blocked_ntap") is None
+    assert [cell.name for cell in inside.layout.top_cells()] == ["blocked"]
 
 
 def test_metal_of_another_layer_blocks_too():

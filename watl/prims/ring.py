@@ -93,11 +93,16 @@ def ring(around, kind="ptap", net=None, clearance=CLEARANCE, width=WIDTH, name=N
         close_wells(canvas, outer, wells)
 
     # TIES TO THE INNER PINS OF THIS NET
-    tied = tie(canvas, around, net, edges, inner, outer)
-    if not tied and around.pins.get(net):
-        raise BadArgument("--net", f"'{net}' is a port of {around.name}, but no pin of it faces the ring with only"
-                                   " wells and implants in between; allowed: a net with a pin end clear to the"
-                                   " cell's edge")
+    # A refused ring takes its cell out of the shared layout again, so that the name stays free.
+    try:
+        tied = tie(canvas, around, net, edges, inner, outer)
+        if not tied and around.pins.get(net):
+            raise BadArgument("--net", f"'{net}' is a port of {around.name}, but no pin of it faces the ring with"
+                                       " only wells and implants in between; allowed: a net with a pin end clear to"
+                                       " the cell's edge")
+    except BadArgument:
+        layout.delete_cell(cell.cell_index())
+        raise
 
     ports = list(around.ports) + ([net] if net not in around.ports else [])
     pins = {key: list(places) for key, places in around.pins.items()}
