@@ -115,6 +115,25 @@ def test_ring_around_a_cap_array(clearance, width):
     assert not top.interacting(pya.Region(sheet.box(inside.pins["vss"][0][1]))).interacting(cuts).is_empty()
 
 
+@pytest.mark.parametrize("height,lands", [(1.26, True), (1.255, False)])
+def test_top_metal_pin_just_past_the_via_enclosure(height, lands):
+    # One TopVia1 (0.42 um) with TopMetal1 around it by 0.42 um needs a pin of 1.26 um across.
+    layout = pdk.new_layout()
+    cell = layout.create_cell(f"tm{int(height * 1000)}")
+    canvas = Canvas(layout, cell)
+    canvas.rect("TopMetal1", 0.0, 0.0, 6.0, height)
+    inside = Primitive(name=cell.name, layout=layout, cell=cell, ports=["vss"], devices=[],
+                       pins={"vss": [("TopMetal1", (0.0, 0.0, 6.0, height))]})
+    if lands:
+        made = prims.ring(inside, kind="ptap")
+        assert own(made, "TopVia1.drawing").count() == 2
+    else:
+        with pytest.raises(BadArgument) as raised:
+            prims.ring(inside, kind="ptap")
+        assert raised.value.argument == "--around" and "1.26 um" in str(raised.value)
+        assert layout.cell(f"{cell.name}_ptap") is None
+
+
 def test_ring_around_a_ring_around_a_cap_array():
     inside = prims.ring(prims.caparray(dev="cap_cmim", w=2.0, l=2.0, ratio=(1, 1), name="c11b"), kind="ptap")
     made = prims.ring(inside, kind="ntap", name="c11b_double")

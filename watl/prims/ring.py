@@ -197,7 +197,7 @@ def tie(canvas, around, net, edges, inner, outer):
                                                                                          (low, high)))
         for low, high, level in spans:
             if LAYERS[level] == "TopMetal1":
-                top_via(canvas, side, edge, ring_out, low, high)
+                top_via(canvas, side, edge, ring_out, low, high, net)
     return tied
 
 
@@ -230,24 +230,22 @@ def joined(spans):
     return merged
 
 
-def top_via(canvas, side, edge, ring_out, low, high):
+def top_via(canvas, side, edge, ring_out, low, high, net):
     """TopVia1 cuts under a TopMetal1 bridge, on Metal5 that reaches from the ring to Mn_b short of the cell.
 
     The ring's side is narrower than TopMetal1's enclosure of its via allows, so the cuts sit partly over
-    the clearance.
+    the clearance. The least clearance and width leave room for one cut.
     """
     cut, space = pdk.rule("TV1_a"), pdk.rule("TV1_b")
     below, above = pdk.rule("TV1_c"), pdk.rule("TV1_d")
+    if high - low < cut + 2 * above - 1e-9:
+        raise BadArgument("--around", f"the TopMetal1 pin of '{net}' is {high - low:g} um wide, too narrow for a"
+                                      f" TopVia1; allowed: TopMetal1 pins of {cut + 2 * above:g} um or more")
     short = snap(edge + side.sign * pdk.rule("Mn_b"))
     canvas.rect("Metal5", *side.rect((short, ring_out), (low, high)))
     near = snap(short + side.sign * below)
     far = snap(ring_out - side.sign * above)
-    try:
-        canvas.cuts("TopVia1.drawing", *side.rect((near, far), (low + above, high - above)), cut, space)
-    except ValueError:
-        raise BadArgument("--clearance", f"clearance and width leave no room for a TopVia1 at the cell's edge;"
-                                         f" allowed: clearance plus width of"
-                                         f" {above + cut + below + pdk.rule('Mn_b'):g} um or more") from None
+    canvas.cuts("TopVia1.drawing", *side.rect((near, far), (low + above, high - above)), cut, space)
 
 
 def tap_loop(canvas, inner, outer, kind, well=True):

@@ -179,7 +179,8 @@ wells and implants between its end and the edge, such as a body track of an HV p
 its n-well. Each such pin is carried out on its own metal to the ring, and the pins of one side whose
 spans overlap share one via stack down to Metal1. A pin on TopMetal1 lands on Metal5 through TopVia1
 cuts that sit partly over the clearance, because the ring side is narrower than TopMetal1's enclosure
-of the via allows. Where the net is a port of the cell inside and none of its pins can be reached, the
+of the via allows. A TopMetal1 pin narrower than 1.26 um (one cut and its enclosure) is refused
+(`--around`). Where the net is a port of the cell inside and none of its pins can be reached, the
 ring is refused (`--net`, exit status 2), because the ring would otherwise form a second net of the same
 name.
 
