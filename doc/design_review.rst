@@ -321,6 +321,6 @@ the last column names the step of the plan that adds it, and the item stays on `
      - Seven instances of ``signoff/prims.toml`` (``pair_abba``, ``pair_nx8_ab``, ``pair_nx1_abab``,
        ``pair_nx3_ab``, ``mirror_p142_ntap``, ``pair_hvp_ntap``, ``caparray_c11_ptap``) with schematics
        written apart. Each failed DRC or LVS, or was not drawn, at ca18c2b, and passes now (the report
-       *Cases from the random draw of primitive calls*). ``tests/test_ring.py`` (15 of 16 failed at
+       *Cases from the random draw of primitive calls*). ``tests/test_ring.py`` (17 of 18 failed at
        ca18c2b), ``tests/test_pair.py``, ``tests/test_check_rings.py`` with both ring faults rebuilt
        under the new default, and ``tests/test_cli.py``.
