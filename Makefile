@@ -33,7 +33,7 @@ prims: setup
 	$(WATL) prim resarray --dev rppd --units 8 --connect separate --name resarray_sep8 --out $(GDS)
 	$(WATL) prim caparray --dev cap_cmim --ratio 1:4 --name caparray_c14 --out $(GDS)
 	$(WATL) prim caparray --dev cap_cmim --units 4 --name caparray_c4 --out $(GDS)
-	# Calls of a random draw that failed DRC, LVS or ran at all before (design review U5)
+	# Calls of a random draw that failed DRC or LVS, or did not run, before the repair (design review U5)
 	$(WATL) prim pair --dev npn13G2 --nx 8 --place AB --dummies 2 --name pair_nx8_ab --out $(GDS)
 	$(WATL) prim pair --dev npn13G2 --nx 1 --place ABAB --dummies 1 --name pair_nx1_abab --out $(GDS)
 	$(WATL) prim pair --dev npn13G2 --nx 3 --place AB --dummies 0 --name pair_nx3_ab --out $(GDS)
