@@ -103,7 +103,7 @@ def draw(schematic):
     for shield in shields:
         canvas.rect("Metal4", shield, min(low, *(y1 for _, (x1, y1, x2, y2) in pins[vss])), shield + SHIELD_WIDTH, high)
 
-    return Primitive(name="gilbert_core", layout=layout, cell=core, ports=list(schematic.ports),
+    return Primitive(name="gilbert_core", layout=layout, cell=core, terminals=list(schematic.ports),
                      devices=[each.line() for each in schematic.instances], pins=pins, units=units, groups=groups)
 
 

@@ -126,14 +126,14 @@ def test_leads_are_equal_and_buses_follow_the_unit_count(c14):
 
 def test_one_value_netlist():
     made = caparray(units=4, name="c4")
-    assert made.ports == ["top", "bot", "vss"]
+    assert made.terminals == ["top", "bot", "vss"]
     assert made.devices == ["XC top bot cap_cmim w=5u l=5u m=4", "XCDUM vss vss cap_cmim w=5u l=5u m=12"]
     assert made.groups == []
 
 
 def test_ratio_netlist(c14):
     made, _ = c14
-    assert made.ports == ["top_a", "top_b", "bot", "vss"]
+    assert made.terminals == ["top_a", "top_b", "bot", "vss"]
     assert made.devices == ["XCA top_a bot cap_cmim w=5u l=5u m=1", "XCB top_b bot cap_cmim w=5u l=5u m=4",
                             "XCDUM vss vss cap_cmim w=5u l=5u m=16"]
 

@@ -33,7 +33,7 @@ def cells(tmp_path_factory):
     shift = 70.0
     outside.insert(pya.CellInstArray(core.cell.cell_index(), pya.Trans(pdk.to_dbu(shift), 0)))
     units = dict(ptap.units, XQC=[(x1 + shift, y1, x2 + shift, y2) for x1, y1, x2, y2 in core.units["XQA"]])
-    made["outside"] = Primitive(name="outside", layout=layout, cell=outside, ports=ptap.ports,
+    made["outside"] = Primitive(name="outside", layout=layout, cell=outside, terminals=ptap.terminals,
                                 devices=ptap.devices, pins=ptap.pins, units=units,
                                 guard=[{"kind": "ptap", "net": "vss", "devices": ["XQA", "XQC"]}]).write(folder)
     return made

@@ -28,4 +28,4 @@ def test_every_image_of_the_page_has_its_call():
 def test_every_call_of_the_page_draws(name):
     made = eval(figures.CALLS[name], {"prims": prims})
     assert isinstance(made, prims.Primitive)
-    assert made.devices and made.ports
+    assert made.devices and made.terminals

@@ -21,7 +21,7 @@ def test_nmos_netlist(ratio, rows, cards):
     made = prims.mirror(ratio=ratio, rows=rows, name="m")
     assert made.devices == [card.format("sg13_hv_nmos w=2u l=1u ng=2") for card in cards]
     outputs = ["out"] if len(ratio) == 2 else ["out1", "out2"]
-    assert made.ports == ["ref", *outputs, "vss"]
+    assert made.terminals == ["ref", *outputs, "vss"]
     assert made.groups[0]["units"] == [int(card.rsplit("=", 1)[1]) for card in cards[:-1]]
 
 
@@ -30,7 +30,7 @@ def test_pmos_with_its_own_nwell_net():
                         name="m")
     assert made.devices == ["XMREF ref ref vdd vnw sg13_hv_pmos w=4u l=2u ng=4 m=2",
                             "XMOUT out ref vdd vnw sg13_hv_pmos w=4u l=2u ng=4 m=4"]
-    assert made.ports == ["ref", "out", "vdd", "vnw"]
+    assert made.terminals == ["ref", "out", "vdd", "vnw"]
     assert made.guard[0]["kind"] == "ntap" and made.guard[0]["net"] == "vnw"
 
 

@@ -109,7 +109,7 @@ def primitive_with_children(*names, top="top"):
         child = layout.create_cell(name)
         child.shapes(layout.layer(*pdk.layer("Metal1.drawing"))).insert(pya.Box(0, 0, 100, 100))
         cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans()))
-    return Primitive(name=top, layout=layout, cell=cell, ports=[], devices=[]), layout
+    return Primitive(name=top, layout=layout, cell=cell, terminals=[], devices=[]), layout
 
 
 def test_automatic_suffix_is_refused(tmp_path):

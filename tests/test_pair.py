@@ -88,7 +88,7 @@ def test_ring_around_a_part_states_no_part():
 def test_vss_track_without_dummies(tmp_path, part):
     made = prims.pair(nx=3, place="AB", dummies=0, name="r", part=part)
     assert all(line.split()[4] == "vss" for line in made.devices)
-    assert "vss" in made.ports
+    assert "vss" in made.terminals
     path = made.write(tmp_path)
     layout = pya.Layout()
     layout.read(str(path))

@@ -39,7 +39,7 @@ def test_nmos_abba_netlist():
     assert pair.devices == ["XMA d_a g_a s_a vss sg13_hv_nmos w=2u l=1u ng=2 m=2",
                             "XMB d_b g_b s_b vss sg13_hv_nmos w=2u l=1u ng=2 m=2",
                             "XMDUM vss vss vss vss sg13_hv_nmos w=2u l=1u ng=2 m=2"]
-    assert pair.ports == ["d_a", "g_a", "s_a", "d_b", "g_b", "s_b", "vss"]
+    assert pair.terminals == ["d_a", "g_a", "s_a", "d_b", "g_b", "s_b", "vss"]
     assert pair.guard == [{"kind": "ptap", "net": "vss", "devices": ["XMA", "XMB", "XMDUM"]}]
 
 
@@ -51,7 +51,7 @@ def test_pmos_abab_body_is_the_nwell_net():
     other = prims.pair(dev="sg13_hv_pmos", place="AB", dummies=0, name="q", nwell="vnw")
     assert other.devices == ["XMA d_a g_a s_a vnw sg13_hv_pmos w=2u l=1u ng=2 m=1",
                              "XMB d_b g_b s_b vnw sg13_hv_pmos w=2u l=1u ng=2 m=1"]
-    assert other.ports[-1] == "vnw" and other.guard[0]["kind"] == "ntap"
+    assert other.terminals[-1] == "vnw" and other.guard[0]["kind"] == "ntap"
 
 
 # PLACEMENT

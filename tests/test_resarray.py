@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_separate_units():
     cell = resarray(units=3, connect="separate", name="r")
-    assert cell.ports == ["r1_p", "r1_n", "r2_p", "r2_n", "r3_p", "r3_n", "vss"]
+    assert cell.terminals == ["r1_p", "r1_n", "r2_p", "r2_n", "r3_p", "r3_n", "vss"]
     assert cell.devices == ["XR1 r1_p r1_n vss rppd w=1u l=2u b=0 m=1", "XR2 r2_p r2_n vss rppd w=1u l=2u b=0 m=1",
                             "XR3 r3_p r3_n vss rppd w=1u l=2u b=0 m=1", "XRDUM vss vss vss rppd w=1u l=2u b=0 m=2"]
     assert cell.groups == []
@@ -27,21 +27,21 @@ def test_separate_units():
 
 def test_series_units_are_written_one_line_each():
     cell = resarray(units=3, connect="series", w=0.5, l=4.0, dummies=2, name="r")
-    assert cell.ports == ["p", "n", "vss"]
+    assert cell.terminals == ["p", "n", "vss"]
     assert cell.devices == ["XR1 p r_1 vss rppd w=0.5u l=4u b=0 m=1", "XR2 r_1 r_2 vss rppd w=0.5u l=4u b=0 m=1",
                             "XR3 r_2 n vss rppd w=0.5u l=4u b=0 m=1", "XRDUM vss vss vss rppd w=0.5u l=4u b=0 m=4"]
 
 
 def test_parallel_units():
     cell = resarray(units=4, connect="parallel", dummies=0, name="r")
-    assert cell.ports == ["p", "n", "vss"]
+    assert cell.terminals == ["p", "n", "vss"]
     assert cell.devices == ["XR p n vss rppd w=1u l=2u b=0 m=4"]
     assert sorted(cell.units) == ["XR"] and len(cell.units["XR"]) == 4
 
 
 def test_ratio_in_series():
     cell = resarray(ratio=(1, 4), connect="series", name="r")
-    assert cell.ports == ["ra_p", "ra_n", "rb_p", "rb_n", "vss"]
+    assert cell.terminals == ["ra_p", "ra_n", "rb_p", "rb_n", "vss"]
     assert cell.devices == ["XRA ra_p ra_n vss rppd w=1u l=2u b=0 m=1",
                             "XRB1 rb_p rb_1 vss rppd w=1u l=2u b=0 m=1", "XRB2 rb_1 rb_2 vss rppd w=1u l=2u b=0 m=1",
                             "XRB3 rb_2 rb_3 vss rppd w=1u l=2u b=0 m=1", "XRB4 rb_3 rb_n vss rppd w=1u l=2u b=0 m=1",
@@ -66,7 +66,7 @@ def test_two_odd_counts_are_doubled():
 def test_every_port_has_a_pin():
     for cell in (resarray(units=8, name="a"), resarray(ratio=(1, 4), connect="series", name="b"),
                  resarray(ratio=(3, 5), connect="parallel", name="c")):
-        assert sorted(cell.pins) == sorted(cell.ports)
+        assert sorted(cell.pins) == sorted(cell.terminals)
 
 
 # PLACEMENT

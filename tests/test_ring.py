@@ -77,7 +77,7 @@ def test_other_net_wells_keep_apart():
     space = dbu(max(pdk.rule("NW_b1"), pdk.rule("NBL_d")))
     assert ring_well.separation_check(flat(inside, "NWell.drawing"), space).is_empty()
     assert not ring_well.separation_check(flat(inside, "NWell.drawing"), space + 10).is_empty()
-    assert made.ports[-1] == "vdd" and "vdd" not in inside.ports
+    assert made.terminals[-1] == "vdd" and "vdd" not in inside.terminals
 
 
 @pytest.mark.parametrize("inside", ["nmos_pair", "resistors"])
@@ -122,7 +122,7 @@ def test_top_metal_pin_just_past_the_via_enclosure(height, lands):
     cell = layout.create_cell(f"tm{int(height * 1000)}")
     canvas = Canvas(layout, cell)
     canvas.rect("TopMetal1", 0.0, 0.0, 6.0, height)
-    inside = Primitive(name=cell.name, layout=layout, cell=cell, ports=["vss"], devices=[],
+    inside = Primitive(name=cell.name, layout=layout, cell=cell, terminals=["vss"], devices=[],
                        pins={"vss": [("TopMetal1", (0.0, 0.0, 6.0, height))]})
     if lands:
         made = prims.ring(inside, kind="ptap")
@@ -137,7 +137,7 @@ def test_top_metal_pin_just_past_the_via_enclosure(height, lands):
 def test_ring_around_a_ring_around_a_cap_array():
     inside = prims.ring(prims.caparray(dev="cap_cmim", w=2.0, l=2.0, ratio=(1, 1), name="c11b"), kind="ptap")
     made = prims.ring(inside, kind="ntap", name="c11b_double")
-    assert made.ports[-1] == "vdd"
+    assert made.terminals[-1] == "vdd"
 
 
 # PINS THAT CAN'T REACH THE RING
@@ -155,7 +155,7 @@ def synthetic(name, blocker_y=None, blocker_metal="Metal3"):
     left = (0.0, 0.0, 1.6, 0.5) if blocker_y is None else (0.0, blocker_y, 1.6, blocker_y + 0.5)
     canvas.rect(blocker_metal, *left)
     pins = {"vdd": [("Metal3", (2.0, 0.0, 6.0, 0.5))], "x": [("Metal3", (6.4, 0.0, 8.0, 0.5))]}
-    return Primitive(name=name, layout=layout, cell=cell, ports=["vdd", "x"], devices=[], pins=pins)
+    return Primitive(name=name, layout=layout, cell=cell, terminals=["vdd", "x"], devices=[], pins=pins)
 
 
 def test_refuses_a_net_whose_pins_are_blocked():
@@ -197,4 +197,4 @@ def test_refusal_from_the_command_line(watl, tmp_path):
 def test_a_net_that_is_no_port_inside_needs_no_tie():
     inside = synthetic("free")
     made = prims.ring(inside, kind="ptap")
-    assert made.ports == ["vdd", "x", "vss"]
+    assert made.terminals == ["vdd", "x", "vss"]

@@ -45,7 +45,7 @@ def test_mirror_still_writes_itself_after_a_ring_was_built_from_it(tmp_path):
 
 def test_an_empty_top_cell_is_not_written(tmp_path):
     layout = pdk.new_layout()
-    empty = Primitive(name="empty", layout=layout, cell=layout.create_cell("empty"), ports=[], devices=[])
+    empty = Primitive(name="empty", layout=layout, cell=layout.create_cell("empty"), terminals=[], devices=[])
     with pytest.raises(prims.NotWritten, match="empty"):
         empty.write(tmp_path / "out")
     assert not (tmp_path / "out").exists()
@@ -61,7 +61,7 @@ def test_a_deleted_top_cell_is_not_written(tmp_path):
 
 def test_command_line_refuses_an_empty_cell(tmp_path, monkeypatch, capsys):
     layout = pdk.new_layout()
-    empty = Primitive(name="empty", layout=layout, cell=layout.create_cell("empty"), ports=[], devices=[])
+    empty = Primitive(name="empty", layout=layout, cell=layout.create_cell("empty"), terminals=[], devices=[])
     monkeypatch.setattr(prims, "pair", lambda **keywords: empty)
     assert cli.main(["prim", "pair", "--out", str(tmp_path / "out")]) == 2
     lines = capsys.readouterr().err.strip().splitlines()

@@ -269,9 +269,10 @@ def caparray(dev="cap_cmim", w=5.0, l=5.0, units=None, ratio=None, dummies=1, na
     if len(counts) == 2:
         grid = [order] * rows
         groups.append({"devices": names, "rule": "centroid", "layer": "MIM.drawing", "place": pattern(grid),
-                       "pitch": pitch_x, "pitch_y": pitch_y})
-    return Primitive(name=name, layout=layout, cell=cell, ports=tops + ["bot", "vss"], devices=lines, pins=pins,
-                     units={device: areas for device, areas in footprints.items() if areas}, groups=groups)
+                       "pitch": pitch_x, "pitch_y": pitch_y, "axis": [1, 0]})
+    return Primitive(name=name, layout=layout, cell=cell, terminals=tops + ["bot", "vss"], devices=lines, pins=pins,
+                     units={device: areas for device, areas in footprints.items() if areas}, groups=groups,
+                     bodies=[{"kind": "ptap", "net": "vss"}])
 
 
 def coarse(value):

@@ -70,12 +70,13 @@ def mirror(dev="sg13_hv_nmos", ratio=(1, 4), w=2.0, l=1.0, ng=2, centroid=True, 
     spare = sum(row.count(None) for row in padded)
     if spare:
         lines.append(mos.card(dummy, body, dev, w, l, ng, spare))
-    ports = list(dict.fromkeys(["ref", *outputs, rail, body]))
+    terminals = list(dict.fromkeys(["ref", *outputs, rail, body]))
     groups = []
     if centroid:
         groups.append({"devices": names, "place": pattern(grid), "rule": "centroid", "pitch": drawn.pitch,
-                       "layer": "GatPoly.drawing", "units": counts})
-    made = Primitive(name=name, layout=layout, cell=cell, ports=ports, devices=lines, pins=drawn.pins,
+                       "axis": [1, 0], "layer": "GatPoly.drawing", "units": counts})
+    made = Primitive(name=name, layout=layout, cell=cell, terminals=terminals, devices=lines, pins=drawn.pins,
                      units=drawn.units, groups=groups)
     made.require_guard("ntap" if pmos else "ptap", body)
+    made.add_body("ntap" if pmos else "ptap", body)
     return made

@@ -201,13 +201,13 @@ def npn_row(dev, counts, place, dummies, name, nets, devices, dummy_name, vss, l
         lines.append(f"{device} {c} {b} {e} {vss} {dev} Nx={counts['AB'.index(letter)]} m={place.count(letter)}")
     if dummies:
         lines.append(f"{dummy_name} {vss} {vss} {vss} {vss} {dev} Nx={widest} m={2 * dummies}")
-    ports = list(dict.fromkeys([*nets["A"], *nets["B"], vss]))
+    terminals = list(dict.fromkeys([*nets["A"], *nets["B"], vss]))
 
     rule = "centroid" if offset_in_pitches(place) == 0 else "offset"
-    groups = [{"devices": list(devices), "place": place, "rule": rule, "pitch": pitch,
+    groups = [{"devices": list(devices), "place": place, "rule": rule, "pitch": pitch, "axis": [1, 0],
                "layer": "EmWind.drawing", "nx": list(counts)}]
-    return Primitive(name=name, layout=layout, cell=cell, ports=ports, devices=lines, pins=pins, units=units,
-                     groups=groups)
+    return Primitive(name=name, layout=layout, cell=cell, terminals=terminals, devices=lines, pins=pins, units=units,
+                     groups=groups, bodies=[{"kind": "ptap", "net": vss}])
 
 
 def mos_pair(dev, nx, place, dummies, name, nets, devices, dummy_name, vss, layout, near, w, l, ng, nwell):
@@ -240,13 +240,14 @@ def mos_pair(dev, nx, place, dummies, name, nets, devices, dummy_name, vss, layo
     lines = [mos.card(roles[letter], body, dev, w, l, ng, place.count(letter)) for letter in "AB"]
     if dummies:
         lines.append(mos.card(dummy, body, dev, w, l, ng, 2 * dummies))
-    ports = list(dict.fromkeys([*nets["A"], *nets["B"], body]))
+    terminals = list(dict.fromkeys([*nets["A"], *nets["B"], body]))
     rule = "centroid" if offset_in_pitches(place) == 0 else "offset"
-    groups = [{"devices": list(devices), "place": place, "rule": rule, "pitch": drawn.pitch,
+    groups = [{"devices": list(devices), "place": place, "rule": rule, "pitch": drawn.pitch, "axis": [1, 0],
                "layer": "GatPoly.drawing"}]
-    made = Primitive(name=name, layout=layout, cell=cell, ports=ports, devices=lines, pins=drawn.pins,
+    made = Primitive(name=name, layout=layout, cell=cell, terminals=terminals, devices=lines, pins=drawn.pins,
                      units=drawn.units, groups=groups)
     made.require_guard("ntap" if dev == "sg13_hv_pmos" else "ptap", body)
+    made.add_body("ntap" if dev == "sg13_hv_pmos" else "ptap", body)
     return made
 
 

@@ -11,14 +11,64 @@ import pya
 
 from .. import pdk
 from . import arguments
-from .draw import Canvas, box
+from .draw import Canvas, bbox_um, box
 from .errors import BadArgument, NotWritten
 
 AUTOMATIC_SUFFIX = re.compile(r"\$\d+$")     # KLayout's way of making a clashing cell name unique
+ORIENTATIONS = (0, 90, 180, 270)            # degrees anticlockwise from +x: east, north, west, south
 
 
 class CellNameError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Port:
+    """Where a net can be wired from outside: the face of a pin's metal on the side it looks out of.
+
+    `centre` is the middle of the face, `width` its length, `orientation` the way it faces (0 east, 90
+    north, 180 west, 270 south) and `area` the pin's metal (x1, y1, x2, y2) behind it, all in um.
+    """
+
+    name: str
+    net: str
+    layer: str
+    centre: tuple
+    width: float
+    orientation: int
+    area: tuple
+
+
+def ports_of(pins, edges):
+    """A port for every pin, facing the side of the cell's bounding box that the pin lies nearest.
+
+    The first pin of a net gives the port named after the net, further pins NET:2, NET:3 and so on. On a
+    tie the side is taken in the order east, west, north, south, because tracks run to the right.
+    """
+    found = []
+    for net, places in pins.items():
+        for number, (metal, area) in enumerate(places, 1):
+            x1, y1, x2, y2 = area
+            gaps = {0: edges[2] - x2, 180: x1 - edges[0], 90: edges[3] - y2, 270: y1 - edges[1]}
+            facing = min((0, 180, 90, 270), key=lambda side: (round(gaps[side], 6), (0, 180, 90, 270).index(side)))
+            centre = {0: (x2, (y1 + y2) / 2), 180: (x1, (y1 + y2) / 2), 90: ((x1 + x2) / 2, y2),
+                      270: ((x1 + x2) / 2, y1)}[facing]
+            width = y2 - y1 if facing in (0, 180) else x2 - x1
+            found.append(Port(net if number == 1 else f"{net}:{number}", net, metal,
+                              tuple(round(value, 4) for value in centre), round(width, 4), facing, tuple(area)))
+    return found
+
+
+def device_lines(lines):
+    """Name, terminal nets and model of every device line of a netlist body."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        plain = [word for word in words[1:] if "=" not in word]
+        if not words or len(plain) < 2:
+            continue
+        found[words[0]] = {"nets": plain[:-1], "model": plain[-1]}
+    return found
 
 
 @dataclass
@@ -28,23 +78,42 @@ class Primitive:
     name: str
     layout: pya.Layout
     cell: pya.Cell
-    ports: list
+    terminals: list
     devices: list                                # netlist lines, one per device as LVS merges it
     pins: dict = field(default_factory=dict)     # net: [(metal, (x1, y1, x2, y2))] in um
     units: dict = field(default_factory=dict)    # device: [footprint (x1, y1, x2, y2)] in um
     groups: list = field(default_factory=list)   # matched groups for the centroid check
     guard: list = field(default_factory=list)    # rings that must enclose named devices
     part: str = None                             # what a parent must add, for a cell that is not complete
+    bodies: list = field(default_factory=list)   # {"kind": "ptap" or "ntap", "net": ...}: substrate and well nets
+    paths: dict = field(default_factory=dict)    # device: its instance path in the schematic, where not its name
+    loop: dict = None                            # the tap ring that is the cell's outermost part, for abutment
+    exported: list = None                        # the ports a parent chose; None gives one port per pin
+
+    @property
+    def ports(self):
+        """The cell's ports: those a parent exported, or one for every pin."""
+        if self.exported is not None:
+            return list(self.exported)
+        return ports_of(self.pins, bbox_um(self.cell))
+
+    def port(self, name):
+        """One port by name, or BadArgument naming the ports there are."""
+        for found in self.ports:
+            if found.name == name:
+                return found
+        names = [found.name for found in self.ports]
+        raise BadArgument("port", f"'{name}' is not a port of {self.name}; allowed: {', '.join(names) or 'none'}")
 
     def netlist(self):
-        lines = [f".subckt {self.name} {' '.join(self.ports)}", *self.devices, f".ends {self.name}"]
+        lines = [f".subckt {self.name} {' '.join(self.terminals)}", *self.devices, f".ends {self.name}"]
         return "\n".join(lines) + "\n"
 
     def metadata(self):
         meta = {
             "name": self.name,
             "kit": pdk.KIT,
-            "ports": self.ports,
+            "terminals": self.terminals,
             "pins": {net: [[metal, rounded(area)] for metal, area in places] for net, places in self.pins.items()},
             "units": {device: [rounded(area) for area in areas] for device, areas in self.units.items()},
             "groups": self.groups,
@@ -52,6 +121,9 @@ class Primitive:
         }
         if self.part is not None:
             meta["part"] = self.part
+        meta["bodies"] = self.bodies
+        meta["devices"] = {device: {"path": self.paths.get(device, device), **facts}
+                           for device, facts in device_lines(self.devices).items()}
         return meta
 
     def shifted(self, dx, dy):
@@ -64,6 +136,12 @@ class Primitive:
         units = {device: [move(area) for area in areas] for device, areas in self.units.items()}
         return pins, units
 
+    def add_body(self, kind, net):
+        """State that net is a substrate (ptap) or n-well (ntap) net of this cell, apart from its source rails."""
+        entry = {"kind": kind, "net": net}
+        if entry not in self.bodies:
+            self.bodies.append(entry)
+
     def require_guard(self, kind, net, devices=None):
         """State that a tap ring of this kind must enclose these devices (all of them by default)."""
         entry = {"kind": kind, "net": net, "devices": sorted(self.units) if devices is None else list(devices)}
@@ -71,12 +149,14 @@ class Primitive:
             self.guard.append(entry)
 
     def label(self, layout, cell):
-        """Port labels on metal in the top cell, one for each port that has a pin."""
+        """A label for each terminal, on the metal behind the net's first port."""
         canvas = Canvas(layout, cell)
-        for net in self.ports:
-            for metal, (x1, y1, x2, y2) in self.pins.get(net, [])[:1]:
-                canvas.rect(f"{metal}.pin", x1, y1, x2, y2)
-                canvas.text(f"{metal}.text", net, round((x1 + x2) / 2, 3), round((y1 + y2) / 2, 3))
+        ports = self.ports
+        for net in self.terminals:
+            for found in [found for found in ports if found.net == net][:1]:
+                x1, y1, x2, y2 = found.area
+                canvas.rect(f"{found.layer}.pin", x1, y1, x2, y2)
+                canvas.text(f"{found.layer}.text", net, round((x1 + x2) / 2, 3), round((y1 + y2) / 2, 3))
 
     def write(self, folder):
         """Write NAME.gds, NAME.spice and NAME.json; the old files stay until all three are complete."""
@@ -241,12 +321,14 @@ def load(path):
     if spice_path.is_file():
         devices = [line for line in spice_path.read_text().splitlines()
                    if line.strip() and not line.lower().startswith((".subckt", ".ends", "*"))]
-    ports = meta.get("ports", [])
+    terminals = meta.get("terminals", [])
     return Primitive(
-        name=meta.get("name", cell.name), layout=layout, cell=cell, ports=list(ports), devices=devices,
+        name=meta.get("name", cell.name), layout=layout, cell=cell, terminals=list(terminals), devices=devices,
         pins={net: [(metal, tuple(area)) for metal, area in places] for net, places in meta.get("pins", {}).items()},
         units={device: [tuple(area) for area in areas] for device, areas in meta.get("units", {}).items()},
-        groups=meta.get("groups", []), guard=meta.get("guard", []), part=meta.get("part"))
+        groups=meta.get("groups", []), guard=meta.get("guard", []), part=meta.get("part"), bodies=meta.get("bodies", []),
+        paths={device: facts["path"] for device, facts in meta.get("devices", {}).items()
+               if isinstance(facts, dict) and facts.get("path", device) != device})
 
 
 def shapes_text(cell, layout, layer_name):
@@ -259,4 +341,4 @@ def shapes_text(cell, layout, layer_name):
             for shape in cell.shapes(index).each() if shape.is_text()]
 
 
-__all__ = ["Primitive", "read_gds", "load", "box"]
+__all__ = ["Port", "Primitive", "read_gds", "load", "box"]

@@ -153,12 +153,12 @@ def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=Non
 
     # TRACKS
     rows = {"top": pack(top), "bottom": pack(bottom)}
-    ports = [net for resistor in resistors for net in resistor.nets] + [vss]
+    terminals = [net for resistor in resistors for net in resistor.nets] + [vss]
     pins = {}
     lowest = snap(y1 - ROW_CLEARANCE)
-    for side, terminals in (("top", top), ("bottom", bottom)):
+    for side, ends in (("top", top), ("bottom", bottom)):
         for net, row_number in rows[side].items():
-            slots = sorted(slot for slot, found in terminals.items() if found == net)
+            slots = sorted(slot for slot, found in ends.items() if found == net)
             step = row_number * (TRACK_WIDTH + TRACK_SPACE)
             if side == "top":
                 ty1 = snap(y2 + ROW_CLEARANCE + step)
@@ -169,7 +169,7 @@ def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=Non
                 lowest = min(lowest, ty1)
             tx1, tx2 = pads[slots[0]][side][0], pads[slots[-1]][side][2]
             canvas.rect(TRACK_METAL, tx1, ty1, tx2, ty2)
-            if net in ports:
+            if net in terminals:
                 pins.setdefault(net, []).append((TRACK_METAL, (tx1, ty1, tx2, ty2)))
             for slot in slots:
                 px1, py1, px2, py2 = pads[slot][side]
@@ -196,9 +196,10 @@ def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=Non
     groups = []
     if ratio is not None:
         groups.append({"devices": [resistor.name for resistor in resistors], "rule": "centroid",
-                       "layer": "PolyRes.drawing", "place": pattern(grid), "pitch": pitch, "counts": counts})
-    return Primitive(name=name, layout=layout, cell=cell, ports=ports, devices=lines, pins=pins, units=footprints,
-                     groups=groups)
+                       "layer": "PolyRes.drawing", "place": pattern(grid), "pitch": pitch, "counts": counts,
+                       "axis": [1, 0]})
+    return Primitive(name=name, layout=layout, cell=cell, terminals=terminals, devices=lines, pins=pins, units=footprints,
+                     groups=groups, bodies=[{"kind": "ptap", "net": vss}])
 
 
 def pack(terminals):

@@ -104,12 +104,14 @@ def ring(around, kind="ptap", net=None, clearance=CLEARANCE, width=WIDTH, name=N
         layout.delete_cell(cell.cell_index())
         raise
 
-    ports = list(around.ports) + ([net] if net not in around.ports else [])
+    terminals = list(around.terminals) + ([net] if net not in around.terminals else [])
     pins = {key: list(places) for key, places in around.pins.items()}
     pins[net] = [("Metal1", (outer[0], outer[1], outer[2], inner[1]))] + pins.get(net, [])
-    result = Primitive(name=name, layout=layout, cell=cell, ports=ports, devices=list(around.devices), pins=pins,
+    result = Primitive(name=name, layout=layout, cell=cell, terminals=terminals, devices=list(around.devices), pins=pins,
                        units={key: list(value) for key, value in around.units.items()},
-                       groups=list(around.groups), guard=list(around.guard))
+                       groups=list(around.groups), guard=list(around.guard), bodies=list(around.bodies),
+                       paths=dict(around.paths))
+    result.add_body(kind, net)
     guarded = diffused(around)
     if guarded:
         result.require_guard(kind, net, guarded)
