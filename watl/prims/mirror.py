@@ -76,7 +76,7 @@ def mirror(dev="sg13_hv_nmos", ratio=(1, 4), w=2.0, l=1.0, ng=2, centroid=True, 
         groups.append({"devices": names, "place": pattern(grid), "rule": "centroid", "pitch": drawn.pitch,
                        "axis": [1, 0], "layer": "GatPoly.drawing", "units": counts})
     made = Primitive(name=name, layout=layout, cell=cell, terminals=terminals, devices=lines, pins=drawn.pins,
-                     units=drawn.units, groups=groups)
+                     units=drawn.units, groups=groups, loop=drawn.loop)
     made.require_guard("ntap" if pmos else "ptap", body)
     made.add_body("ntap" if pmos else "ptap", body)
     return made

@@ -160,6 +160,7 @@ class Drawn:
     pins: dict
     units: dict
     pitch: float
+    loop: dict = None           # the tap ring: kind, outer box and width
 
 
 def array(layout, cell, dev, shape, grid, roles, dummy, body, near=None):
@@ -273,7 +274,8 @@ def array(layout, cell, dev, shape, grid, roles, dummy, body, near=None):
         well = tap_limits()["well"]
         canvas.rect("NWell.drawing", snap(loop[0] - well), snap(loop[1] - well), snap(loop[2] + well),
                     snap(loop[3] + well))
-    return Drawn(pins=pins, units=units, pitch=pitch)
+    return Drawn(pins=pins, units=units, pitch=pitch,
+                 loop={"kind": "ntap" if pmos else "ptap", "net": body, "outer": list(loop[:4]), "width": loop[4]})
 
 
 def strap_unit(canvas, shape, bar, x0, y0, role, dummy, row, where):

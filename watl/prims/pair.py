@@ -245,7 +245,7 @@ def mos_pair(dev, nx, place, dummies, name, nets, devices, dummy_name, vss, layo
     groups = [{"devices": list(devices), "place": place, "rule": rule, "pitch": drawn.pitch, "axis": [1, 0],
                "layer": "GatPoly.drawing"}]
     made = Primitive(name=name, layout=layout, cell=cell, terminals=terminals, devices=lines, pins=drawn.pins,
-                     units=drawn.units, groups=groups)
+                     units=drawn.units, groups=groups, loop=drawn.loop)
     made.require_guard("ntap" if dev == "sg13_hv_pmos" else "ptap", body)
     made.add_body("ntap" if dev == "sg13_hv_pmos" else "ptap", body)
     return made

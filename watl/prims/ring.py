@@ -110,7 +110,7 @@ def ring(around, kind="ptap", net=None, clearance=CLEARANCE, width=WIDTH, name=N
     result = Primitive(name=name, layout=layout, cell=cell, terminals=terminals, devices=list(around.devices), pins=pins,
                        units={key: list(value) for key, value in around.units.items()},
                        groups=list(around.groups), guard=list(around.guard), bodies=list(around.bodies),
-                       paths=dict(around.paths))
+                       paths=dict(around.paths), loop={"kind": kind, "net": net, "outer": outer, "width": width})
     result.add_body(kind, net)
     guarded = diffused(around)
     if guarded:
