@@ -262,14 +262,19 @@ def tap_loop(canvas, inner, outer, kind, well=True):
         canvas.polygon("NWell.drawing", loop.sized(pdk.to_dbu(least["well"])))
 
     # CONTACTS
+    # Each corner square holds an array of its own, so that two rings sharing a side of equal length put
+    # their contacts on the same spots.
     contact = cut_rules("Cont")
     margin = contact.enclosure
     gap = contact.space + margin
     sides = [
-        (outer[0] + margin, outer[1] + margin, outer[2] - margin, inner[1] - margin),
-        (outer[0] + margin, inner[3] + margin, outer[2] - margin, outer[3] - margin),
+        (inner[0] + gap, outer[1] + margin, inner[2] - gap, inner[1] - margin),
+        (inner[0] + gap, inner[3] + margin, inner[2] - gap, outer[3] - margin),
         (outer[0] + margin, inner[1] + gap, inner[0] - margin, inner[3] - gap),
         (inner[2] + margin, inner[1] + gap, outer[2] - margin, inner[3] - gap),
     ]
+    for x1, x2 in ((outer[0], inner[0]), (inner[2], outer[2])):
+        for y1, y2 in ((outer[1], inner[1]), (inner[3], outer[3])):
+            sides.append((x1 + margin, y1 + margin, x2 - margin, y2 - margin))
     for side in sides:
         canvas.cuts("Cont.drawing", *side, contact.size, contact.space)

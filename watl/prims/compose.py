@@ -1,0 +1,488 @@
+import re
+from dataclasses import dataclass, field
+
+import pya
+
+from .. import pdk
+from . import arguments
+from .draw import METALS, Canvas, bbox_um, cut_rules, snap, um
+from .errors import BadArgument
+from .keepout import KeepoutError, keepout
+from .primitive import Port, Primitive, device_lines
+
+INSTANCE = re.compile(r"[Xx][A-Za-z0-9_]*")
+TURNS = {0: 0, 90: 1, 180: 2, 270: 3}
+SIDE_OF = {0: "east", 90: "north", 180: "west", 270: "south"}
+WIDTH_RULES = {"Metal1": "M1_a", "TopMetal1": "TM1_a"}     # Mn_a for Metal2 to Metal5
+CUT_LAYERS = ("Cont", "Via1", "Via2", "Via3", "Via4")
+
+
+# PLACEMENT
+
+@dataclass
+class Instance:
+    """A child as its parent placed it: the transformation and the parent's net for each child net."""
+
+    name: str
+    child: Primitive
+    trans: pya.Trans
+    nets: dict
+    cell: pya.Cell              # the child's cell in the parent's layout
+    abut: list = field(default_factory=list)
+
+    def net(self, net):
+        """The parent's net for one net of the child; nets that are not terminals stay inside the child."""
+        if net in self.nets:
+            return self.nets[net]
+        return f"{self.name}_{net}"
+
+    def box(self, area):
+        """A box of the child in um as the parent sees it."""
+        found = self.trans * pya.Box(*(um(value) for value in area))
+        return tuple(round(value * pdk.DBU, 4) for value in (found.left, found.bottom, found.right, found.top))
+
+    def point(self, x, y):
+        found = self.trans * pya.Point(um(x), um(y))
+        return round(found.x * pdk.DBU, 4), round(found.y * pdk.DBU, 4)
+
+    def turn(self, orientation):
+        """A direction of the child in degrees as the parent sees it."""
+        angle = -orientation if self.trans.is_mirror() else orientation
+        return (angle + 90 * self.trans.angle) % 360
+
+    def axis(self, vector):
+        found = self.trans * pya.Vector(*vector)
+        return [int(found.x), int(found.y)]
+
+    @property
+    def bbox(self):
+        return self.box(bbox_um(self.child.cell))
+
+    @property
+    def ports(self):
+        return [self.moved(found) for found in self.child.ports]
+
+    def port(self, name):
+        """One port of the child as the parent sees it, named after the child's port and on the parent's net."""
+        return self.moved(self.child.port(name))
+
+    def ports_on(self, net):
+        """Every port of the child on one of the parent's nets."""
+        return [found for found in self.ports if found.net == net]
+
+    def moved(self, found):
+        return Port(found.name, self.net(found.net), found.layer, self.point(*found.centre), found.width,
+                    self.turn(found.orientation), self.box(found.area))
+
+    def keepout(self):
+        """The child's keep-out on each side of the parent (east, north, west, south)."""
+        own = self.child_keepout()
+        sides = {}
+        for degrees, side in SIDE_OF.items():
+            sides[SIDE_OF[self.turn(degrees)]] = own[side]
+        return sides
+
+    def child_keepout(self):
+        try:
+            return keepout(self.child.layout, self.child.cell)
+        except KeepoutError as error:
+            raise BadArgument("place", f"{self.name}: {error}") from None
+
+
+class Composite:
+    """A cell built from placed primitives, wires and via stacks, which gives a Primitive with build().
+
+    Children keep their own cells. Each child is placed with a move, a rotation by a multiple of 90
+    degrees and an optional mirror about the x axis (applied first), and its nets are mapped onto the
+    parent's. `vss` is the parent's substrate net, the only net a child's ptap body may go to.
+    """
+
+    def __init__(self, name, vss="vss", layout=None):
+        self.name = arguments.name(name)
+        self.vss = arguments.net("--vss", vss, "vss") or "vss"
+        self.layout = layout or pdk.new_layout()
+        if self.layout.cell(name) is not None:
+            raise BadArgument("--name", f"'{name}' is already a cell of the layout; allowed: a new name")
+        self.cell = self.layout.create_cell(name)
+        self.canvas = Canvas(self.layout, self.cell)
+        self.instances = []
+        self.pins = {}
+        self.exported = []
+        self.copies = {}
+
+    # CHILDREN
+
+    def place(self, child, name, at=(0.0, 0.0), rotation=0, mirror=False, nets=None, abut=False):
+        """Place a child; its origin goes to `at` after the mirror and the rotation.
+
+        `nets` maps child terminals to the parent's nets (by default each keeps its name). A child whose
+        keep-out reaches another child is refused, unless `abut` is set and the two are tap rings of one
+        kind and net that share exactly one side.
+        """
+        if not isinstance(child, Primitive):
+            raise BadArgument("place", f"'{child!r}' is not a primitive; allowed: a Primitive such as prims.pair()")
+        if not isinstance(name, str) or not INSTANCE.fullmatch(name):
+            raise BadArgument("place", f"'{name}' is not an instance name; allowed: X, then letters, digits and _")
+        if any(placed.name == name for placed in self.instances):
+            raise BadArgument("place", f"'{name}' is already placed in {self.name}; allowed: a new instance name")
+        if child.cell.cell_index() == self.cell.cell_index() and child.layout is self.layout or (
+                child.layout is self.layout and self.cell.cell_index() in child.cell.called_cells()):
+            raise BadArgument("place", f"{child.name} is {self.name} or holds it; a cell can't be placed into itself")
+        if isinstance(rotation, bool) or not isinstance(rotation, int) or rotation % 360 not in TURNS:
+            raise BadArgument("--rotation", f"'{rotation}' is not a turn; allowed: 0, 90, 180 or 270 degrees")
+        if not isinstance(mirror, bool):
+            raise BadArgument("--mirror", f"'{mirror}' is not a switch; allowed: True or False")
+        try:
+            x, y = (float(value) for value in at)
+        except (TypeError, ValueError):
+            raise BadArgument("at", f"'{at}' is not a point; allowed: (x, y) in um") from None
+        if snap(x) != round(x, 6) or snap(y) != round(y, 6):
+            raise BadArgument("at", f"'{at}' is off the 5 nm grid; allowed: multiples of 0.005 um")
+        mapping = self.mapping(child, name, nets or {})
+
+        trans = pya.Trans(TURNS[rotation % 360], mirror, um(x), um(y))
+        placed = Instance(name, child, trans, mapping, self.copy(child))
+        self.check_bodies(placed)
+        for other in self.instances:
+            self.check_keepouts(other, placed, abut)
+        self.cell.insert(pya.CellInstArray(placed.cell.cell_index(), trans))
+        self.instances.append(placed)
+        for net, places in child.pins.items():
+            self.pins.setdefault(placed.net(net), []).extend((metal, placed.box(area)) for metal, area in places)
+        return placed
+
+    def beside(self, other, child, side="east", rotation=0, mirror=False, gap=0.0, abut=False):
+        """Where to place a child so that it lies on one side of another at their keep-out, or abutted.
+
+        The child's box is aligned with the other's bottom edge (east or west) or left edge (north or
+        south). With `abut` the child's tap ring is laid over one side of the other's ring instead.
+        """
+        if side not in ("east", "west", "north", "south"):
+            raise BadArgument("--side", f"'{side}' is not a side; allowed: east, west, north or south")
+        if isinstance(rotation, bool) or not isinstance(rotation, int) or rotation % 360 not in TURNS:
+            raise BadArgument("--rotation", f"'{rotation}' is not a turn; allowed: 0, 90, 180 or 270 degrees")
+        trial = Instance("Xtrial", child, pya.Trans(TURNS[rotation % 360], bool(mirror), 0, 0), {}, child.cell)
+        facing = {"east": "west", "west": "east", "north": "south", "south": "north"}[side]
+        if abut:
+            if other.child.loop is None or child.loop is None:
+                raise BadArgument("abut", f"{other.name} or {child.name} has no tap ring outside; allowed: two"
+                                          " ringed children")
+            near, far = other.box(other.child.loop["outer"]), trial.box(child.loop["outer"])
+            width = other.child.loop["width"]
+            space = -width
+        else:
+            near, far = other.bbox, trial.bbox
+            space = max(other.keepout()[side], trial.keepout()[facing], gap)
+        if side in ("east", "west"):
+            x = near[2] + space - far[0] if side == "east" else near[0] - space - far[2]
+            y = near[1] - far[1]
+        else:
+            y = near[3] + space - far[1] if side == "north" else near[1] - space - far[3]
+            x = near[0] - far[0]
+        return snap(x), snap(y)
+
+    def mapping(self, child, name, nets):
+        if not isinstance(nets, dict):
+            raise BadArgument("nets", f"'{nets}' is not a mapping; allowed: a dict of child net to parent net")
+        unknown = sorted(set(nets) - set(child.terminals))
+        if unknown:
+            raise BadArgument("nets", f"'{unknown[0]}' is not a terminal of {child.name}; allowed:"
+                                      f" {', '.join(child.terminals)}")
+        for net in nets.values():
+            arguments.net("nets", net, "tail")
+        return {net: nets.get(net, net) for net in child.terminals}
+
+    def check_bodies(self, placed):
+        for body in placed.child.bodies:
+            parent = placed.net(body["net"])
+            if body["kind"] == "ptap" and parent != self.vss:
+                raise BadArgument("nets", f"the substrate net {body['net']} of {placed.name} goes to {parent};"
+                                          f" allowed: the parent's vss ({self.vss})")
+            if body["kind"] == "ntap" and parent == self.vss:
+                raise BadArgument("nets", f"the n-well net {body['net']} of {placed.name} goes to the parent's"
+                                          f" vss; allowed: a well net other than {self.vss}")
+
+    def check_keepouts(self, other, placed, abut):
+        first, second = other.bbox, placed.bbox
+        for near, far in ((other, placed), (placed, other)):
+            reach = grown(near.bbox, near.keepout())
+            box = far.bbox
+            if overlap(reach, box):
+                if abut and self.abutted(other, placed):
+                    other.abut.append(placed.name)
+                    placed.abut.append(other.name)
+                    return
+                depth = min(reach[2] - box[0], box[2] - reach[0], reach[3] - box[1], box[3] - reach[1])
+                raise BadArgument("place", f"the keep-out of {near.name} ({near.child.name}) reaches {depth:.3f} um"
+                                           f" into {far.name} ({far.child.name}); allowed: boxes"
+                                           f" {gap_needed(first, second, other.keepout(), placed.keepout())}")
+
+    def abutted(self, first, second):
+        """Whether two children are tap rings of one kind and net that overlap in exactly one side."""
+        loops = [placed.child.loop for placed in (first, second)]
+        if None in loops or loops[0]["kind"] != loops[1]["kind"] or loops[0]["width"] != loops[1]["width"]:
+            return False
+        if first.net(loops[0]["net"]) != second.net(loops[1]["net"]):
+            return False
+        outer = [placed.box(loop["outer"]) for placed, loop in zip((first, second), loops)]
+        width = loops[0]["width"]
+        shared = (max(outer[0][0], outer[1][0]), max(outer[0][1], outer[1][1]),
+                  min(outer[0][2], outer[1][2]), min(outer[0][3], outer[1][3]))
+        along_x = abs(shared[2] - shared[0] - width) < 1e-6 and outer[0][1] == outer[1][1] and outer[0][3] == outer[1][3]
+        along_y = abs(shared[3] - shared[1] - width) < 1e-6 and outer[0][0] == outer[1][0] and outer[0][2] == outer[1][2]
+        if not (along_x or along_y):
+            return False
+        # Only the rings may meet. Every other shape of each child must keep its keep-out from the other's ring.
+        for near, far, box in ((first, second, outer[1]), (second, first, outer[0])):
+            inside = near.bbox
+            core = (box[0] + width, box[1] + width, box[2] - width, box[3] - width)
+            if overlap(inside, core):
+                return False
+        return self.cuts_agree(first, second, shared)
+
+    def cuts_agree(self, first, second, shared):
+        """Whether the contacts and vias of both rings in the shared side coincide or keep their spacing."""
+        strip = pya.Region(pya.Box(*(um(value) for value in shared)))
+        for layer in CUT_LAYERS:
+            rules = cut_rules(layer)
+            found = pya.Region()
+            for placed in (first, second):
+                index = placed.child.layout.find_layer(*pdk.layer(f"{layer}.drawing"))
+                if index is not None:
+                    found += pya.Region(placed.child.cell.begin_shapes_rec(index)).transformed(placed.trans)
+            found = (found & strip.sized(um(rules.space))).merged()
+            size = um(rules.size)
+            if any(not polygon.is_box() or polygon.bbox().width() != size or polygon.bbox().height() != size
+                   for polygon in found.each()):
+                return False
+            if not found.space_check(um(rules.space)).is_empty():
+                return False
+        return True
+
+    def copy(self, child):
+        """The child's cell in the parent's layout, copied once with its tree where it was drawn apart."""
+        if child.layout is self.layout:
+            return child.cell
+        key = id(child)
+        if key in self.copies:
+            return self.copies[key][1]
+        tree = set(child.cell.called_cells()) | {child.cell.cell_index()}
+        mapped = {}
+        for index in child.layout.each_cell_bottom_up():
+            if index in tree:
+                mapped[index] = self.copy_cell(child, child.layout.cell(index), mapped)
+        self.copies[key] = (child, self.layout.cell(mapped[child.cell.cell_index()]))
+        return self.copies[key][1]
+
+    def copy_cell(self, child, source, mapped):
+        if source.is_pcell_variant():
+            declaration = source.pcell_declaration()
+            made = self.layout.create_cell(declaration.name(), pdk.LIBRARY, source.pcell_parameters_by_name())
+            if made is None:
+                raise pdk.KitError(f"the kit has no PCell {declaration.name()}")
+            return made.cell_index()
+        name = source.name if source.cell_index() != child.cell.cell_index() else child.name
+        existing = self.layout.cell(name)
+        if existing is not None:
+            raise BadArgument("place", f"{child.name} holds a cell named {name}, which {self.name} already holds;"
+                                       " allowed: children whose own cells have distinct names")
+        made = self.layout.create_cell(name)
+        made.copy_shapes(source)
+        for instance in source.each_inst():
+            array = instance.cell_inst
+            made.insert(pya.CellInstArray(mapped[array.cell_index], array.trans, array.a, array.b, array.na, array.nb)
+                        if array.is_regular_array() else pya.CellInstArray(mapped[array.cell_index], array.trans))
+        return made.cell_index()
+
+    # WIRING
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.canvas.rect(layer, snap(x1), snap(y1), snap(x2), snap(y2))
+
+    def via(self, lower, upper, x1, y1, x2, y2):
+        """A via stack from one metal to another over a box."""
+        path = via_path(lower, upper)
+        self.canvas.via_stack(path[0], path[-1], snap(x1), snap(y1), snap(x2), snap(y2))
+
+    def wire(self, start, end, layer=None, width=None):
+        """Join two ports of one net with a straight or an L-shaped wire, and via stacks where layers differ.
+
+        The wire leaves `start` the way it faces and turns once towards `end`. Its width defaults to the
+        narrower port, never below the kit's least width of the layer.
+        """
+        for port in (start, end):
+            if not isinstance(port, Port):
+                raise BadArgument("wire", f"'{port!r}' is not a port; allowed: a port such as instance.port('out')")
+        if start.net != end.net:
+            raise BadArgument("wire", f"{start.name} is on {start.net} and {end.name} on {end.net}; allowed: two ports"
+                                      " of one net")
+        layer = layer or start.layer
+        for port in (start, end):
+            if port.layer != layer:
+                via_path(port.layer, layer)
+        width = width or min(start.width, end.width)
+        least = pdk.rule(WIDTH_RULES.get(layer, "Mn_a"))
+        if width < least:
+            raise BadArgument("--width", f"'{width}' is narrower than {layer} allows; allowed: {least:g} um or more")
+        half = width / 2
+        (x1, y1), (x2, y2) = start.centre, end.centre
+        if start.orientation in (0, 180):
+            corner = (x2, y1)
+        else:
+            corner = (x1, y2)
+        legs = [((x1, y1), corner), (corner, (x2, y2))]
+        for (ax, ay), (bx, by) in legs:
+            if (ax, ay) == (bx, by):
+                continue
+            self.rect(layer, min(ax, bx) - half, min(ay, by) - half, max(ax, bx) + half, max(ay, by) + half)
+        for port in (start, end):
+            if port.layer != layer:
+                self.via(port.layer, layer, *landing(port, width))
+        self.pins.setdefault(start.net, [])
+
+    def bus(self, ports, at, layer="Metal4", width=None, span=None, pin=True):
+        """A straight trunk at x = at (ports facing east or west) or y = at (north or south) that joins ports.
+
+        Each port runs on its own layer up to the far edge of the trunk, and a via stack takes it up to the
+        trunk's layer. With `pin` the trunk becomes the first pin of the net.
+        """
+        ports = list(ports)
+        if not ports:
+            raise BadArgument("bus", "no ports given; allowed: one or more ports of one net")
+        nets = {port.net for port in ports}
+        if len(nets) != 1:
+            raise BadArgument("bus", f"the ports are on {', '.join(sorted(nets))}; allowed: ports of one net")
+        facing = {port.orientation in (0, 180) for port in ports}
+        if len(facing) != 1:
+            raise BadArgument("bus", "the ports face along both axes; allowed: all east or west, or all north or"
+                                     " south")
+        across = facing.pop()
+        width = width or max(port.width for port in ports)
+        spans = []
+        for port in ports:
+            via_path(port.layer, layer)
+            x1, y1, x2, y2 = port.area
+            if across:
+                start = x2 if port.orientation == 0 else x1
+                self.rect(port.layer, min(start, at), y1, max(start, at + width), y2)
+                self.via(port.layer, layer, at, y1, at + width, y2)
+                spans.append((y1, y2))
+            else:
+                start = y2 if port.orientation == 90 else y1
+                self.rect(port.layer, x1, min(start, at), x2, max(start, at + width))
+                self.via(port.layer, layer, x1, at, x2, at + width)
+                spans.append((x1, x2))
+        low, high = min(low for low, _ in spans), max(high for _, high in spans)
+        if span is not None:
+            low, high = min(low, span[0]), max(high, span[1])
+        trunk = (at, low, at + width, high) if across else (low, at, high, at + width)
+        self.rect(layer, *trunk)
+        net = nets.pop()
+        if pin:
+            self.pins[net] = [(layer, tuple(round(value, 4) for value in trunk))] + self.pins.get(net, [])
+        return trunk
+
+    def export(self, port, name=None):
+        """Make a child's port a port of the parent; its net becomes a terminal."""
+        if not isinstance(port, Port):
+            raise BadArgument("export", f"'{port!r}' is not a port; allowed: a port such as instance.port('out')")
+        name = name or port.net
+        if any(found.name == name for found in self.exported):
+            raise BadArgument("export", f"'{name}' is already a port of {self.name}; allowed: a new port name")
+        self.exported.append(Port(name, port.net, port.layer, port.centre, port.width, port.orientation, port.area))
+
+    # THE CELL
+
+    def build(self, terminals=None):
+        """The composed Primitive: children's devices under instance-prefixed names on the parent's nets."""
+        if not self.instances:
+            raise BadArgument("place", f"{self.name} holds no child; allowed: a cell with placed primitives")
+        devices, units, groups, guard, bodies, paths = [], {}, [], [], [], {}
+        for placed in self.instances:
+            names = {device: f"{placed.name}_{device}" for device in device_lines(placed.child.devices)}
+            names.update({device: f"{placed.name}_{device}" for device in placed.child.units})
+            for line in placed.child.devices:
+                words = line.split()
+                facts = device_lines([line]).get(words[0])
+                if facts is None:
+                    raise BadArgument("place", f"{placed.name}: can't read the netlist line '{line}'")
+                nets = [placed.net(net) for net in facts["nets"]]
+                params = [word for word in words[1:] if "=" in word]
+                devices.append(" ".join([names[words[0]], *nets, facts["model"], *params]))
+                paths[names[words[0]]] = f"{placed.name}/{placed.child.paths.get(words[0], words[0])}"
+            for device, areas in placed.child.units.items():
+                units.setdefault(names[device], []).extend(placed.box(area) for area in areas)
+            for group in placed.child.groups:
+                moved = dict(group, devices=[names[device] for device in group["devices"]])
+                if "axis" in group:
+                    moved["axis"] = placed.axis(group["axis"])
+                groups.append(moved)
+            for entry in placed.child.guard:
+                guard.append({"kind": entry["kind"], "net": placed.net(entry["net"]),
+                              "devices": [names.get(device, device) for device in entry["devices"]]})
+            for body in placed.child.bodies:
+                mapped = {"kind": body["kind"], "net": placed.net(body["net"])}
+                if mapped not in bodies:
+                    bodies.append(mapped)
+        if terminals is None:
+            terminals = list(dict.fromkeys(port.net for port in self.exported))
+            for body in bodies:
+                if body["net"] not in terminals:
+                    terminals.append(body["net"])
+        for net in terminals:
+            arguments.net("terminals", net, "vss")
+        missing = [net for net in terminals if net not in self.pins]
+        if missing:
+            raise BadArgument("terminals", f"'{missing[0]}' has no pin in {self.name}; allowed: nets of placed"
+                                           " children")
+        return Primitive(name=self.name, layout=self.layout, cell=self.cell, terminals=terminals, devices=devices,
+                         pins={net: list(places) for net, places in self.pins.items()}, units=units, groups=groups,
+                         guard=guard, bodies=bodies, paths=paths, exported=list(self.exported) or None)
+
+
+# GEOMETRY
+
+def grown(area, sides):
+    return (area[0] - sides["west"], area[1] - sides["south"], area[2] + sides["east"], area[3] + sides["north"])
+
+
+def overlap(first, second):
+    """Whether two boxes share area; boxes that touch do not."""
+    return (min(first[2], second[2]) - max(first[0], second[0]) > 1e-6
+            and min(first[3], second[3]) - max(first[1], second[1]) > 1e-6)
+
+
+def gap_needed(first, second, near, far):
+    """The spacing the two boxes need along the axis that separates them, as words."""
+    if first[2] <= second[0] or second[2] <= first[0]:
+        left_first = first[2] <= second[0]
+        need = max(near["east"], far["west"]) if left_first else max(near["west"], far["east"])
+        return f"{need:g} um apart in x"
+    below_first = first[3] <= second[1]
+    need = max(near["north"], far["south"]) if below_first else max(near["south"], far["north"])
+    return f"{need:g} um apart in y"
+
+
+def via_path(lower, upper):
+    """The metals from one layer to another, or BadArgument where no via stack joins them."""
+    if lower not in METALS or upper not in METALS:
+        raise BadArgument("wire", f"no via stack joins {lower} and {upper}; allowed: {', '.join(METALS)}")
+    start, stop = sorted((METALS.index(lower), METALS.index(upper)))
+    return METALS[start:stop + 1]
+
+
+def landing(port, width):
+    """A square of the wire's width inside the port's metal, against its face."""
+    x, y = port.centre
+    x1, y1, x2, y2 = port.area
+    half = width / 2
+    if port.orientation in (0, 180):
+        depth = min(width, x2 - x1)
+        left = x - depth if port.orientation == 0 else x
+        return left, y - half, left + depth, y + half
+    depth = min(width, y2 - y1)
+    bottom = y - depth if port.orientation == 90 else y
+    return x - half, bottom, x + half, bottom + depth
+
+
+__all__ = ["Composite", "Instance"]
