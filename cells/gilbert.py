@@ -3,8 +3,8 @@ from pathlib import Path
 
 from watl import prims
 from watl.netlist import NetlistError, integer, read_subckt
-from watl.prims.draw import Canvas, bbox_um, snap
-from watl.prims.primitive import Primitive
+from watl.prims.compose import Composite
+from watl.prims.draw import bbox_um, snap
 
 SCHEMATIC = Path(__file__).with_suffix(".spice")
 ROW_GAP = 1.0
@@ -30,15 +30,16 @@ def rows_of(schematic):
 
 
 def draw(schematic):
-    rows, dummy = rows_of(schematic)
-    per_row, left_over = divmod(integer(dummy, "m"), 2 * len(rows))
+    schematic_rows, dummy = rows_of(schematic)
+    per_row, left_over = divmod(integer(dummy, "m"), 2 * len(schematic_rows))
     if left_over or not per_row:
         raise NetlistError(f"{dummy.name}: m must give the same dummies at both ends of every row")
 
     # ROWS
-    layout = None
-    placed = []
-    for number, (a, b) in enumerate(rows):
+    top = Composite("gilbert_core", vss=dummy.nets[0])
+    rows = []
+    y = 0.0
+    for number, (a, b) in enumerate(schematic_rows):
         units = integer(a, "m")
         if units != integer(b, "m") or units % 2:
             raise NetlistError(f"{a.name} and {b.name} need one even m to sit as ABBA")
@@ -49,37 +50,23 @@ def draw(schematic):
         near += [b.nets[0]] if number == 2 else []
         row = prims.pair(dev="npn13G2", nx=(integer(a, "Nx"), integer(b, "Nx")), place="ABBA" * (units // 2),
                          dummies=per_row, name=f"gilbert_row{number}", nets={"A": a.nets[:3], "B": b.nets[:3]},
-                         devices=(a.name, b.name), dummy_name=dummy.name, vss=dummy.nets[0], layout=layout,
+                         devices=(a.name, b.name), dummy_name=dummy.name, vss=dummy.nets[0], layout=top.layout,
                          near=near, part=True)
-        layout = row.layout
-        placed.append(row)
-
-    core = layout.create_cell("gilbert_core")
-    canvas = Canvas(layout, core)
-    pins, units, groups = {}, {}, []
-    y = 0.0
-    for row in placed:
-        left, bottom, right, top = bbox_um(row.cell)
-        dy = snap(y - bottom)
-        canvas.place(row.cell, 0, dy)
-        row_pins, row_units = row.shifted(0, dy)
-        for net, places in row_pins.items():
-            pins.setdefault(net, []).extend(places)
-        for device, areas in row_units.items():
-            units.setdefault(device, []).extend(areas)
-        groups.extend(row.groups)
-        y = snap(dy + top + ROW_GAP)
-    edge = max(bbox_um(row.cell)[2] for row in placed)
+        left, bottom, right, height = bbox_um(row.cell)
+        rows.append(top.place(row, f"Xrow{number}", at=(0, snap(y - bottom)), prefix=False))
+        y = snap(y - bottom + height + ROW_GAP)
+    edge = max(placed.bbox[2] for placed in rows)
 
     # CHANNEL
     # Nets that join rows run up vertical Metal4 lines to the right of the rows, in pairs (quad tails, LO,
     # outputs) with a vss line between pairs to keep LO off the outputs.
     vss = dummy.nets[0]
-    quad = [device for a, b in rows[1:] for device in (a, b)]
-    pairs = [[each.nets[0] for each in rows[0]], sorted({each.nets[1] for each in quad}),
+    quad = [device for a, b in schematic_rows[1:] for device in (a, b)]
+    pairs = [[each.nets[0] for each in schematic_rows[0]], sorted({each.nets[1] for each in quad}),
              sorted({each.nets[0] for each in quad})]
-    low = min(y1 for net in sum(pairs, []) for _, (x1, y1, x2, y2) in pins[net])
-    high = max(y2 for net in sum(pairs, []) for _, (x1, y1, x2, y2) in pins[net])
+    ports = {net: [found for placed in rows for found in placed.ports_on(net)] for net in sum(pairs, []) + [vss]}
+    low = min(found.area[1] for net in sum(pairs, []) for found in ports[net])
+    high = max(found.area[3] for net in sum(pairs, []) for found in ports[net])
     x = snap(edge + CHANNEL_CLEARANCE)
     shields = []
     for number, nets in enumerate(pairs):
@@ -87,24 +74,13 @@ def draw(schematic):
             shields.append(x)
             x = snap(x + SHIELD_WIDTH + CHANNEL_SPACE)
         for net in nets:
-            width = max(y2 - y1 for _, (x1, y1, x2, y2) in pins[net])
-            top_of_net = max(y2 for _, (x1, y1, x2, y2) in pins[net])
-            bottom_of_net = min(y1 for _, (x1, y1, x2, y2) in pins[net])
-            for metal, (x1, y1, x2, y2) in pins[net]:
-                canvas.rect(metal, x2, y1, x + width, y2)
-                canvas.via_stack(metal, "Metal4", x, y1, x + width, y2)
-            canvas.rect("Metal4", x, bottom_of_net, x + width, top_of_net)
-            pins[net] = [("Metal4", (x, bottom_of_net, x + width, top_of_net))] + pins[net]
+            width = max(found.width for found in ports[net])
+            top.bus(ports[net], at=x, layer="Metal4", width=width)
             x = snap(x + width + CHANNEL_SPACE)
-    for metal, (x1, y1, x2, y2) in pins[vss]:
-        canvas.rect(metal, x2, y1, shields[-1] + SHIELD_WIDTH, y2)
-        for shield in shields:
-            canvas.via_stack(metal, "Metal4", shield, y1, shield + SHIELD_WIDTH, y2)
     for shield in shields:
-        canvas.rect("Metal4", shield, min(low, *(y1 for _, (x1, y1, x2, y2) in pins[vss])), shield + SHIELD_WIDTH, high)
+        top.bus(ports[vss], at=shield, layer="Metal4", width=SHIELD_WIDTH, span=(low, high), pin=False)
 
-    return Primitive(name="gilbert_core", layout=layout, cell=core, terminals=list(schematic.ports),
-                     devices=[each.line() for each in schematic.instances], pins=pins, units=units, groups=groups)
+    return top.build(terminals=list(schematic.ports))
 
 
 def build(folder):

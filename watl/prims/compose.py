@@ -29,6 +29,16 @@ class Instance:
     nets: dict
     cell: pya.Cell              # the child's cell in the parent's layout
     abut: list = field(default_factory=list)
+    prefix: bool = True         # device names prefixed with the instance name
+
+    def device(self, name):
+        """A child's device name as the parent's netlist writes it."""
+        return f"{self.name}_{name}" if self.prefix else name
+
+    def path(self, name):
+        """A child's device as an instance path of the parent's schematic."""
+        inner = self.child.paths.get(name, name)
+        return f"{self.name}/{inner}" if self.prefix else inner
 
     def net(self, net):
         """The parent's net for one net of the child; nets that are not terminals stay inside the child."""
@@ -112,12 +122,14 @@ class Composite:
 
     # CHILDREN
 
-    def place(self, child, name, at=(0.0, 0.0), rotation=0, mirror=False, nets=None, abut=False):
+    def place(self, child, name, at=(0.0, 0.0), rotation=0, mirror=False, nets=None, abut=False, prefix=True):
         """Place a child; its origin goes to `at` after the mirror and the rotation.
 
         `nets` maps child terminals to the parent's nets (by default each keeps its name). A child whose
         keep-out reaches another child is refused, unless `abut` is set and the two are tap rings of one
-        kind and net that share exactly one side.
+        kind and net that share exactly one side. Without `prefix` the child's device names are kept, for
+        a layout script whose children take their names from one flat schematic. Lines of one name from
+        several children must then agree in all but m, and are merged as LVS merges parallel units.
         """
         if not isinstance(child, Primitive):
             raise BadArgument("place", f"'{child!r}' is not a primitive; allowed: a Primitive such as prims.pair()")
@@ -141,7 +153,9 @@ class Composite:
         mapping = self.mapping(child, name, nets or {})
 
         trans = pya.Trans(TURNS[rotation % 360], mirror, um(x), um(y))
-        placed = Instance(name, child, trans, mapping, self.copy(child))
+        if not isinstance(prefix, bool):
+            raise BadArgument("--prefix", f"'{prefix}' is not a switch; allowed: True or False")
+        placed = Instance(name, child, trans, mapping, self.copy(child), prefix=prefix)
         self.check_bodies(placed)
         for other in self.instances:
             self.check_keepouts(other, placed, abut)
@@ -397,33 +411,38 @@ class Composite:
         """The composed Primitive: children's devices under instance-prefixed names on the parent's nets."""
         if not self.instances:
             raise BadArgument("place", f"{self.name} holds no child; allowed: a cell with placed primitives")
-        devices, units, groups, guard, bodies, paths = [], {}, [], [], [], {}
+        lines, units, groups, guard, bodies, paths = {}, {}, [], [], [], {}
         for placed in self.instances:
-            names = {device: f"{placed.name}_{device}" for device in device_lines(placed.child.devices)}
-            names.update({device: f"{placed.name}_{device}" for device in placed.child.units})
             for line in placed.child.devices:
                 words = line.split()
                 facts = device_lines([line]).get(words[0])
                 if facts is None:
                     raise BadArgument("place", f"{placed.name}: can't read the netlist line '{line}'")
-                nets = [placed.net(net) for net in facts["nets"]]
-                params = [word for word in words[1:] if "=" in word]
-                devices.append(" ".join([names[words[0]], *nets, facts["model"], *params]))
-                paths[names[words[0]]] = f"{placed.name}/{placed.child.paths.get(words[0], words[0])}"
+                name = placed.device(words[0])
+                params = {key: value for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
+                entry = ([placed.net(net) for net in facts["nets"]], facts["model"], params)
+                if name in lines:
+                    merge(lines, name, entry)
+                else:
+                    lines[name] = entry
+                paths[name] = placed.path(words[0])
             for device, areas in placed.child.units.items():
-                units.setdefault(names[device], []).extend(placed.box(area) for area in areas)
+                units.setdefault(placed.device(device), []).extend(placed.box(area) for area in areas)
             for group in placed.child.groups:
-                moved = dict(group, devices=[names[device] for device in group["devices"]])
+                moved = dict(group, devices=[placed.device(device) for device in group["devices"]])
                 if "axis" in group:
                     moved["axis"] = placed.axis(group["axis"])
                 groups.append(moved)
             for entry in placed.child.guard:
                 guard.append({"kind": entry["kind"], "net": placed.net(entry["net"]),
-                              "devices": [names.get(device, device) for device in entry["devices"]]})
+                              "devices": [placed.device(device) for device in entry["devices"]]})
             for body in placed.child.bodies:
                 mapped = {"kind": body["kind"], "net": placed.net(body["net"])}
                 if mapped not in bodies:
                     bodies.append(mapped)
+        devices = [" ".join([name, *nets, model, *(f"{key}={value}" for key, value in params.items())])
+                   for name, (nets, model, params) in lines.items()]
+        paths = {name: path for name, path in paths.items() if path != name}
         if terminals is None:
             terminals = list(dict.fromkeys(port.net for port in self.exported))
             for body in bodies:
@@ -438,6 +457,19 @@ class Composite:
         return Primitive(name=self.name, layout=self.layout, cell=self.cell, terminals=terminals, devices=devices,
                          pins={net: list(places) for net, places in self.pins.items()}, units=units, groups=groups,
                          guard=guard, bodies=bodies, paths=paths, exported=list(self.exported) or None)
+
+
+def merge(lines, name, entry):
+    """Add the units of a line to another line of the same device, which must agree in all but m."""
+    nets, model, params = lines[name]
+    others = {key: value for key, value in params.items() if key.lower() != "m"}
+    given = {key: value for key, value in entry[2].items() if key.lower() != "m"}
+    if (nets, model, others) != (entry[0], entry[1], given):
+        raise BadArgument("place", f"two children write {name} differently; allowed: lines of one name that"
+                                   " differ only in m")
+    count = sum(int(each.get("m", each.get("M", "1"))) for each in (params, entry[2]))
+    key = next((key for key in params if key.lower() == "m"), "m")
+    lines[name] = (nets, model, {**params, key: str(count)})
 
 
 # GEOMETRY
