@@ -46,6 +46,7 @@ prims: setup
 
 cells: setup
 	$(PY) cells/gilbert.py $(GDS)
+	$(PY) cells/diffpair.py $(GDS)
 
 # The PNGs of the page Primitives, committed with this generator
 figures: setup

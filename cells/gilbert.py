@@ -52,9 +52,9 @@ def draw(schematic):
                          dummies=per_row, name=f"gilbert_row{number}", nets={"A": a.nets[:3], "B": b.nets[:3]},
                          devices=(a.name, b.name), dummy_name=dummy.name, vss=dummy.nets[0], layout=top.layout,
                          near=near, part=True)
-        left, bottom, right, height = bbox_um(row.cell)
+        _, bottom, _, upper = bbox_um(row.cell)
         rows.append(top.place(row, f"Xrow{number}", at=(0, snap(y - bottom)), prefix=False))
-        y = snap(y - bottom + height + ROW_GAP)
+        y = snap(y - bottom + upper + ROW_GAP)
     edge = max(placed.bbox[2] for placed in rows)
 
     # CHANNEL

@@ -9,6 +9,9 @@ from watl import pdk, prims
 HERE = Path(__file__).resolve().parent
 WIDTH, HEIGHT = 900, 500
 
+sys.path.insert(0, str(HERE.parent / "cells"))
+import diffpair  # noqa: E402
+
 # Each entry is the call as the page shows it.
 CALLS = {
     "pair_npn": 'prims.pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name="pair_npn")',
@@ -18,11 +21,16 @@ CALLS = {
     "mirror_2d": 'prims.mirror(dev="sg13_hv_pmos", ratio=(1, 3), rows=2, name="mirror_2d")',
     "resarray": 'prims.resarray(dev="rppd", ratio=(1, 4), connect="series", name="resarray")',
     "caparray": 'prims.caparray(dev="cap_cmim", w=5.0, l=5.0, ratio=(1, 4), name="caparray")',
+    "diffpair": "diffpair.draw()",
 }
 
 
+def evaluate(call):
+    return eval(call, {"prims": prims, "diffpair": diffpair})
+
+
 def draw(name, call, folder):
-    made = eval(call, {"prims": prims})
+    made = evaluate(call)
     gds = made.write(folder)
     view = pya.LayoutView()
     view.load_layout(str(gds), True)

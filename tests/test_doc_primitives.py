@@ -1,3 +1,4 @@
+import inspect
 import re
 import sys
 
@@ -26,6 +27,10 @@ def test_every_image_of_the_page_has_its_call():
 
 @pytest.mark.parametrize("name", sorted(figures.CALLS))
 def test_every_call_of_the_page_draws(name):
-    made = eval(figures.CALLS[name], {"prims": prims})
+    made = figures.evaluate(figures.CALLS[name])
     assert isinstance(made, prims.Primitive)
     assert made.devices and made.terminals
+
+
+def test_the_composed_example_is_the_code_of_its_cell():
+    assert inspect.getsource(figures.diffpair.draw) in PAGE

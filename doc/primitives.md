@@ -14,8 +14,9 @@ print(mirror.netlist())
 ```
 
 The netlist gives each device as LVS merges it, so parallel units become `m` and shorted dummies are a
-line of their own tied to the body net. The JSON holds the ports, the footprint of every unit and the
-matched groups that `watl.check.centroid` reads back from the GDS.
+line of their own tied to the body net. The JSON holds the terminals, the pins, each device's instance
+path and terminal nets, the footprint of every unit, the substrate and well nets, and the matched groups
+that `watl.check.centroid` reads back from the GDS.
 
 Bad input is refused before anything is drawn. The message names the argument and the values it
 allows, and the command line prints it on one line and exits with status 2.
@@ -193,6 +194,89 @@ An ntap ring moves out, side by side, wherever the cell inside would come too cl
 
 An n-well inside on the ring's own net (the cell's JSON names only ntap rings of that net) is merged
 with the ring's n-well across every gap narrower than NW_b, to avoid a notch.
+
+## Composing
+
+A cell of our own is built from primitives with `prims.Composite`, which plays the part of a
+gdsfactory component. Each child keeps its own cell and is placed with a move, a rotation by a multiple
+of 90 degrees and a mirror about the x axis, in KLayout's order (mirror, rotation, move). The instance
+name is a subcircuit instance name (`Xtail`), and `nets` maps the child's terminals onto the parent's
+nets. `build()` returns a `Primitive`, so a composed cell is written, ringed and checked like any
+other, and can itself be placed.
+
+The example below is an npn13G2 pair on an sg13_hv_nmos mirror as its tail. The pair is asked for as a
+part, so the ptap ring around the whole cell completes it, while the mirror carries its own ring. The
+code is `diffpair.draw()` of `cells/diffpair.py`, and the cell is the instance `diffpair` of the primitive sign-off, with a schematic written apart
+(`cells/diffpair.spice`), and `make check-layout` checks it.
+
+```python
+def draw():
+    top = prims.Composite("diffpair_core")
+    tail = prims.mirror(dev="sg13_hv_nmos", ratio=(1, 2), w=4.0, l=1.0, ng=2)
+    pair = prims.pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, part=True, devices=("XQ1", "XQ2"),
+                      nets={"A": ("out_p", "in_p", "tail"), "B": ("out_n", "in_n", "tail")})
+
+    # The pair sits 1 um above the mirror, and the tail joins them on Metal4 to their right.
+    mirror = top.place(tail, "Xtail", nets={"ref": "ibias", "out": "tail"})
+    row = top.place(pair, "Xpair", at=top.beside(mirror, pair, "north", gap=1.0))
+    edge = max(mirror.bbox[2], row.bbox[2]) + 1.0
+    top.bus([row.port("tail"), mirror.port("out")], at=edge, layer="Metal4", width=0.8)
+
+    for name in ("out_p", "out_n", "in_p", "in_n"):
+        top.export(row.port(name))
+    top.export(mirror.port("ref"))
+    top.export(mirror.port("vss"))
+    return prims.ring(top.build(), kind="ptap", net="vss", name="diffpair")
+```
+
+![npn13G2 pair on an HV nmos mirror tail, composed](img/diffpair.png)
+
+Every pin of a primitive gives a port: its metal, the centre and width of its face, and the way it
+faces (0 east, 90 north, 180 west, 270 south), taken from the side of the cell's box that the pin lies
+nearest. The first pin of a net gives the port named after the net, further pins `NET:2`, `NET:3` and
+so on. `instance.port(name)` gives a port where the parent sees it, on the parent's net. `wire` joins
+two ports of one net with one straight or L-shaped wire, `bus` runs ports of one net out to a straight
+trunk on another metal, and `via` draws a stack. Widths default to the ports' and are never below the
+kit's least width of the layer. Cuts follow the kit's rules. `export` makes a child's port a port of
+the parent, and the label is written on the metal behind it.
+
+### Keep-outs
+
+Each child publishes a keep-out on each side of its box, the largest spacing rule of the kit that a
+layer near that side takes part in, less the layer's distance from the side. `place` refuses a child
+whose box enters another child's keep-out, with one line naming both, and `beside` gives the place
+exactly at the keep-out.
+
+| layer near the side | rules |
+|---|---|
+| Activ | Act_b, NW_d, NW_f, TGO_d (NW_d1 and NW_f1 under thick oxide) |
+| pSD | pSD_b |
+| NWell | NW_b1, NBL_d, NW_d1, NW_f1 |
+| Metal1 to Metal5 | M1_e or Mn_e, and M1_f or Mn_f where a shape is wider than 10 um |
+| TopMetal1, TopMetal2 | TM1_b, TM2_b (TM2_bR above 5 um) |
+| GatPoly, ThickGateOx, SalBlock, cuts | Gat_b, TGO_b and TGO_d, Sal_b, the cut spacing of large arrays |
+
+A ptap-ringed cell keeps 0.31 um (pSD_b) on its ringed sides, and an n-well side keeps 2.2 um, so n-wells
+of different nets never merge. Two rings of one kind and net may instead share a side with `abut=True`,
+where their outer boxes overlap by exactly one ring width along a side of equal length and their
+contacts and vias in the shared side coincide. Each corner of a ring holds its own contact array for
+this reason.
+
+### Bodies, names and the JSON
+
+A primitive lists its substrate (ptap) and n-well (ntap) nets apart from its source rails. `place`
+maps a ptap body only onto the parent's `vss` and an ntap body onto any net but `vss`, so a cascode can
+take a mirror's sources off the rail (`mirror(..., sources=...)`) while its ring stays on the substrate.
+
+The parent's netlist is its children's device lines, each name prefixed with its instance
+(`Xtail_XMREF`), on the parent's nets. The JSON gathers the children's units, matched groups and rings
+in the parent's coordinates. Each device records its schematic instance path (`Xtail/XMREF`) and
+terminal nets, and each matched group its row axis, which turns with the child, so the centroid check
+measures AB and ABAB offsets along the row in every orientation. A parent never takes over a child's
+`part` statement, so a missing ring is still seen. A layout script that names its devices from one
+flat schematic places its children with `prefix=False`, and lines of one device from several children
+then merge as LVS merges parallel units. The gilbert core is built this way from its three rows, with
+its channel as buses.
 
 ## Test instances
 
