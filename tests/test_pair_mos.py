@@ -70,19 +70,20 @@ def test_units_pitch_and_checks(tmp_path, dev, place, rule):
     assert rings.check(path) == []
 
 
-@pytest.mark.parametrize("dx, dy, message", [(10, 0, None), (11, 0, "XMA right of XMB"), (-11, 0, "XMB right of XMA"),
-                                             (0, 11, "XMA above XMB"), (0, -11, "XMB above XMA")])
+@pytest.mark.parametrize("dx, dy, message", [(1, 0, None), (0, 1, None), (2, 0, "off the pitch lattice"),
+                                             (-2, 0, "off the pitch lattice"), (0, 2, "across the axis"),
+                                             (0, -2, "across the axis")])
 def test_abba_unit_moved_past_the_limit(tmp_path, dx, dy, message):
-    # One of two A units moved by d moves the A centroid by d / 2.
+    # A unit may lie 1 nm off the lattice of its row, which a centroid moved by half that cannot show.
     path = prims.pair(dev="sg13_hv_nmos", place="ABBA", name="p").write(tmp_path)
     failures = centroid.check(moved(path, "XMA", 0, dx, dy, tmp_path / "moved"))
     if message is None:
         assert failures == []
     else:
-        assert len(failures) == 1 and message in failures[0]
+        assert len(failures) == 1 and message in failures[0], failures
 
 
-@pytest.mark.parametrize("dx, message", [(5, None), (6, "off the pitch"), (-6, "off the pitch")])
+@pytest.mark.parametrize("dx, message", [(1, None), (2, "off the pitch"), (-2, "off the pitch")])
 def test_abab_unit_moved_past_the_limit(tmp_path, dx, message):
     path = prims.pair(dev="sg13_hv_pmos", place="ABAB", name="p").write(tmp_path)
     failures = centroid.check(moved(path, "XMB", 1, dx, 0, tmp_path / "moved"))
