@@ -9,6 +9,7 @@ from .draw import METALS, Canvas, bbox_um, cut_rules, snap, um
 from .errors import BadArgument
 from .keepout import KeepoutError, keepout
 from .primitive import Port, Primitive, device_lines
+from .ring import limits as ring_limits
 
 INSTANCE = re.compile(r"[Xx][A-Za-z0-9_]*")
 TURNS = {0: 0, 90: 1, 180: 2, 270: 3}
@@ -155,10 +156,13 @@ class Composite:
         trans = pya.Trans(TURNS[rotation % 360], mirror, um(x), um(y))
         if not isinstance(prefix, bool):
             raise BadArgument("--prefix", f"'{prefix}' is not a switch; allowed: True or False")
-        placed = Instance(name, child, trans, mapping, self.copy(child), prefix=prefix)
+        placed = Instance(name, child, trans, mapping, None, prefix=prefix)
         self.check_bodies(placed)
-        for other in self.instances:
-            self.check_keepouts(other, placed, abut)
+        abutted = [other for other in self.instances if self.check_keepouts(other, placed, abut)]
+        placed.cell = self.copy(child)
+        for other in abutted:
+            other.abut.append(placed.name)
+            placed.abut.append(other.name)
         self.cell.insert(pya.CellInstArray(placed.cell.cell_index(), trans))
         self.instances.append(placed)
         for net, places in child.pins.items():
@@ -223,13 +227,12 @@ class Composite:
             box = far.bbox
             if overlap(reach, box):
                 if abut and self.abutted(other, placed):
-                    other.abut.append(placed.name)
-                    placed.abut.append(other.name)
-                    return
+                    return True
                 depth = min(reach[2] - box[0], box[2] - reach[0], reach[3] - box[1], box[3] - reach[1])
                 raise BadArgument("place", f"the keep-out of {near.name} ({near.child.name}) reaches {depth:.3f} um"
                                            f" into {far.name} ({far.child.name}); allowed: boxes"
                                            f" {gap_needed(first, second, other.keepout(), placed.keepout())}")
+        return False
 
     def abutted(self, first, second):
         """Whether two children are tap rings of one kind and net that overlap in exactly one side."""
@@ -247,9 +250,13 @@ class Composite:
         if not (along_x or along_y):
             return False
         # Only the rings may meet. Every other shape of each child must keep its keep-out from the other's ring.
+        # A ring's implant (ptap) or n-well (ntap) reaches past its outer edge as far as the other ring's
+        # reaches inside its inner edge, so the core is taken that much smaller.
+        margin = ring_limits()["implant" if loops[0]["kind"] == "ptap" else "well"]
         for near, far, box in ((first, second, outer[1]), (second, first, outer[0])):
             inside = near.bbox
-            core = (box[0] + width, box[1] + width, box[2] - width, box[3] - width)
+            core = (box[0] + width + margin, box[1] + width + margin, box[2] - width - margin,
+                    box[3] - width - margin)
             if overlap(inside, core):
                 return False
         return self.cuts_agree(first, second, shared)
@@ -372,9 +379,10 @@ class Composite:
                                      " south")
         across = facing.pop()
         width = width or max(port.width for port in ports)
-        spans = []
         for port in ports:
             via_path(port.layer, layer)
+        spans = []
+        for port in ports:
             x1, y1, x2, y2 = port.area
             if across:
                 start = x2 if port.orientation == 0 else x1
@@ -432,7 +440,8 @@ class Composite:
                 moved = dict(group, devices=[placed.device(device) for device in group["devices"]])
                 if "axis" in group:
                     moved["axis"] = placed.axis(group["axis"])
-                groups.append(moved)
+                if moved not in groups:
+                    groups.append(moved)
             for entry in placed.child.guard:
                 guard.append({"kind": entry["kind"], "net": placed.net(entry["net"]),
                               "devices": [placed.device(device) for device in entry["devices"]]})
@@ -485,12 +494,14 @@ def overlap(first, second):
 
 
 def gap_needed(first, second, near, far):
-    """The spacing the two boxes need along the axis that separates them, as words."""
-    if first[2] <= second[0] or second[2] <= first[0]:
-        left_first = first[2] <= second[0]
+    """The spacing the two boxes need along the axis where they overlap least, as words."""
+    along_x = min(first[2], second[2]) - max(first[0], second[0])
+    along_y = min(first[3], second[3]) - max(first[1], second[1])
+    if along_x <= along_y:
+        left_first = first[0] + first[2] <= second[0] + second[2]
         need = max(near["east"], far["west"]) if left_first else max(near["west"], far["east"])
         return f"{need:g} um apart in x"
-    below_first = first[3] <= second[1]
+    below_first = first[1] + first[3] <= second[1] + second[3]
     need = max(near["north"], far["south"]) if below_first else max(near["south"], far["north"])
     return f"{need:g} um apart in y"
 
