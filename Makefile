@@ -47,6 +47,7 @@ prims: setup
 cells: setup
 	$(PY) cells/gilbert.py $(GDS)
 	$(PY) cells/diffpair.py $(GDS)
+	$(PY) cells/compose_cases.py $(GDS)
 
 # The PNGs of the page Primitives, committed with this generator
 figures: setup

@@ -6,9 +6,11 @@ Each read the requirements and the plan and hunted one kind of fault: ordinary o
 and mode changes, and the budgets. A second reading of the plan and the specification added S1. After
 the gilbert core was drawn, one reviewer read the change to the plan and worked the cases C1 to C5, and
 a probe of our own added M1. The study of npn13G2 found M2 and M3. A review of what landed with the first layouts (pair, ring and gilbert
-core) asked for five repairs: the wording of this opening, and G1 to G4. P1 was found while the mirror
+core) asked for five repairs: the wording of this opening, and G1 to G4. D1 was found while the mirror
 was drawn. U1 to U4 were found by using the library from the README and the Python API alone, as a new
 user would, on main at 4accc08, and U5 by two random draws of primitive calls on the same commit.
+P1 to P4 are the findings of the same names in *Design review of the watl plan* (Review of the fourth
+change to the plan), on the composition of primitives.
 
 This table keeps every finding with the test or run that covers it. Where the part is not built yet,
 the last column names the step of the plan that adds it, and the item stays on ``signoff/pending``.
@@ -233,7 +235,7 @@ the last column names the step of the plan that adds it, and the item stays on `
        stale.
      - They are read from the kit's rule table, each via level by its own rules.
      - ``tests/test_pdk.py`` compares the values the drawing code uses with the kit's table.
-   * - P1
+   * - D1
      - medium
      - The kit's PCells add layers to a layout in the order that the process first meets them, and GDS is
        written layer by layer. An npn13G2 pair drawn after a mirror and a capacitor array in one process came out
@@ -324,3 +326,52 @@ the last column names the step of the plan that adds it, and the item stays on `
        *Cases from the random draw of primitive calls*). ``tests/test_ring.py`` (17 of 18 failed at
        ca18c2b), ``tests/test_pair.py``, ``tests/test_check_rings.py`` with both ring faults rebuilt
        under the new default, and ``tests/test_cli.py``.
+   * - P1
+     - high
+     - A driver input pair written as one ``m=4`` line draws once in the schematic and four times in the
+       extracted netlist, and a count keyed on names finds nothing and passes. The mirror hard-coded
+       ``XMREF``, ``XMOUT`` and ``XMDUM``.
+     - Every primitive takes its device names from its caller (``devices`` and ``dummy_name`` of the pair,
+       mirror, resistor and capacitor arrays), a composed netlist prefixes each child's names with its
+       instance (``Xtail_XMREF``), and the JSON keeps each device with its schematic instance path
+       (``Xtail/XMREF``) and terminal nets. The check that counts X lines per matched device in the
+       schematic and the extracted netlist is not built.
+     - ``tests/test_mirror.py``, ``tests/test_resarray.py`` and ``tests/test_caparray.py`` (names from
+       the caller, bad names refused), ``tests/test_compose.py`` (prefixed names and paths), the instance
+       ``mirrors_two`` of ``signoff run signoff/prims.toml`` (two mirrors in one cell, LVS clean). The
+       count check comes with the driver's input pair (step 6).
+   * - P2
+     - high
+     - An AB or ABAB pair placed rotated by 90 degrees puts its units in a column, where a check that sorts
+       by x fails a correct layout.
+     - Each matched group records its row axis, which turns with the child. The centroid check measures
+       the offset along the axis and the difference across it, and holds every unit to its pitch lattice
+       and its row within 1 nm, so one unit moved 5 nm fails even where its device's centroid moves less.
+     - ``tests/test_check_centroid.py``: AB, ABAB, ABBA and a 2-D mirror in all eight orientations pass,
+       and each fails with one unit moved 5 nm along or across the axis; a missing or garbled axis can't
+       be checked. ``tests/test_compose.py`` turns the axis with the placement.
+   * - P3
+     - medium
+     - Ringed children placed box to box break Act.b, NW.f or merge n-wells of different nets, which only
+       signoff finds, late.
+     - Each primitive publishes a keep-out per side from the kit's spacing rules (``watl.prims.keepout``),
+       ``place`` refuses a child that enters another's keep-out with one line naming both, and ``beside``
+       gives the place at the keep-out. Two rings of one kind and net may share a side with ``abut=True``,
+       and each ring corner holds its own contact array so that the shared contacts coincide.
+     - ``tests/test_compose.py`` (refused 5 nm inside each keep-out and placed at it, in both orders). The
+       instances ``keepout_nn``, ``keepout_np``, ``keepout_pp`` (n-wells on vdd and vnw) and
+       ``mirrors_abut`` of ``signoff run signoff/prims.toml``, placed at their keep-outs or abutted, DRC
+       and LVS clean.
+   * - P4
+     - medium
+     - The mirror put its sources and its ptap ring on one port, so a cascode would tie the substrate to an
+       inner node, and a complete gilbert row would bring its own ring and hide the ring faults.
+     - The mirror takes ``sources`` apart from its body. Every primitive lists its substrate and well
+       nets, and ``place`` ties a ptap body only to the parent's ``vss`` and an n-well to any net but
+       ``vss``. The gilbert asks for its rows as parts, and a parent never takes over a child's part
+       statement.
+     - The instance ``cascode_nn`` of ``signoff run signoff/prims.toml`` (the upper mirror's sources on
+       the lower mirror's drains, LVS clean), ``tests/test_mirror.py`` (separate sources),
+       ``tests/test_compose.py`` (bodies refused off ``vss``), ``tests/test_check_rings.py`` and the
+       faults ``no_guard_ring`` and ``no_guard_ring_unstated`` of ``signoff run signoff/mixif.toml``,
+       both caught with the gilbert built through the composition API.

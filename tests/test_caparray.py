@@ -64,10 +64,9 @@ def test_ratio_units_pitch_and_centroid(c14):
 
 
 @pytest.mark.parametrize("device, nm, axis, fails", [
-    ("XCA", 5, "x", False), ("XCA", 6, "x", True), ("XCA", -6, "x", True),
-    ("XCA", 5, "y", False), ("XCA", 6, "y", True), ("XCA", -6, "y", True),
-    # one of four B units moves the B centroid by a quarter
-    ("XCB", 20, "x", False), ("XCB", 24, "x", True), ("XCB", -24, "y", True),
+    ("XCA", 1, "x", False), ("XCA", 2, "x", True), ("XCA", -2, "x", True),
+    ("XCA", 1, "y", False), ("XCA", 2, "y", True), ("XCA", -2, "y", True),
+    ("XCB", 1, "x", False), ("XCB", 2, "x", True), ("XCB", -2, "y", True),
 ])
 def test_moved_unit_against_the_limit(c14, tmp_path, device, nm, axis, fails):
     made, path = c14
@@ -75,7 +74,8 @@ def test_moved_unit_against_the_limit(c14, tmp_path, device, nm, axis, fails):
     copy = moved(path, made.units[device][0], *shift, tmp_path)
     failures = centroid.check(copy, require=True)
     if fails:
-        assert len(failures) == 1 and f"in {axis}" in failures[0], failures
+        message = "off the pitch lattice" if axis == "x" else "across the axis"
+        assert len(failures) == 1 and message in failures[0], failures
     else:
         assert failures == []
 
@@ -196,6 +196,46 @@ def test_minimum_square_is_below_the_least_area():
     with pytest.raises(BadArgument) as refused:
         caparray(w=least(), l=least())
     assert refused.value.argument == "--l"
+
+
+# NAMES FROM THE CALLER
+
+def test_given_names_reach_the_netlist_units_and_groups():
+    made = caparray(ratio=(1, 2), devices=("XC_A", "XC_B"), dummy_name="XC_D", name="c")
+    assert made.devices == ["XC_A top_a bot cap_cmim w=5u l=5u m=1", "XC_B top_b bot cap_cmim w=5u l=5u m=2",
+                            f"XC_D vss vss cap_cmim w=5u l=5u m={len(made.units['XC_D'])}"]
+    assert sorted(made.units) == ["XC_A", "XC_B", "XC_D"]
+    assert made.groups[0]["devices"] == ["XC_A", "XC_B"]
+    assert caparray(units=2, devices=("XHOLD",), name="c").devices[0] == "XHOLD top bot cap_cmim w=5u l=5u m=2"
+
+
+def test_given_names_are_part_of_the_default_name():
+    plain = caparray(ratio=(1, 4))
+    assert plain.name == "caparray_cap_cmim_w5_l5_1to4_d1"
+    names = {plain.name, caparray(ratio=(1, 4), devices=("XC1A", "XC1B")).name,
+             caparray(ratio=(1, 4), devices=("XC2A", "XC2B")).name, caparray(ratio=(1, 4), dummy_name="XC2D").name}
+    assert len(names) == 4
+    assert caparray(ratio=(1, 4), devices=["XCA", "XCB"], dummy_name="XCDUM").name == plain.name
+
+
+@pytest.mark.parametrize("arguments, argument", [
+    ({"devices": ("C1",)}, "devices"),
+    ({"devices": ("X 1",)}, "devices"),
+    ({"devices": "XC"}, "devices"),
+    ({"devices": ("XC", "XD")}, "devices"),
+    ({"ratio": (1, 2), "devices": ("XC",)}, "devices"),
+    ({"ratio": (1, 2), "devices": ("XA", "XA")}, "devices"),
+    ({"ratio": (1, 2), "devices": ("XA", None)}, "devices"),
+    ({"dummy_name": "XC"}, "dummy_name"),
+    ({"dummy_name": "X-DUM"}, "dummy_name"),
+])
+def test_bad_names_are_refused_on_one_line_before_drawing(arguments, argument):
+    layout = pdk.new_layout()
+    with pytest.raises(BadArgument) as refused:
+        caparray(layout=layout, **arguments)
+    assert refused.value.argument == argument
+    assert "allowed:" in str(refused.value) and "\n" not in str(refused.value)
+    assert layout.cells() == 0
 
 
 # DETERMINISM

@@ -86,6 +86,10 @@ BAD_INPUT = [
     (["mirror", "--ratio", "1:x"], "--ratio", "1 to 8"),
     (["mirror", "--dev", "nokit"], "--dev", "sg13_hv_nmos"),
     (["mirror", "--dev", "sg13_hv_nmos", "--nwell", "vdd"], "--nwell", "sg13_hv_pmos"),
+    (["mirror", "--sources", "out"], "--sources", "nets other than ref, out"),
+    (["mirror", "--sources", "a,b,c"], "--sources", "one per device (2)"),
+    (["mirror", "--sources", "a,,b"], "--sources", "one per device (2)"),
+    (["mirror", "--sources", "a;b"], "--sources", "letters, digits and _"),
     (["pair", "--dev", "sg13_hv_nmos", "--nwell", "vdd"], "--nwell", "sg13_hv_pmos"),
     (["pair", "--dev", "sg13_hv_nmos", "--part"], "--part", "npn13G2"),
     (["resarray", "--units", "0"], "--units", "1 to 64"),
@@ -109,3 +113,16 @@ def test_capacitor_unit_below_the_kit_minimum_is_refused(watl, tmp_path, side):
     out = tmp_path / "out"
     result = watl("prim", "caparray", side, f"{least - 0.01:g}", "--out", str(out))
     assert_refused(result, side, f"{least:g} um or more", out)
+
+
+def test_mirror_sources_from_the_command_line(watl, tmp_path):
+    result = watl("prim", "mirror", "--ratio", "1:1", "--sources", "a,b", "--name", "m", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "m.spice").read_text() == (".subckt m ref out a b vss\n"
+                                                  "XMREF ref ref a vss sg13_hv_nmos w=2u l=1u ng=2 m=2\n"
+                                                  "XMOUT out ref b vss sg13_hv_nmos w=2u l=1u ng=2 m=2\n"
+                                                  "XMDUM vss vss vss vss sg13_hv_nmos w=2u l=1u ng=2 m=2\n"
+                                                  ".ends m\n")
+    result = watl("prim", "mirror", "--ratio", "1:1", "--sources", "s", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert prims.mirror(ratio=(1, 1), sources=("s", "s")).name in result.stdout

@@ -108,8 +108,8 @@ def moved(folder, source, slot_x, dx, dy):
 
 
 @pytest.mark.parametrize("dx, dy, message", [
-    (5, 0, None), (6, 0, "XRA right of XRB"), (-6, 0, "XRB right of XRA"),
-    (0, 5, None), (0, 6, "XRA above XRB"), (0, -6, "XRB above XRA"),
+    (1, 0, None), (2, 0, "off the pitch lattice"), (-2, 0, "off the pitch lattice"),
+    (0, 1, None), (0, 2, "across the axis"), (0, -2, "across the axis"),
 ])
 def test_moved_unit_against_the_limit(tmp_path, dx, dy, message):
     cell = resarray(ratio=(1, 4), connect="series", name="r")
@@ -172,6 +172,61 @@ def test_huge_unit_count_is_refused_at_once():
 def test_ratio_fixes_the_unit_count():
     assert len(resarray(ratio=(2, 6), connect="parallel", name="r").units["XRB"]) == 6
     assert len(resarray(ratio=(2, 6), connect="parallel", units=8, name="r").units["XRB"]) == 6
+
+
+# NAMES FROM THE CALLER
+
+def test_given_names_reach_the_netlist_units_and_groups(tmp_path):
+    cell = resarray(ratio=(1, 2), connect="series", devices=("XR_A", "xr_b"), dummy_name="XR_D", name="r")
+    assert cell.devices == ["XR_A ra_p ra_n vss rppd w=1u l=2u b=0 m=1",
+                            "xr_b1 rb_p rb_1 vss rppd w=1u l=2u b=0 m=1", "xr_b2 rb_1 rb_n vss rppd w=1u l=2u b=0 m=1",
+                            "XR_D vss vss vss rppd w=1u l=2u b=0 m=2"]
+    assert sorted(cell.units) == ["XR_A", "XR_D", "xr_b"]
+    assert cell.groups[0]["devices"] == ["XR_A", "xr_b"]
+    assert centroid.check(cell.write(tmp_path), require=True) == []
+    separate = resarray(units=2, devices=("XR7", "XR8"), name="r")
+    assert [line.split()[0] for line in separate.devices] == ["XR7", "XR8", "XRDUM"]
+    single = resarray(units=3, connect="parallel", devices=("XLOAD",), name="r")
+    assert single.devices[0] == "XLOAD p n vss rppd w=1u l=2u b=0 m=3"
+
+
+def test_given_names_are_part_of_the_default_name():
+    plain = resarray(ratio=(1, 4), connect="series")
+    assert plain.name == "resarray_rppd_w1_l2_series_1to4_d1"
+    names = {plain.name, resarray(ratio=(1, 4), connect="series", devices=("XR1A", "XR1B")).name,
+             resarray(ratio=(1, 4), connect="series", devices=("XR2A", "XR2B")).name,
+             resarray(ratio=(1, 4), connect="series", dummy_name="XR2D").name}
+    assert len(names) == 4
+    assert resarray(ratio=(1, 4), connect="series", devices=("XRA", "XRB"), dummy_name="XRDUM").name == plain.name
+    assert resarray(units=2, vss="gnd").name == "resarray_rppd_w1_l2_separate_u2_d1_h2239638e"
+
+
+@pytest.mark.parametrize("arguments, argument", [
+    ({"units": 2, "devices": ("M1", "XR2")}, "devices"),
+    ({"units": 2, "devices": ("X 1", "XR2")}, "devices"),
+    ({"units": 2, "devices": ("XA", "XA")}, "devices"),
+    ({"units": 2, "devices": ("XR1",)}, "devices"),
+    ({"units": 2, "devices": ("XR1", "XR2", "XR3")}, "devices"),
+    ({"units": 2, "devices": (1, 2)}, "devices"),
+    ({"units": 2, "connect": "series", "devices": ("XR1", "XR2")}, "devices"),
+    ({"units": 2, "dummy_name": "XR1"}, "dummy_name"),
+    ({"units": 2, "dummy_name": "RDUM"}, "dummy_name"),
+    # a series resistor's lines take a step number, so XR with a dummy XR2 gives XR2 twice
+    ({"units": 3, "connect": "series", "dummy_name": "XR2"}, "dummy_name"),
+    ({"ratio": (7, 7), "connect": "series", "devices": ("XA", "XA1")}, "devices"),
+])
+def test_bad_names_are_refused_on_one_line_before_drawing(arguments, argument):
+    layout = pdk.new_layout()
+    with pytest.raises(BadArgument) as refused:
+        resarray(layout=layout, **arguments)
+    assert refused.value.argument == argument
+    assert "allowed:" in str(refused.value) and "\n" not in str(refused.value)
+    assert layout.cells() == 0
+
+
+def test_series_names_just_clear_of_each_other():
+    cell = resarray(units=3, connect="series", dummy_name="XR4", name="r")
+    assert [line.split()[0] for line in cell.devices] == ["XR1", "XR2", "XR3", "XR4"]
 
 
 # DETERMINISM

@@ -31,6 +31,11 @@ def ratio_values(text):
                                          " such as 1:4") from None
 
 
+def net_values(text):
+    parts = tuple(text.split(","))
+    return parts[0] if len(parts) == 1 else parts
+
+
 def typed(convert, noun):
     def parse(text):
         try:
@@ -78,6 +83,8 @@ def parser():
     mirror.add_argument("--rows", type=typed(int, "an integer"))
     mirror.add_argument("--dummies", type=typed(int, "an integer"))
     mirror.add_argument("--nwell", help="n-well net of a pmos")
+    mirror.add_argument("--sources", type=net_values,
+                        help="source net of every device, or one per device with the reference's first (a,b)")
     mirror.add_argument("--name", help=NAME_HELP)
     mirror.add_argument("--out", default=".")
 
@@ -123,7 +130,7 @@ def main(argv=None):
                                       "name"))
         elif arguments.kind == "mirror":
             made = prims.mirror(**given(arguments, "dev", "ratio", "w", "l", "ng", "centroid", "rows", "dummies",
-                                        "nwell", "name"))
+                                        "nwell", "sources", "name"))
         elif arguments.kind == "resarray":
             made = prims.resarray(**given(arguments, "dev", "units", "w", "l", "connect", "ratio", "dummies", "name"))
         elif arguments.kind == "caparray":

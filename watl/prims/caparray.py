@@ -7,11 +7,13 @@ from .. import pdk
 from .draw import Canvas, box, cut_rules, snap
 from . import arguments
 from .errors import BadArgument
+from .mirror import instance_names
 from .placement import PlacementError, common_centroid, pattern
 from .primitive import Primitive
 
 DEVICES = {"cap_cmim": "cmim"}      # model: PCell
 DUMMIES_RANGE = (0, 4)
+DUMMY = "XCDUM"
 GRID = 0.005
 BUS_WIDTH = 0.5
 COARSE = 0.01                       # gaps are drawn on this grid so that half a gap stays on GRID
@@ -106,19 +108,25 @@ def arrangement(counts, width, height):
 
 # DRAWING
 
-def caparray(dev="cap_cmim", w=5.0, l=5.0, units=None, ratio=None, dummies=1, name=None, layout=None):
+def caparray(dev="cap_cmim", w=5.0, l=5.0, units=None, ratio=None, dummies=1, name=None, layout=None, devices=None,
+             dummy_name=None):
     """cap_cmim units on a common centroid inside rings of dummy units tied to vss.
 
     One value (`units` in parallel, 4 when left out) has ports top, bot and vss. With ratio=(a, b) two
     capacitors of a and b units share the bottom plate, with ports top_a, top_b, bot and vss. Where a and
     b are both odd they have no common centroid, so every unit count is doubled, which the netlist gives
     as m=2a and m=2b.
+
+    `devices` names the capacitors (XC, or XCA and XCB) and `dummy_name` the dummies (XCDUM).
     """
     rules = kit_rules()
     counts = check_arguments(dev, w, l, units, ratio, dummies, rules)
+    defaults = ["XC"] if len(counts) == 1 else ["XCA", "XCB"]
+    names, dummy_name = instance_names(devices, dummy_name, defaults, DUMMY)
     size = arguments.ratio_token(ratio) if ratio is not None else f"u{sum(counts)}"
     name = arguments.named(name, "caparray", dev, f"w{arguments.token(w)}", f"l{arguments.token(l)}", size,
-                           f"d{dummies}")
+                           f"d{dummies}", arguments.digest(devices=None if names == defaults else names,
+                                                           dummy_name=None if dummy_name == DUMMY else dummy_name))
     rows, order, factor = arrangement(counts, w, l)
     layout = layout or pdk.new_layout()
     cell = layout.create_cell(name)
@@ -149,8 +157,7 @@ def caparray(dev="cap_cmim", w=5.0, l=5.0, units=None, ratio=None, dummies=1, na
     border = coarse(max(rules.tm1_width, tv1_size + 2 * max(tv1_m5, tv1_tm1)))
 
     # UNITS
-    names = ["XC"] if len(counts) == 1 else ["XCA", "XCB"]
-    footprints = {device: [] for device in names + ["XCDUM"]}
+    footprints = {device: [] for device in names + [dummy_name]}
     plates = []
     holes = pya.Region()            # TopMetal1 of the tops, which the vss sheet keeps clear of
     for row in range(total_rows):
@@ -161,7 +168,7 @@ def caparray(dev="cap_cmim", w=5.0, l=5.0, units=None, ratio=None, dummies=1, na
             device = order[column - dummies] if inner else None
             footprint = (snap(x0 - rules.m5_enclosure), snap(y0 - rules.m5_enclosure),
                          snap(x0 + w + rules.m5_enclosure), snap(y0 + l + rules.m5_enclosure))
-            footprints["XCDUM" if device is None else names[device]].append(footprint)
+            footprints[dummy_name if device is None else names[device]].append(footprint)
             if device is not None:
                 centre_x, centre_y = snap(x0 + w / 2), snap(y0 + l / 2)
                 plate = (snap(centre_x - plate_x / 2), snap(centre_y - plate_y / 2), snap(centre_x + plate_x / 2),
@@ -260,8 +267,8 @@ def caparray(dev="cap_cmim", w=5.0, l=5.0, units=None, ratio=None, dummies=1, na
     tops = ["top"] if len(counts) == 1 else ["top_a", "top_b"]
     lines = [f"{device} {top} bot {dev} {size} m={count * factor}"
              for device, top, count in zip(names, tops, counts)]
-    if footprints["XCDUM"]:
-        lines.append(f"XCDUM vss vss {dev} {size} m={len(footprints['XCDUM'])}")
+    if footprints[dummy_name]:
+        lines.append(f"{dummy_name} vss vss {dev} {size} m={len(footprints[dummy_name])}")
     pins = {top: [("Metal5", buses[device])] for device, top in enumerate(tops)}
     pins["bot"] = [("Metal4", (exit_area[0], exit_area[1], snap(-border), exit_area[3]))]
     pins["vss"] = [("TopMetal1", (-border, -border, width + border, 0.0))]

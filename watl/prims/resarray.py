@@ -7,6 +7,7 @@ from .. import pdk
 from .draw import Canvas, bbox_um, cut_rules, snap
 from . import arguments
 from .errors import BadArgument
+from .mirror import instance_names
 from .placement import PlacementError, common_centroid, pattern
 from .primitive import Primitive
 from .ring import limits as tap_limits
@@ -14,6 +15,7 @@ from .ring import limits as tap_limits
 DEVICES = ("rppd",)
 CONNECTIONS = ("separate", "series", "parallel")
 DUMMIES_RANGE = (0, 8)
+DUMMY = "XRDUM"
 GRID = 0.005
 LARGEST = 1000.0            # um, for w and l
 
@@ -74,7 +76,7 @@ def unit(layout, dev, w, l):
 
 
 def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=None, dummies=1, name=None,
-             layout=None, vss="vss"):
+             layout=None, vss="vss", devices=None, dummy_name=None):
     """rppd units of one size in one row with dummies at both ends, tied to vss.
 
     `connect` joins the units as separate resistors (r1_p, r1_n, ...), in series or in parallel (p, n).
@@ -85,12 +87,23 @@ def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=Non
 
     Series units are written one line each with their inner nodes, because a merged line (l summed)
     would simulate without the end resistance of the inner contacts. LVS merges both sides alike.
+
+    `devices` names the resistors in the order above (XRA and XRB, XR1 to XRn, or XR) and `dummy_name`
+    the dummies. A series resistor's lines add the step number to its name (XRB1, XRB2 ...).
     """
     counts = check_arguments(dev, units, w, l, connect, ratio, dummies)
+    if ratio is not None:
+        defaults = ["XRA", "XRB"]
+    elif connect == "separate":
+        defaults = [f"XR{number}" for number in range(1, len(counts) + 1)]
+    else:
+        defaults = ["XR"]
+    names, dummy_name = instance_names(devices, dummy_name, defaults, DUMMY)
     size = arguments.ratio_token(ratio) if ratio is not None else f"u{sum(counts)}"
     name = arguments.named(name, "resarray", dev, f"w{arguments.token(w)}", f"l{arguments.token(l)}", connect, size,
-                           f"d{dummies}", arguments.digest(vss=None if vss == "vss" else vss))
-    layout = layout or pdk.new_layout()
+                           f"d{dummies}", arguments.digest(vss=None if vss == "vss" else vss,
+                                                           devices=None if names == defaults else names,
+                                                           dummy_name=None if dummy_name == DUMMY else dummy_name))
 
     # RESISTORS AND SLOTS
     if ratio is not None:
@@ -99,13 +112,13 @@ def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=Non
         except PlacementError:
             counts = [2 * count for count in counts]
             grid = common_centroid(counts)
-        resistors = [Resistor("XRA", ("ra_p", "ra_n")), Resistor("XRB", ("rb_p", "rb_n"))]
+        resistors = [Resistor(names[0], ("ra_p", "ra_n")), Resistor(names[1], ("rb_p", "rb_n"))]
         row = grid[0]
     elif connect == "separate":
-        resistors = [Resistor(f"XR{number}", (f"r{number}_p", f"r{number}_n")) for number in range(1, len(counts) + 1)]
+        resistors = [Resistor(device, (f"r{number}_p", f"r{number}_n")) for number, device in enumerate(names, 1)]
         row = list(range(len(counts)))
     else:
-        resistors = [Resistor("XR", ("p", "n"))]
+        resistors = [Resistor(names[0], ("p", "n"))]
         row = [0] * counts[0]
     order = [None] * dummies + row + [None] * dummies
     for slot, owner in enumerate(order):
@@ -130,9 +143,20 @@ def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=Non
             lines.append(f"{resistor.name} {p} {n} {vss} {dev} w={arguments.length(w)} l={arguments.length(l)} b=0 m={len(resistor.slots)}")
     dummy_count = order.count(None)
     if dummy_count:
-        lines.append(f"XRDUM {vss} {vss} {vss} {dev} w={arguments.length(w)} l={arguments.length(l)} b=0 m={dummy_count}")
+        lines.append(f"{dummy_name} {vss} {vss} {vss} {dev} w={arguments.length(w)} l={arguments.length(l)} b=0 m={dummy_count}")
+
+    # A step number can turn one name into another (XA's step 11 is XA1's step 1), so the lines are checked too.
+    written = set()
+    for line in lines:
+        device = line.split()[0]
+        if device.lower() in written:
+            argument = "dummy_name" if device.lower() == dummy_name.lower() else "devices"
+            raise BadArgument(argument, f"the series lines of {', '.join(names)} and {dummy_name} give two devices"
+                                         f" named {device}; allowed: names that stay distinct with a step number added")
+        written.add(device.lower())
 
     # UNITS
+    layout = layout or pdk.new_layout()
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     shape = unit(layout, dev, w, l)
@@ -146,7 +170,7 @@ def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=Non
     for slot, owner in enumerate(order):
         x0 = snap(slot * pitch + offset)
         canvas.place(shape.cell, x0, 0)
-        device = "XRDUM" if owner is None else resistors[owner].name
+        device = dummy_name if owner is None else resistors[owner].name
         footprints.setdefault(device, []).append(tuple(round(value, 4) for value in (x0 + x1, y1, x0 + x2, y2)))
         pads[slot] = {side: (x0 + px1, py1, x0 + px2, py2) for side, (px1, py1, px2, py2)
                       in (("top", shape.top), ("bottom", shape.bottom))}

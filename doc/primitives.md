@@ -46,8 +46,9 @@ same call always does.
 
 A ring is named after the cell inside, its kind and each parameter that differs from its default. A
 decimal point is written `p`. Arguments that only Python takes (the nets, device names and substrate net
-of a pair, the substrate net of a resistor array) add `_h` and eight hexadecimal digits of a hash of
-their values where they differ from the defaults.
+of a pair, the device names of a mirror and of both arrays, the substrate net of a resistor array) and a
+mirror's `sources` add `_h` and eight hexadecimal digits of a hash of their values where they differ
+from the defaults.
 
 `.write(folder)` writes exactly the cell and the cells below it, even where a parent built from the
 primitive shares its layout (a pair still writes itself after a ring was drawn around it). A name or
@@ -119,7 +120,10 @@ Units of one size (`w`, `l`, `ng`, default 2 um, 1 um and 2 fingers). The refere
 diode-connected and drives every gate. A ratio of two terms gives one output `out`, and more terms give
 `out1`, `out2` and so on (1:4:2). The units lie on a common centroid over `rows` rows (1 to 4), with
 `dummies` units at both ends of each row. With `centroid=False` the reference units come first and the
-outputs follow. Sources go to `vss` (nmos) or `vdd` (pmos).
+outputs follow. Sources go to `vss` (nmos) or `vdd` (pmos) by default. `sources` (`--sources a,b`)
+gives one net for every source or one per ratio term, reference first, each on a track of its own apart
+from the body, which keeps the ring, so a cascode or a degenerated mirror leaves the substrate on `vss`.
+`devices` and `dummy_name` name the instances (`XMREF`, `XMOUT` and `XMDUM` by default).
 
 ## Resistor array
 
