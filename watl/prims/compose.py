@@ -31,6 +31,7 @@ class Instance:
     cell: pya.Cell              # the child's cell in the parent's layout
     abut: list = field(default_factory=list)
     prefix: bool = True         # device names prefixed with the instance name
+    own: dict = None            # the child's keep-out on its own sides, once measured
 
     def device(self, name):
         """A child's device name as the parent's netlist writes it."""
@@ -87,7 +88,9 @@ class Instance:
 
     def keepout(self):
         """The child's keep-out on each side of the parent (east, north, west, south)."""
-        own = self.child_keepout()
+        if self.own is None:
+            self.own = self.child_keepout()
+        own = self.own
         sides = {}
         for degrees, side in SIDE_OF.items():
             sides[SIDE_OF[self.turn(degrees)]] = own[side]
@@ -151,7 +154,7 @@ class Composite:
             raise BadArgument("at", f"'{at}' is not a point; allowed: (x, y) in um") from None
         if snap(x) != round(x, 6) or snap(y) != round(y, 6):
             raise BadArgument("at", f"'{at}' is off the 5 nm grid; allowed: multiples of 0.005 um")
-        mapping = self.mapping(child, name, nets or {})
+        mapping = self.mapping(child, nets or {})
 
         trans = pya.Trans(TURNS[rotation % 360], mirror, um(x), um(y))
         if not isinstance(prefix, bool):
@@ -199,7 +202,7 @@ class Composite:
             x = near[0] - far[0]
         return snap(x), snap(y)
 
-    def mapping(self, child, name, nets):
+    def mapping(self, child, nets):
         if not isinstance(nets, dict):
             raise BadArgument("nets", f"'{nets}' is not a mapping; allowed: a dict of child net to parent net")
         unknown = sorted(set(nets) - set(child.terminals))
@@ -359,7 +362,6 @@ class Composite:
         for port in (start, end):
             if port.layer != layer:
                 self.via(port.layer, layer, *landing(port, width))
-        self.pins.setdefault(start.net, [])
 
     def bus(self, ports, at, layer="Metal4", width=None, span=None, pin=True):
         """A straight trunk at x = at (ports facing east or west) or y = at (north or south) that joins ports.
