@@ -56,6 +56,13 @@ tied. A cell that places several npn13G2 rows inside one ring asks for the bare 
 (`part=True`). The JSON of such a row holds `part`, a sentence saying what the parent must add (the ptap
 ring to vss). MOS pairs always carry their tap rings, so `--part` is refused for them.
 
+Cells of your own are composed in Python. `watl.prims.Composite` places primitives with a move, a
+rotation by a multiple of 90 degrees and a mirror, maps their nets onto its own, joins their ports with
+wires, buses and via stacks, and refuses a child that comes closer to another than the kit's spacing
+rules allow. `build()` returns a `Primitive` with the composed netlist and JSON, which is written,
+ringed and checked like any other. The section *Composing* of the page *Primitives* builds a pair on a
+mirror tail this way, and the gilbert core is built the same way.
+
 Run the command line from a checkout as `PYTHONPATH=. build/venv/bin/python -m watl.cli`, or install the
 package with `pip install .` to get `watl` on the path.
 
