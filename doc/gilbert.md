@@ -41,6 +41,12 @@ The rows are arranged for balance between the two sides:
 The whole core sits in a ptap ring of 0.8 um tap diffusion, contacted all round and tied to every
 row's vss track. `make check-layout` holds the rows to their centroids and the ring to its devices.
 
+`cells/gilbert.py` composes the core with `prims.Composite`. The rows are asked for as parts and placed
+1 um apart, and each channel line is a bus of the net's row ports. The rows take their device names from
+`cells/gilbert.spice`, so they are placed without an instance prefix. Moving the drawing onto the
+composition API changed only the ring's corner contacts, and the figures below did not move (the report
+*The gilbert and the primitives after the composition API*).
+
 ## Figures
 
 From `signoff run signoff/mixif.toml` at commit 5cc85f9: DRC, LVS and extraction pass, the cell is
