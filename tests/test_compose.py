@@ -558,3 +558,26 @@ def test_abutment_needs_a_ring_on_both(nmos, part):
     top = Composite("top")
     near = top.place(nmos, "Xa")
     assert refused(top.beside, near, part, "east", abut=True).argument == "abut"
+
+
+# LABELS
+
+def test_labels_sit_on_the_exported_ports(tmp_path, nmos, part):
+    top = Composite("labelled")
+    tail = top.place(nmos, "Xtail", nets={"out": "tail", "ref": "ibias"})
+    row = top.place(part, "Xpair", at=top.beside(tail, part, "north", gap=1.0), nets={"e_a": "tail", "e_b": "tail"})
+    exported = [row.port("c_a"), tail.port("ref"), tail.port("vss")]
+    for port in exported:
+        top.export(port)
+    path = top.build().write(tmp_path)
+
+    layout, cell = prims.primitive.read_gds(path)
+    found = {}
+    for layer in sorted({port.layer for port in exported}):
+        for text, x, y in prims.primitive.shapes_text(cell, layout, f"{layer}.text"):
+            found.setdefault(text, []).append((layer, x, y))
+    assert sorted(found) == ["c_a", "ibias", "vss"]
+    for port in exported:
+        [(layer, x, y)] = found[port.net]
+        x1, y1, x2, y2 = port.area
+        assert layer == port.layer and x1 <= x <= x2 and y1 <= y <= y2
