@@ -543,15 +543,28 @@ def test_abutment_needs_the_switch(nmos):
     assert "Xa" in str(error) and "Xb" in str(error)
 
 
-@pytest.mark.parametrize("first, second, nets", [("nmos", "pmos", {}), ("pmos", "pmos", {"vdd": "vdd2"}),
-                                                 ("pmos", "pmos_vnw", {})])
-def test_rings_of_other_kind_or_net_never_abut(request, first, second, nets):
+@pytest.mark.parametrize("first, second, nets, why", [
+    ("nmos", "pmos", {}, "differ in kind"),
+    ("pmos", "pmos", {"vdd": "vdd2"}, "are on different nets"),
+    ("pmos", "pmos_vnw", {}, "are on different nets"),
+])
+def test_rings_of_other_kind_or_net_never_abut(request, first, second, nets, why):
     first, second = request.getfixturevalue(first), request.getfixturevalue(second)
     top = Composite("top")
     near = top.place(first, "Xa")
     error = refused(top.place, second, "Xb", at=top.beside(near, second, "east", abut=True), nets=nets, abut=True)
     assert error.argument == "place" and "Xa" in str(error) and "Xb" in str(error)
+    assert f"no abutment: the rings {why}" in str(error)
     assert near.abut == []
+
+
+def test_rings_offset_along_the_side_never_abut(nmos):
+    # The shared side must have one length on both rings, or their contacts would not coincide.
+    top = Composite("top")
+    near = top.place(nmos, "Xa")
+    x, y = top.beside(near, nmos, "east", abut=True)
+    error = refused(top.place, nmos, "Xb", at=(x, y + 0.005), abut=True)
+    assert "no abutment: the rings do not overlap in exactly one side" in str(error)
 
 
 def test_abutment_needs_a_ring_on_both(nmos, part):

@@ -229,21 +229,29 @@ class Composite:
             reach = grown(near.bbox, near.keepout())
             box = far.bbox
             if overlap(reach, box):
-                if abut and self.abutted(other, placed):
+                refused = self.abutment_refused(other, placed) if abut else None
+                if abut and refused is None:
                     return True
                 depth = min(reach[2] - box[0], box[2] - reach[0], reach[3] - box[1], box[3] - reach[1])
+                why = f" (no abutment: {refused})" if refused else ""
                 raise BadArgument("place", f"the keep-out of {near.name} ({near.child.name}) reaches {depth:.3f} um"
-                                           f" into {far.name} ({far.child.name}); allowed: boxes"
+                                           f" into {far.name} ({far.child.name}){why}; allowed: boxes"
                                            f" {gap_needed(first, second, other.keepout(), placed.keepout())}")
         return False
 
-    def abutted(self, first, second):
-        """Whether two children are tap rings of one kind and net that overlap in exactly one side."""
+    def abutment_refused(self, first, second):
+        """Why two children can't share a ring side, or None where they can."""
         loops = [placed.child.loop for placed in (first, second)]
-        if None in loops or loops[0]["kind"] != loops[1]["kind"] or loops[0]["width"] != loops[1]["width"]:
-            return False
+        if None in loops:
+            return "both must be tap rings"
+        if loops[0]["kind"] != loops[1]["kind"] or loops[0]["width"] != loops[1]["width"]:
+            return "the rings differ in kind or width"
         if first.net(loops[0]["net"]) != second.net(loops[1]["net"]):
-            return False
+            return "the rings are on different nets"
+        return None if self.abutted(first, second, loops) else "the rings do not overlap in exactly one side"
+
+    def abutted(self, first, second, loops):
+        """Whether two tap rings of one kind, width and net overlap in exactly one side, and nothing else does."""
         outer = [placed.box(loop["outer"]) for placed, loop in zip((first, second), loops)]
         width = loops[0]["width"]
         shared = (max(outer[0][0], outer[1][0]), max(outer[0][1], outer[1][1]),
