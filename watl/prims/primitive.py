@@ -126,16 +126,6 @@ class Primitive:
                            for device, facts in device_lines(self.devices).items()}
         return meta
 
-    def shifted(self, dx, dy):
-        """Pins and unit footprints as a parent sees them after placing this cell at (dx, dy)."""
-        def move(area):
-            x1, y1, x2, y2 = area
-            return tuple(rounded((x1 + dx, y1 + dy, x2 + dx, y2 + dy)))
-
-        pins = {net: [(metal, move(area)) for metal, area in places] for net, places in self.pins.items()}
-        units = {device: [move(area) for area in areas] for device, areas in self.units.items()}
-        return pins, units
-
     def add_body(self, kind, net):
         """State that net is a substrate (ptap) or n-well (ntap) net of this cell, apart from its source rails."""
         entry = {"kind": kind, "net": net}
