@@ -210,8 +210,8 @@ other, and can itself be placed.
 
 The example below is an npn13G2 pair on an sg13_hv_nmos mirror as its tail. The pair is asked for as a
 part, so the ptap ring around the whole cell completes it, while the mirror carries its own ring. The
-code is `diffpair.draw()` of `cells/diffpair.py`, and the cell is the instance `diffpair` of the primitive sign-off, with a schematic written apart
-(`cells/diffpair.spice`), and `make check-layout` checks it.
+code is `diffpair.draw()` of `cells/diffpair.py`. The cell is the instance `diffpair` of the primitive
+sign-off, with a schematic written apart (`cells/diffpair.spice`), and `make check-layout` checks it.
 
 ```python
 def draw():

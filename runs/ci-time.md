@@ -11,7 +11,7 @@ timed with `/usr/bin/time -v`. The budget is 50 minutes.
 | 2f2183b | 2 min 41 s | 0.41 GB | as above with 593 tests, `make peak-ft` (54 sweeps on two workers) and `make hbt-model`, and the check that both reports match the committed ones |
 | 76e6159 | 2 min 58 s | 0.41 GB | as above with 673 tests, among them the primitive calls in child processes that hold the temporary folder, names and output folders |
 | fcc8ffb | 4 min 3 s | 0.42 GB | as above with 717 tests and eighteen primitive test instances, six of them calls of a random draw (DRC, LVS and extraction) |
-| 8866f90 | 4 min 23 s | 0.42 GB | as above with 1097 tests and 25 primitive test instances, seven of them composed cells (DRC, LVS and extraction), and the gilbert built through the composition API |
+| 2142a20 | 4 min 55 s | 0.42 GB | as above with 1099 tests and 25 primitive test instances, seven of them composed cells (DRC, LVS and extraction), and the gilbert built through the composition API |
 
 The tile is not drawn yet, so there is no extracted-tile transient and no figure of time points per
 second.
