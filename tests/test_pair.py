@@ -4,7 +4,7 @@ import pya
 import pytest
 
 from watl import pdk, prims
-from watl.prims import load
+from watl.prims import BadArgument, load
 
 
 def test_abba_netlist_is_written_as_lvs_merges_it():
@@ -109,3 +109,25 @@ def test_mos_pair_is_never_a_part():
     with pytest.raises(prims.BadArgument) as refused:
         prims.pair(dev="sg13_hv_nmos", part=True)
     assert refused.value.argument == "--part"
+
+
+@pytest.mark.parametrize("dev, arguments, argument", [
+    ("npn13G2", {"devices": ("Q1", "XQB")}, "devices"),
+    ("npn13G2", {"devices": ("XQ1", "xq1")}, "devices"),
+    ("npn13G2", {"devices": ("XQ1",)}, "devices"),
+    ("npn13G2", {"dummy_name": "X 1"}, "dummy_name"),
+    ("npn13G2", {"devices": ("XQ1", "XQ2"), "dummy_name": "XQ2"}, "dummy_name"),
+    ("sg13_hv_nmos", {"devices": ("XM1", "M2")}, "devices"),
+    ("sg13_hv_nmos", {"dummy_name": "XMA"}, "dummy_name"),
+])
+def test_bad_device_names_are_refused_before_drawing(dev, arguments, argument):
+    layout = pdk.new_layout()
+    with pytest.raises(BadArgument) as refused:
+        prims.pair(dev=dev, layout=layout, **arguments)
+    assert refused.value.argument == argument and "\n" not in str(refused.value)
+    assert layout.cells() == 0
+
+
+def test_device_names_just_inside_the_rules_are_taken():
+    made = prims.pair(dev="npn13G2", nx=1, place="AB", dummies=1, devices=("X1", "x_2"), dummy_name="XD")
+    assert [line.split()[0] for line in made.devices] == ["X1", "x_2", "XD"]

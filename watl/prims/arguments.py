@@ -12,6 +12,7 @@ UNITS = (1, 64)
 GRID = 0.005
 IDENTIFIER = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+INSTANCE = re.compile(r"[Xx][A-Za-z0-9_]+")      # a subcircuit instance, as the kit's devices are
 
 
 def whole(argument, value, least, most):
@@ -110,3 +111,32 @@ def digest(**values):
         return None
     text = json.dumps(given, sort_keys=True, default=sorted)
     return "h" + hashlib.sha1(text.encode()).hexdigest()[:8]
+
+
+def instance_names(devices, dummy_name, defaults, dummy_default):
+    """Device and dummy names as the netlist takes them, or BadArgument for the first that can't be used.
+
+    SPICE ignores case, so XA and xa are one name.
+    """
+    count = len(defaults)
+    noun = "instance name" if count == 1 else "instance names"
+    such = f"such as {', '.join(defaults) if count < 4 else f'{defaults[0]}, {defaults[1]} ... {defaults[-1]}'}"
+    if devices is not None:
+        if isinstance(devices, str) or not isinstance(devices, (tuple, list)):
+            raise BadArgument("devices", f"{devices!r} is not a list of names; allowed: {count} {noun} {such}")
+        if len(devices) != count:
+            raise BadArgument("devices", f"{devices!r} gives {len(devices)} names for {count} devices; allowed:"
+                                         f" {count} {noun} {such}")
+    given = [("devices", value) for value in devices or ()] + [("dummy_name", dummy_name)] * (dummy_name is not None)
+    for argument, value in given:
+        if not isinstance(value, str) or not INSTANCE.fullmatch(value):
+            raise BadArgument(argument, f"{value!r} is not a subcircuit instance name; allowed: X or x, then"
+                                        f" letters, digits and _ such as {defaults[0]}")
+    names = list(devices) if devices is not None else list(defaults)
+    dummy_name = dummy_default if dummy_name is None else dummy_name
+    seen = set()
+    for argument, value in [("devices", value) for value in names] + [("dummy_name", dummy_name)]:
+        if value.lower() in seen:
+            raise BadArgument(argument, f"'{value}' names two devices; allowed: distinct names (SPICE ignores case)")
+        seen.add(value.lower())
+    return names, dummy_name

@@ -7,7 +7,6 @@ from .. import pdk
 from .draw import Canvas, box, cut_rules, snap
 from . import arguments
 from .errors import BadArgument
-from .mirror import instance_names
 from .placement import PlacementError, common_centroid, pattern
 from .primitive import Primitive
 
@@ -122,7 +121,7 @@ def caparray(dev="cap_cmim", w=5.0, l=5.0, units=None, ratio=None, dummies=1, na
     rules = kit_rules()
     counts = check_arguments(dev, w, l, units, ratio, dummies, rules)
     defaults = ["XC"] if len(counts) == 1 else ["XCA", "XCB"]
-    names, dummy_name = instance_names(devices, dummy_name, defaults, DUMMY)
+    names, dummy_name = arguments.instance_names(devices, dummy_name, defaults, DUMMY)
     size = arguments.ratio_token(ratio) if ratio is not None else f"u{sum(counts)}"
     name = arguments.named(name, "caparray", dev, f"w{arguments.token(w)}", f"l{arguments.token(l)}", size,
                            f"d{dummies}", arguments.digest(devices=None if names == defaults else names,

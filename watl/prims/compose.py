@@ -1,4 +1,3 @@
-import re
 from dataclasses import dataclass, field
 
 import pya
@@ -11,7 +10,6 @@ from .keepout import KeepoutError, keepout
 from .primitive import Port, Primitive, device_lines
 from .ring import limits as ring_limits
 
-INSTANCE = re.compile(r"[Xx][A-Za-z0-9_]*")
 TURNS = {0: 0, 90: 1, 180: 2, 270: 3}
 SIDE_OF = {0: "east", 90: "north", 180: "west", 270: "south"}
 WIDTH_RULES = {"Metal1": "M1_a", "TopMetal1": "TM1_a"}     # Mn_a for Metal2 to Metal5
@@ -137,7 +135,7 @@ class Composite:
         """
         if not isinstance(child, Primitive):
             raise BadArgument("place", f"'{child!r}' is not a primitive; allowed: a Primitive such as prims.pair()")
-        if not isinstance(name, str) or not INSTANCE.fullmatch(name):
+        if not isinstance(name, str) or not arguments.INSTANCE.fullmatch(name):
             raise BadArgument("place", f"'{name}' is not an instance name; allowed: X, then letters, digits and _")
         if any(placed.name == name for placed in self.instances):
             raise BadArgument("place", f"'{name}' is already placed in {self.name}; allowed: a new instance name")

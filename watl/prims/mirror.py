@@ -1,4 +1,3 @@
-import re
 from math import ceil
 
 from .. import pdk
@@ -10,7 +9,6 @@ from .primitive import Primitive
 ROWS = (1, 4)
 REFERENCE = "XMREF"
 DUMMY = "XMDUM"
-INSTANCE = re.compile(r"[Xx][A-Za-z0-9_]+")
 
 
 def mirror(dev="sg13_hv_nmos", ratio=(1, 4), w=2.0, l=1.0, ng=2, centroid=True, rows=1, dummies=1, name=None,
@@ -46,7 +44,7 @@ def mirror(dev="sg13_hv_nmos", ratio=(1, 4), w=2.0, l=1.0, ng=2, centroid=True, 
     body = (nwell or rail) if pmos else rail
     outputs = ["out"] if len(terms) == 2 else [f"out{number}" for number in range(1, len(terms))]
     defaults = [REFERENCE] + (["XMOUT"] if len(terms) == 2 else [f"XMOUT{number}" for number in range(1, len(terms))])
-    names, dummy_name = instance_names(devices, dummy_name, defaults, DUMMY)
+    names, dummy_name = arguments.instance_names(devices, dummy_name, defaults, DUMMY)
     nets = source_nets(sources, len(terms), rail, ["ref", *outputs])
     tie = rail if rail in nets else body
 
@@ -101,35 +99,6 @@ def mirror(dev="sg13_hv_nmos", ratio=(1, 4), w=2.0, l=1.0, ng=2, centroid=True, 
 
 
 # ARGUMENTS
-
-def instance_names(devices, dummy_name, defaults, dummy_default):
-    """Device and dummy names as the netlist takes them, or BadArgument for the first that can't be used.
-
-    SPICE ignores case, so XA and xa are one name.
-    """
-    count = len(defaults)
-    noun = "instance name" if count == 1 else "instance names"
-    such = f"such as {', '.join(defaults) if count < 4 else f'{defaults[0]}, {defaults[1]} ... {defaults[-1]}'}"
-    if devices is not None:
-        if isinstance(devices, str) or not isinstance(devices, (tuple, list)):
-            raise BadArgument("devices", f"{devices!r} is not a list of names; allowed: {count} {noun} {such}")
-        if len(devices) != count:
-            raise BadArgument("devices", f"{devices!r} gives {len(devices)} names for {count} devices; allowed:"
-                                         f" {count} {noun} {such}")
-    given = [("devices", value) for value in devices or ()] + [("dummy_name", dummy_name)] * (dummy_name is not None)
-    for argument, value in given:
-        if not isinstance(value, str) or not INSTANCE.fullmatch(value):
-            raise BadArgument(argument, f"{value!r} is not a subcircuit instance name; allowed: X or x, then"
-                                        f" letters, digits and _ such as {defaults[0]}")
-    names = list(devices) if devices is not None else list(defaults)
-    dummy_name = dummy_default if dummy_name is None else dummy_name
-    seen = set()
-    for argument, value in [("devices", value) for value in names] + [("dummy_name", dummy_name)]:
-        if value.lower() in seen:
-            raise BadArgument(argument, f"'{value}' names two devices; allowed: distinct names (SPICE ignores case)")
-        seen.add(value.lower())
-    return names, dummy_name
-
 
 def source_nets(value, count, rail, taken):
     """The source net of every device, reference first; all of them on `rail` by default."""

@@ -134,8 +134,7 @@ def pair(dev="npn13G2", nx=2, place="ABBA", dummies=1, name=None, nets=None, dev
 
 def npn_row(dev, counts, place, dummies, name, nets, devices, dummy_name, vss, layout, near):
     """The bare row of an npn13G2 pair, without a substrate tie."""
-    devices = devices or ("XQA", "XQB")
-    dummy_name = dummy_name or "XQDUM"
+    devices, dummy_name = arguments.instance_names(devices, dummy_name, ["XQA", "XQB"], "XQDUM")
     nets = nets or {"A": ("c_a", "b_a", "e_a"), "B": ("c_b", "b_b", "e_b")}
     layout = layout or pdk.new_layout()
     cell = layout.create_cell(name)
@@ -225,8 +224,7 @@ def mos_pair(dev, nx, place, dummies, name, nets, devices, dummy_name, vss, layo
                            f"d{dummies}", f"nw{body}" if body != "vdd" and dev == "sg13_hv_pmos" else None,
                            wiring(nets, devices, dummy_name, vss, near))
     nets = nets or {"A": ("d_a", "g_a", "s_a"), "B": ("d_b", "g_b", "s_b")}
-    devices = devices or ("XMA", "XMB")
-    dummy_name = dummy_name or "XMDUM"
+    devices, dummy_name = arguments.instance_names(devices, dummy_name, ["XMA", "XMB"], "XMDUM")
     layout = layout or pdk.new_layout()
     cell = layout.create_cell(name)
 

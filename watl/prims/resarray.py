@@ -7,7 +7,6 @@ from .. import pdk
 from .draw import Canvas, bbox_um, cut_rules, snap
 from . import arguments
 from .errors import BadArgument
-from .mirror import instance_names
 from .placement import PlacementError, common_centroid, pattern
 from .primitive import Primitive
 from .ring import limits as tap_limits
@@ -98,7 +97,7 @@ def resarray(dev="rppd", units=None, w=1.0, l=2.0, connect="separate", ratio=Non
         defaults = [f"XR{number}" for number in range(1, len(counts) + 1)]
     else:
         defaults = ["XR"]
-    names, dummy_name = instance_names(devices, dummy_name, defaults, DUMMY)
+    names, dummy_name = arguments.instance_names(devices, dummy_name, defaults, DUMMY)
     size = arguments.ratio_token(ratio) if ratio is not None else f"u{sum(counts)}"
     name = arguments.named(name, "resarray", dev, f"w{arguments.token(w)}", f"l{arguments.token(l)}", connect, size,
                            f"d{dummies}", arguments.digest(vss=None if vss == "vss" else vss,
