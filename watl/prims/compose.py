@@ -142,8 +142,7 @@ class Composite:
         if child.cell.cell_index() == self.cell.cell_index() and child.layout is self.layout or (
                 child.layout is self.layout and self.cell.cell_index() in child.cell.called_cells()):
             raise BadArgument("place", f"{child.name} is {self.name} or holds it; a cell can't be placed into itself")
-        if isinstance(rotation, bool) or not isinstance(rotation, int) or rotation % 360 not in TURNS:
-            raise BadArgument("--rotation", f"'{rotation}' is not a turn; allowed: 0, 90, 180 or 270 degrees")
+        turns = quarter_turns(rotation)
         if not isinstance(mirror, bool):
             raise BadArgument("--mirror", f"'{mirror}' is not a switch; allowed: True or False")
         try:
@@ -154,7 +153,7 @@ class Composite:
             raise BadArgument("at", f"'{at}' is off the 5 nm grid; allowed: multiples of 0.005 um")
         mapping = self.mapping(child, nets or {})
 
-        trans = pya.Trans(TURNS[rotation % 360], mirror, um(x), um(y))
+        trans = pya.Trans(turns, mirror, um(x), um(y))
         if not isinstance(prefix, bool):
             raise BadArgument("--prefix", f"'{prefix}' is not a switch; allowed: True or False")
         placed = Instance(name, child, trans, mapping, None, prefix=prefix)
@@ -178,9 +177,7 @@ class Composite:
         """
         if side not in ("east", "west", "north", "south"):
             raise BadArgument("--side", f"'{side}' is not a side; allowed: east, west, north or south")
-        if isinstance(rotation, bool) or not isinstance(rotation, int) or rotation % 360 not in TURNS:
-            raise BadArgument("--rotation", f"'{rotation}' is not a turn; allowed: 0, 90, 180 or 270 degrees")
-        trial = Instance("Xtrial", child, pya.Trans(TURNS[rotation % 360], bool(mirror), 0, 0), {}, child.cell)
+        trial = Instance("Xtrial", child, pya.Trans(quarter_turns(rotation), bool(mirror), 0, 0), {}, child.cell)
         facing = {"east": "west", "west": "east", "north": "south", "south": "north"}[side]
         if abut:
             if other.child.loop is None or child.loop is None:
@@ -490,6 +487,13 @@ def merge(lines, name, entry):
 
 
 # GEOMETRY
+
+def quarter_turns(rotation):
+    """A rotation in degrees as KLayout's count of quarter turns, or BadArgument."""
+    if isinstance(rotation, bool) or not isinstance(rotation, int) or rotation % 360 not in TURNS:
+        raise BadArgument("--rotation", f"'{rotation}' is not a turn; allowed: 0, 90, 180 or 270 degrees")
+    return TURNS[rotation % 360]
+
 
 def grown(area, sides):
     return (area[0] - sides["west"], area[1] - sides["south"], area[2] + sides["east"], area[3] + sides["north"])

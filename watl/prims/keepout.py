@@ -10,9 +10,12 @@ SIDES = ("east", "north", "west", "south")
 # SPACING A NEIGHBOUR MUST KEEP
 # Each layer lists every spacing rule of the kit's table that it takes part in against a layer of another
 # cell, so that a rule between two layers is covered from either side. Wide metal takes its own rule.
+WELL_TO_DIFFUSION = ("NW_d", "NW_f")     # n-well to diffusion outside it
+UNDER_OXIDE = ("NW_d1", "NW_f1")        # the same under ThickGateOx
+WELL_TO_WELL = ("NW_b1", "NBL_d")       # n-wells of different nets
 SPACE = {
-    "Activ.drawing": ("Act_b", "NW_d", "NW_f", "TGO_d"),
-    "Activ.mask": ("Act_b", "NW_d", "NW_f", "TGO_d"),
+    "Activ.drawing": ("Act_b", *WELL_TO_DIFFUSION, "TGO_d"),
+    "Activ.mask": ("Act_b", *WELL_TO_DIFFUSION, "TGO_d"),
     "GatPoly.drawing": ("Gat_b", "Gat_d"),
     "Cont.drawing": ("Cnt_b1",),
     "Metal1.drawing": ("M1_b", "M1_e"),
@@ -28,7 +31,7 @@ SPACE = {
     "TopVia2.drawing": ("TV2_b",),
     "TopMetal1.drawing": ("TM1_b",),
     "TopMetal2.drawing": ("TM2_b",),
-    "NWell.drawing": ("NW_b1", "NBL_d", "NW_d1", "NW_f1"),
+    "NWell.drawing": (*WELL_TO_WELL, *UNDER_OXIDE),
     "pSD.drawing": ("pSD_b",),
     "ThickGateOx.drawing": ("TGO_b", "TGO_d"),
     "SalBlock.drawing": ("Sal_b",),
@@ -38,7 +41,6 @@ WIDE = {   # layer: (width above which, rule)
     **{f"Metal{level}.drawing": ("Mn_f_w", "Mn_f") for level in range(2, 6)},
     "TopMetal2.drawing": ("TM2_bR_w", "TM2_bR"),
 }
-UNDER_OXIDE = ("NW_d1", "NW_f1")     # diffusion under ThickGateOx keeps the wider n-well spacing
 
 # Device markers and layers that lie inside a device's own drawn layers, and labels. The kit's table
 # holds no spacing for them against another cell.

@@ -15,7 +15,6 @@ from .draw import Canvas, bbox_um, box
 from .errors import BadArgument, NotWritten
 
 AUTOMATIC_SUFFIX = re.compile(r"\$\d+$")     # KLayout's way of making a clashing cell name unique
-ORIENTATIONS = (0, 90, 180, 270)            # degrees anticlockwise from +x: east, north, west, south
 
 
 class CellNameError(ValueError):

@@ -7,6 +7,7 @@ from .. import pdk
 from . import arguments
 from .draw import METALS, Canvas, bbox_um, box, cut_rules, snap, um
 from .errors import BadArgument
+from .keepout import UNDER_OXIDE, WELL_TO_DIFFUSION, WELL_TO_WELL
 from .primitive import Primitive, load
 
 KINDS = {"ptap": "vss", "ntap": "vdd"}
@@ -70,10 +71,10 @@ def ring(around, kind="ptap", net=None, clearance=CLEARANCE, width=WIDTH, name=N
     if kind == "ntap":
         outside = flat(around, "Activ.drawing") - wells
         oxide = flat(around, "ThickGateOx.drawing")
-        away = [(outside - oxide, max(pdk.rule("NW_d"), pdk.rule("NW_f"))),
-                (outside & oxide, max(pdk.rule("NW_d1"), pdk.rule("NW_f1")))]
+        away = [(outside - oxide, max(pdk.rule(rule) for rule in WELL_TO_DIFFUSION)),
+                (outside & oxide, max(pdk.rule(rule) for rule in UNDER_OXIDE))]
         if not same:
-            away.append((wells, max(pdk.rule("NW_b1"), pdk.rule("NBL_d"))))
+            away.append((wells, max(pdk.rule(rule) for rule in WELL_TO_WELL)))
         for region, space in away:
             if region.is_empty():
                 continue
