@@ -48,6 +48,7 @@ cells: setup
 	$(PY) cells/gilbert.py $(GDS)
 	$(PY) cells/diffpair.py $(GDS)
 	$(PY) cells/compose_cases.py $(GDS)
+	$(PY) cells/compose_draws.py $(GDS)
 
 # The PNGs of the page Primitives, committed with this generator
 figures: setup

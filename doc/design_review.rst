@@ -10,7 +10,8 @@ core) asked for five repairs: the wording of this opening, and G1 to G4. D1 was 
 was drawn. U1 to U4 were found by using the library from the README and the Python API alone, as a new
 user would, on main at 4accc08, and U5 by two random draws of primitive calls on the same commit.
 P1 to P4 are the findings of the same names in *Design review of the watl plan* (Review of the fourth
-change to the plan), on the composition of primitives.
+change to the plan), on the composition of primitives. W1 to W5 came from two random draws of 300
+cells composed through the public API on main at d1ecb2d, signed off for DRC and LVS.
 
 This table keeps every finding with the test or run that covers it. Where the part is not built yet,
 the last column names the step of the plan that adds it, and the item stays on ``signoff/pending``.
@@ -375,3 +376,51 @@ the last column names the step of the plan that adds it, and the item stays on `
        ``tests/test_compose.py`` (bodies refused off ``vss``), ``tests/test_check_rings.py`` and the
        faults ``no_guard_ring`` and ``no_guard_ring_unstated`` of ``signoff run signoff/mixif.toml``,
        both caught with the gilbert built through the composition API.
+   * - W1
+     - high
+     - A bus branch and a wire took the length of the port's face as their width. A rotated pair's vss
+       port has a face of 18 to 20 um, so the branch became a Metal3 slab that merged with the child's
+       track into wide metal and broke M3.f (k045, k089).
+     - A branch or a wire takes the width of the call, or the least that its layer and via stacks allow.
+       Its landing stays inside the port's metal, and a face narrower than the route is met by a neck of
+       the face's width for the layer's spacing.
+     - ``tests/test_routing.py`` (a branch on a 20 um face is 0.8 um wide, a neck at a 0.3 um face, a
+       width 5 nm under the via landing refused). The instances ``k045`` and ``k089`` of ``signoff run
+       signoff/prims.toml``, DRC and LVS clean, failed at d1ecb2d (report *Composed cells of a random
+       draw*).
+   * - W2
+     - high
+     - The ring tied a vertical track by a bridge as long as the track's face, a Metal3 slab of 27.26 by
+       24.02 um 0.41 um from the next row's track, which broke M3.f (k081).
+     - A tie is as wide as the pin's narrow side, or the ring's width where the face is longer, at the
+       middle of the face.
+     - ``tests/test_routing.py`` (a vertical track tied with 0.8 um, a 0.3 um track with 0.3 um). The
+       instance ``k081`` of ``signoff run signoff/prims.toml``.
+   * - W3
+     - high
+     - Two branches whose landings on the trunk lay 30 nm apart drew two Via3 arrays that merged into
+       0.22 um cuts (V3.a), and a trunk end and a landing put cuts 0.22 um apart (V3.b) (k053, k042, k089).
+     - Landings of one bus that overlap or lie closer than the metal spacing share one via stack. The
+       parent's cuts are drawn when the cell is built, on one lattice wherever landings meet, and a cut
+       a child already holds is not drawn again.
+     - ``tests/test_routing.py`` (two landings 30 nm apart in both orders, two calls at one spot, a
+       landing over a child's cut, a trunk at its least length). The instances ``k053``, ``k042`` and
+       ``k089``.
+   * - W4
+     - high
+     - A branch of the first of two npn13G2 parts ran across the second on Metal3, and LVS found vss
+       shorted to the second part's collector. The API drew it without a word.
+     - Every shape of a wire, a bus or a via stack is checked before anything is drawn against the
+       children's metal and cuts, traced to nets from their pins, and against the parent's own routes. A
+       shape that overlaps another net or comes within the layer's spacing is refused with one line
+       naming the child, the layer and both nets.
+     - ``tests/test_routing.py``: the crossing refused and nothing drawn, the same branch across a track
+       of its own net drawn, a route 5 nm inside and exactly at the spacing, metal that no pin reaches,
+       a pin on no metal refused. The crossing cell at d1ecb2d is recorded in the report *Composed cells of
+       a random draw*.
+   * - W5
+     - low
+     - A refusal printed a finger width of 1.666666666666666666666666667 um (``--w 5.0 --ng 3``).
+     - Sizes in refusals are rounded to the kit's grid (0.005 um), and ``snap`` reads that grid from the
+       kit.
+     - ``tests/test_pair_mos.py`` (``--w 5.0 --ng 3`` and ``--w 0.5 --ng 3``).

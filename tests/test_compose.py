@@ -487,34 +487,6 @@ def test_refused_bus_draws_nothing(nmos):
     assert shape_count(top) == 0
 
 
-# WIRE AND BUS WIDTHS
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_wire_takes_the_narrower_port(order):
-    ports = [Port("a", "n", "Metal3", (0.0, 0.0), 0.5, 0, (-1.0, -0.25, 0.0, 0.25)),
-             Port("b", "n", "Metal3", (10.0, 0.0), 0.8, 180, (10.0, -0.4, 11.0, 0.4))]
-    top = Composite("top")
-    top.wire(ports[order[0]], ports[order[1]])
-    assert [round(found.height() * pdk.DBU, 4) for found in drawn(top, "Metal3")] == [0.5]
-
-
-def test_wire_narrower_than_the_layer_is_refused():
-    ports = [Port("a", "n", "Metal3", (0.0, 0.0), 0.1, 0, (-1.0, -0.05, 0.0, 0.05)),
-             Port("b", "n", "Metal3", (10.0, 0.0), 0.1, 180, (10.0, -0.05, 11.0, 0.05))]
-    top = Composite("top")
-    assert refused(top.wire, *ports).argument == "--width"
-    assert shape_count(top) == 0
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_bus_takes_the_wider_port_and_spans_both(order):
-    ports = [Port("a", "n", "Metal3", (0.0, 0.0), 0.5, 0, (-1.0, -0.25, 0.0, 0.25)),
-             Port("b", "n", "Metal3", (0.0, 5.0), 0.8, 0, (-1.0, 4.6, 0.0, 5.4))]
-    top = Composite("top")
-    trunk = top.bus([ports[order[0]], ports[order[1]]], at=2.0)
-    assert trunk == pytest.approx((2.0, -0.25, 2.8, 5.4), abs=1e-9)
-
-
 # ABUTMENT
 
 def test_identical_rings_abut(nmos):

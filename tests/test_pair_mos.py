@@ -130,6 +130,13 @@ def test_kit_minimum_in_the_message():
     assert "0.3 um or more per finger" in str(refused.value)
 
 
+@pytest.mark.parametrize("w,ng,shown", [(5.0, 3, "about 1.665 um per finger"), (0.5, 3, "0.165 um per finger")])
+def test_refused_finger_width_is_rounded_to_the_kit_grid(w, ng, shown):
+    with pytest.raises(prims.BadArgument) as refused:
+        prims.pair(dev="sg13_hv_nmos", w=w, ng=ng)
+    assert shown in str(refused.value) and "666" not in str(refused.value)
+
+
 # DETERMINISM
 
 def test_same_arguments_give_the_same_bytes(tmp_path):

@@ -4,9 +4,10 @@ import pya
 
 from .. import pdk
 from . import arguments
-from .draw import METALS, Canvas, bbox_um, cut_rules, snap, um
+from .draw import METALS, VIAS, Canvas, bbox_um, box, cut_rules, snap, um
 from .errors import BadArgument
-from .keepout import KeepoutError, keepout
+from .keepout import KeepoutError, ceiling, keepout
+from .nets import UNPORTED, conductors, space
 from .primitive import Port, Primitive, device_lines
 from .ring import limits as ring_limits
 
@@ -30,6 +31,7 @@ class Instance:
     abut: list = field(default_factory=list)
     prefix: bool = True         # device names prefixed with the instance name
     own: dict = None            # the child's keep-out on its own sides, once measured
+    found: object = None        # the child's conductors by net as the parent sees them, once found
 
     def device(self, name):
         """A child's device name as the parent's netlist writes it."""
@@ -121,6 +123,9 @@ class Composite:
         self.pins = {}
         self.exported = []
         self.copies = {}
+        self.found = {}         # id of a child: (child, its conductors in its own coordinates)
+        self.routes = {}        # (layer, net): pya.Region of what the parent drew
+        self.landings = {}      # cut layer: [area], drawn by cuts() when the cell is built
 
     # CHILDREN
 
@@ -326,16 +331,19 @@ class Composite:
     def rect(self, layer, x1, y1, x2, y2):
         self.canvas.rect(layer, snap(x1), snap(y1), snap(x2), snap(y2))
 
-    def via(self, lower, upper, x1, y1, x2, y2):
-        """A via stack from one metal to another over a box."""
-        path = via_path(lower, upper)
-        self.canvas.via_stack(path[0], path[-1], snap(x1), snap(y1), snap(x2), snap(y2))
+    def via(self, lower, upper, x1, y1, x2, y2, net):
+        """A via stack of one net from one metal to another over a box, refused where it meets another net."""
+        arguments.net("via", net, "vss")
+        route = Route(self, "via", net)
+        route.stack(lower, upper, (x1, y1, x2, y2))
+        route.draw()
 
     def wire(self, start, end, layer=None, width=None):
         """Join two ports of one net with a straight or an L-shaped wire, and via stacks where layers differ.
 
-        The wire leaves `start` the way it faces and turns once towards `end`. Its width defaults to the
-        narrower port, never below the kit's least width of the layer.
+        The wire leaves `start` the way it faces and turns once towards `end`. Its width is the one given,
+        or the least that the layer and any via stack allow. A port face narrower than the wire is met by a
+        neck of the face's width, so that the full width keeps the layer's spacing from the port's neighbours.
         """
         for port in (start, end):
             if not isinstance(port, Port):
@@ -344,37 +352,35 @@ class Composite:
             raise BadArgument("wire", f"{start.name} is on {start.net} and {end.name} on {end.net}; allowed: two ports"
                                       " of one net")
         layer = layer or start.layer
-        for port in (start, end):
-            if port.layer != layer:
-                via_path(port.layer, layer)
-        width = width or min(start.width, end.width)
-        least = pdk.rule(WIDTH_RULES.get(layer, "Mn_a"))
-        if width < least:
-            raise BadArgument("--width", f"'{width}' is narrower than {layer} allows; allowed: {least:g} um or more")
-        half = width / 2
+        width = route_width("--width", layer, [start.layer, end.layer], width)
+        route = Route(self, "wire", start.net)
         (x1, y1), (x2, y2) = start.centre, end.centre
-        if start.orientation in (0, 180):
-            corner = (x2, y1)
-        else:
-            corner = (x1, y2)
-        legs = [((x1, y1), corner), (corner, (x2, y2))]
-        for (ax, ay), (bx, by) in legs:
-            if (ax, ay) == (bx, by):
-                continue
-            self.rect(layer, min(ax, bx) - half, min(ay, by) - half, max(ax, bx) + half, max(ay, by) + half)
-        for port in (start, end):
-            if port.layer != layer:
-                self.via(port.layer, layer, *landing(port, width))
+        corner = (x2, y1) if start.orientation in (0, 180) else (x1, y2)
+        points = [(x1, y1)] + ([corner] if corner not in ((x1, y1), (x2, y2)) else []) + [(x2, y2)]
+        if len(points) == 2 and points[0] == points[1]:
+            points = points[:1]
+        ends = [route.approach(port, width, layer, points[1] if len(points) > 1 else None)
+                for port, points in ((start, points), (end, points[::-1]))]
+        points[0], points[-1] = ends[0], ends[1]
+        for number, (a, b) in enumerate(zip(points, points[1:])):
+            bent = (number > 0, number < len(points) - 2)
+            route.segment(layer, a, b, width, bent)
+        route.draw()
 
     def bus(self, ports, at, layer="Metal4", width=None, span=None, pin=True):
         """A straight trunk at x = at (ports facing east or west) or y = at (north or south) that joins ports.
 
-        Each port runs on its own layer up to the far edge of the trunk, and a via stack takes it up to the
-        trunk's layer. With `pin` the trunk becomes the first pin of the net.
+        Each port runs on its own layer to the far edge of the trunk in a branch of the bus's width, which
+        is the one given or the least that the layers and via stacks allow. Branches whose landings on the
+        trunk meet or lie closer than the layers' spacing share one via stack. With `pin` the trunk becomes
+        the first pin of the net.
         """
         ports = list(ports)
         if not ports:
             raise BadArgument("bus", "no ports given; allowed: one or more ports of one net")
+        for port in ports:
+            if not isinstance(port, Port):
+                raise BadArgument("bus", f"'{port!r}' is not a port; allowed: a port such as instance.port('out')")
         nets = {port.net for port in ports}
         if len(nets) != 1:
             raise BadArgument("bus", f"the ports are on {', '.join(sorted(nets))}; allowed: ports of one net")
@@ -383,31 +389,109 @@ class Composite:
             raise BadArgument("bus", "the ports face along both axes; allowed: all east or west, or all north or"
                                      " south")
         across = facing.pop()
-        width = width or max(port.width for port in ports)
+        net = nets.pop()
+        width = route_width("--width", layer, [port.layer for port in ports], width)
+        route = Route(self, "bus", net)
+        landings = []
         for port in ports:
-            via_path(port.layer, layer)
-        spans = []
-        for port in ports:
-            x1, y1, x2, y2 = port.area
-            if across:
-                start = x2 if port.orientation == 0 else x1
-                self.rect(port.layer, min(start, at), y1, max(start, at + width), y2)
-                self.via(port.layer, layer, at, y1, at + width, y2)
-                spans.append((y1, y2))
-            else:
-                start = y2 if port.orientation == 90 else y1
-                self.rect(port.layer, x1, min(start, at), x2, max(start, at + width))
-                self.via(port.layer, layer, x1, at, x2, at + width)
-                spans.append((x1, x2))
-        low, high = min(low for low, _ in spans), max(high for _, high in spans)
+            centre = port.centre[1] if across else port.centre[0]
+            target = (at + width / 2, centre) if across else (centre, at + width / 2)
+            start = route.approach(port, width, port.layer, target)
+            route.segment(port.layer, start, target, width, (False, True))
+            landings.append((centre - width / 2, centre + width / 2, METALS.index(port.layer)))
+        merged = joined(landings, max(space(metal) for metal in via_path(ports[0].layer, layer)))
+        for low, high, level in merged:
+            area = (at, low, at + width, high) if across else (low, at, high, at + width)
+            route.stack(METALS[level], layer, area)
+        low, high = merged[0][0], merged[-1][1]
         if span is not None:
             low, high = min(low, span[0]), max(high, span[1])
-        trunk = (at, low, at + width, high) if across else (low, at, high, at + width)
-        self.rect(layer, *trunk)
-        net = nets.pop()
+        trunk = tuple(snap(value) for value in ((at, low, at + width, high) if across else (low, at, high, at + width)))
+        route.add(layer, trunk)
+        route.draw()
         if pin:
-            self.pins[net] = [(layer, tuple(round(value, 4) for value in trunk))] + self.pins.get(net, [])
+            self.pins[net] = [(layer, trunk)] + self.pins.get(net, [])
         return trunk
+
+    def conductors(self, placed):
+        """A placed child's metals and cuts by net, in the parent's coordinates."""
+        if placed.found is None:
+            key = id(placed.child)
+            if key not in self.found:
+                child = placed.child
+                try:
+                    self.found[key] = (child, conductors(child.layout, child.cell, child.pins))
+                except ValueError as error:
+                    raise BadArgument("place", f"{placed.name} ({child.name}): {error}; allowed: pins on their"
+                                               " metal") from None
+            placed.found = self.found[key][1].transformed(placed.trans)
+        return placed.found
+
+    def refuse_meeting(self, call, net, layer, area):
+        """BadArgument where a shape of net would overlap a shape of another net, or come within its spacing."""
+        gap = space(layer)
+        for placed in self.instances:
+            found = self.conductors(placed)
+            pieces = found.meeting(layer, area, gap)
+            if pieces.is_empty():
+                continue
+            same = pya.Region()
+            for child_net, regions in found.nets.items():
+                if placed.net(child_net) == net:
+                    same += regions[layer]
+            other = pieces - same
+            if other.is_empty():
+                continue
+            names = [name if name == UNPORTED else placed.net(name) for name in found.nets_of(layer, other)]
+            names = [name for name in names if name != net] or [UNPORTED]
+            centre = other.bbox().center()
+            raise BadArgument(call, f"the {net} {call} on {layer} meets {names[0]} of {placed.name}"
+                                    f" ({placed.child.name}) at ({centre.x * pdk.DBU:g}, {centre.y * pdk.DBU:g});"
+                                    f" allowed: routes {gap:g} um or more from other nets")
+        reach = pya.Region(box(*area)).sized(max(um(gap) - 1, 0))
+        for (drawn, other), region in self.routes.items():
+            if drawn == layer and other != net and not region.interacting(reach).is_empty():
+                centre = (region.interacting(reach)).bbox().center()
+                raise BadArgument(call, f"the {net} {call} on {layer} meets the {other} route of {self.name} at"
+                                        f" ({centre.x * pdk.DBU:g}, {centre.y * pdk.DBU:g}); allowed: routes"
+                                        f" {gap:g} um or more from other nets")
+
+    def cuts(self):
+        """Every cut that routes asked for, drawn once: on one lattice where landings meet, clear of the children's cuts."""
+        for layer, areas in self.landings.items():
+            rules = cut_rules(layer)
+            size, pitch = um(rules.size), um(rules.size + rules.space)
+            reach = um(rules.space) - 1
+            wanted = pya.Region()
+            for area in areas:
+                wanted.insert(box(*area))
+            children = pya.Region()
+            for placed in self.instances:
+                children += self.conductors(placed).layers[layer]
+            index = self.canvas.index(f"{layer}.drawing")
+            for cluster in wanted.sized(reach // 2 + 1).merged().each():
+                inside = wanted & pya.Region(cluster)
+                found = inside.bbox()
+                columns = (found.width() + pitch - size) // pitch
+                rows = (found.height() + pitch - size) // pitch
+                left = um(snap(found.center().x * pdk.DBU - ((columns - 1) * pitch + size) * pdk.DBU / 2))
+                bottom = um(snap(found.center().y * pdk.DBU - ((rows - 1) * pitch + size) * pdk.DBU / 2))
+                placed = 0
+                for column in range(columns):
+                    for row in range(rows):
+                        cut = pya.Box(left + column * pitch, bottom + row * pitch, left + column * pitch + size,
+                                      bottom + row * pitch + size)
+                        if not (pya.Region(cut) - inside).is_empty():
+                            continue
+                        if not children.interacting(pya.Region(cut).sized(reach)).is_empty():
+                            continue
+                        self.cell.shapes(index).insert(cut)
+                        placed += 1
+                if not placed and (children & inside).is_empty():
+                    raise BadArgument("via", f"no {layer} cut fits the landing at ({found.center().x * pdk.DBU:g},"
+                                             f" {found.center().y * pdk.DBU:g}); allowed: landings of"
+                                             f" {rules.size + 2 * rules.enclosure:g} um or more")
+        self.landings = {}
 
     def export(self, port, name=None):
         """Make a child's port a port of the parent; its net becomes a terminal."""
@@ -424,6 +508,7 @@ class Composite:
         """The composed Primitive: children's devices under instance-prefixed names on the parent's nets."""
         if not self.instances:
             raise BadArgument("place", f"{self.name} holds no child; allowed: a cell with placed primitives")
+        self.cuts()
         lines, units, groups, guard, bodies, paths = {}, {}, [], [], [], {}
         for placed in self.instances:
             for line in placed.child.devices:
@@ -471,6 +556,123 @@ class Composite:
         return Primitive(name=self.name, layout=self.layout, cell=self.cell, terminals=terminals, devices=devices,
                          pins={net: list(places) for net, places in self.pins.items()}, units=units, groups=groups,
                          guard=guard, bodies=bodies, paths=paths, exported=list(self.exported) or None)
+
+class Route:
+    """The shapes of one net that a wiring call draws, checked against every other net before any is drawn."""
+
+    def __init__(self, parent, call, net):
+        self.parent = parent
+        self.call = call
+        self.net = net
+        self.shapes = []        # (metal, area)
+        self.cuts = []          # (cut layer, area where its array goes)
+
+    def add(self, layer, area):
+        x1, y1, x2, y2 = area
+        self.shapes.append((layer, (snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))))
+
+    def segment(self, layer, start, end, width, turned):
+        """A straight piece, extended by half its width at each end that turns into another piece."""
+        if start == end:
+            return
+        half = width / 2
+        (ax, ay), (bx, by) = start, end
+        if ay == by:
+            sign = 1 if bx > ax else -1
+            self.add(layer, (ax - sign * half * turned[0], ay - half, bx + sign * half * turned[1], ay + half))
+        elif ax == bx:
+            sign = 1 if by > ay else -1
+            self.add(layer, (ax - half, ay - sign * half * turned[0], ax + half, by + sign * half * turned[1]))
+        else:
+            raise BadArgument(self.call, f"the {self.net} route from {start} to {end} is not straight; allowed:"
+                                         " pieces along x or y")
+
+    def stack(self, lower, upper, area):
+        """Pads on every metal from lower to upper, and the area of each cut array between them."""
+        path = via_path(lower, upper)
+        for metal in path:
+            self.add(metal, area)
+        x1, x2 = sorted(snap(value) for value in area[0::2])
+        y1, y2 = sorted(snap(value) for value in area[1::2])
+        for below, above in zip(path, path[1:]):
+            cut = VIAS[(below, above)]
+            rules = cut_rules(cut)
+            inset = rules.enclosure
+            room = min(x2 - x1, y2 - y1) - 2 * inset
+            if room < rules.size - 1e-9:
+                raise BadArgument(self.call, f"the {self.net} landing at ({(x1 + x2) / 2:g}, {(y1 + y2) / 2:g}) is"
+                                             f" {min(x2 - x1, y2 - y1):g} um wide, too narrow for a {cut} cut;"
+                                             f" allowed: {rules.size + 2 * inset:g} um or more")
+            self.cuts.append((cut, (x1 + inset, y1 + inset, x2 - inset, y2 - inset)))
+
+    def approach(self, port, width, layer, toward):
+        """Meet a port with a route of this width on layer, and give the point where the full width starts.
+
+        A landing of the route's width, at most the face's, reaches into the port's metal. Where the face
+        is narrower than the route and the route leaves along the port's normal, a neck of the face's width
+        runs out the layer's spacing first.
+        """
+        x1, y1, x2, y2 = port.area
+        x, y = port.centre
+        along_x = port.orientation in (0, 180)
+        outward = 1 if port.orientation in (0, 90) else -1
+        across = min(width, port.width)
+        depth = min(width, x2 - x1 if along_x else y2 - y1)
+        inside = ((x - outward * depth, y - across / 2, x, y + across / 2) if along_x
+                  else (x - across / 2, y - outward * depth, x + across / 2, y))
+        if port.layer == layer:
+            self.add(layer, inside)
+        else:
+            self.stack(port.layer, layer, inside)
+        if toward is None or port.width >= width - 1e-9:
+            return port.centre
+        ahead = (toward[0] - x) * outward if along_x else (toward[1] - y) * outward
+        if (toward[1] != y if along_x else toward[0] != x) or ahead <= 0:
+            return port.centre
+        reach = min(space(layer), ahead)
+        start = (x + outward * reach, y) if along_x else (x, y + outward * reach)
+        half = port.width / 2
+        self.add(layer, (x, y - half, start[0], y + half) if along_x else (x - half, y, x + half, start[1]))
+        return start
+
+    def draw(self):
+        for layer, area in self.shapes + self.cuts:
+            self.parent.refuse_meeting(self.call, self.net, layer, area)
+        for layer, area in self.shapes:
+            self.parent.rect(layer, *area)
+            self.parent.routes.setdefault((layer, self.net), pya.Region()).insert(box(*area))
+        for layer, area in self.cuts:
+            self.parent.landings.setdefault(layer, []).append(area)
+            self.parent.routes.setdefault((layer, self.net), pya.Region()).insert(box(*area))
+
+
+def route_width(argument, layer, layers, width):
+    """A route's width: the one given, or the least that its layer, the ports' layers and the via stacks allow."""
+    least = max(pdk.rule(WIDTH_RULES.get(metal, "Mn_a")) for metal in {layer, *layers} if metal in METALS)
+    for metal in layers:
+        path = via_path(metal, layer)
+        for below, above in zip(path, path[1:]):
+            rules = cut_rules(VIAS[(below, above)])
+            least = max(least, rules.size + 2 * rules.enclosure)
+    least = ceiling(least)
+    if width is None:
+        return least
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or not width >= least - 1e-9:
+        raise BadArgument(argument, f"'{width}' is narrower than {layer} and its via stacks allow; allowed:"
+                                    f" {least:g} um or more")
+    return snap(width)
+
+
+def joined(landings, gap):
+    """Landings (low, high, level) merged where they overlap or lie closer than gap, each with its lowest level."""
+    merged = []
+    for low, high, level in sorted(landings):
+        if merged and low < merged[-1][1] + gap - 1e-9:
+            last = merged[-1]
+            merged[-1] = (last[0], max(last[1], high), min(last[2], level))
+        else:
+            merged.append((low, high, level))
+    return merged
 
 
 def merge(lines, name, entry):
@@ -524,20 +726,6 @@ def via_path(lower, upper):
         raise BadArgument("wire", f"no via stack joins {lower} and {upper}; allowed: {', '.join(METALS)}")
     start, stop = sorted((METALS.index(lower), METALS.index(upper)))
     return METALS[start:stop + 1]
-
-
-def landing(port, width):
-    """A square of the wire's width inside the port's metal, against its face."""
-    x, y = port.centre
-    x1, y1, x2, y2 = port.area
-    half = width / 2
-    if port.orientation in (0, 180):
-        depth = min(width, x2 - x1)
-        left = x - depth if port.orientation == 0 else x
-        return left, y - half, left + depth, y + half
-    depth = min(width, y2 - y1)
-    bottom = y - depth if port.orientation == 90 else y
-    return x - half, bottom, x + half, bottom + depth
 
 
 __all__ = ["Composite", "Instance"]

@@ -96,7 +96,9 @@ class Canvas:
             self.cuts(f"{via}.drawing", x1 + inset, y1 + inset, x2 - inset, y2 - inset, rules.size, rules.space)
 
 
-def snap(value, grid=0.005):
+def snap(value, grid=None):
+    """A length on the kit's grid, or on the grid given."""
+    grid = grid or pdk.rule("grid")
     return round(round(value / grid) * grid, 6)
 
 

@@ -59,13 +59,14 @@ def check_size(dev, w, l, ng):
     if isinstance(ng, bool) or not isinstance(ng, int) or not FINGERS[0] <= ng <= FINGERS[1]:
         raise BadArgument("--ng", f"'{ng}' is out of range; allowed: integers {FINGERS[0]} to {FINGERS[1]}")
     finger = Decimal(str(w)) / ng
+    shown = snap(float(finger))
     if finger < Decimal(str(least_width)):
-        raise BadArgument("--w", f"'{w}' gives {finger:g} um per finger, below the kit's minimum; allowed:"
+        raise BadArgument("--w", f"'{w}' gives {shown:g} um per finger, below the kit's minimum; allowed:"
                                  f" {least_width:g} um or more per finger ({least_width * ng:g} um for ng={ng})")
     if finger > Decimal(str(WIDEST)):
-        raise BadArgument("--w", f"'{w}' gives {finger:g} um per finger; allowed: {WIDEST:g} um or less per finger")
+        raise BadArgument("--w", f"'{w}' gives {shown:g} um per finger; allowed: {WIDEST:g} um or less per finger")
     if finger % GRID:
-        raise BadArgument("--w", f"'{w}' gives {finger:g} um per finger, off the {GRID} um grid; allowed: a"
+        raise BadArgument("--w", f"'{w}' gives about {shown:g} um per finger, off the {GRID} um grid; allowed: a"
                                  f" multiple of {GRID} um per finger")
     if Decimal(str(l)) < Decimal(str(least_length)):
         raise BadArgument("--l", f"'{l}' is below the kit's minimum; allowed: {least_length:g} um or more")

@@ -181,6 +181,7 @@ def tie(canvas, around, net, edges, inner, outer):
     if not pins:
         return 0
     metals = {level: flat(around, f"{level}.drawing") for level in LAYERS}
+    width = inner[0] - outer[0]
     tied = 0
     for side in SIDES:
         edge, ring_in, ring_out = side.edge(edges), side.edge(inner), side.edge(outer)
@@ -189,7 +190,7 @@ def tie(canvas, around, net, edges, inner, outer):
             if metal not in LAYERS:
                 continue
             end = side.edge(area)
-            low, high = area[1 - side.axis], area[3 - side.axis]
+            low, high = tie_span(area, side, width)
             if not clear(metals, metal, area, side.rect((end, edge), (low, high))):
                 continue
             canvas.rect(metal, *side.rect((end, ring_out), (low, high)))
@@ -202,6 +203,19 @@ def tie(canvas, around, net, edges, inner, outer):
             if LAYERS[level] == "TopMetal1":
                 top_via(canvas, side, edge, ring_out, low, high, net)
     return tied
+
+
+def tie_span(area, side, width):
+    """The span of a tie across the side: the pin's narrow side, widened to the ring's width where the face allows.
+
+    A pin that meets the side with its long edge is tied by a bridge of that width at the middle of its
+    face, never by its whole face, which would make wide metal.
+    """
+    low, high = area[1 - side.axis], area[3 - side.axis]
+    narrow = min(area[2] - area[0], area[3] - area[1])
+    across = min(high - low, max(narrow, width))
+    middle = (low + high) / 2
+    return snap(middle - across / 2), snap(middle + across / 2)
 
 
 def clear(metals, metal, pin, corridor):

@@ -1,0 +1,9 @@
+* an npn13G2 pair and an sg13_hv_nmos pair, both with dummies, vss joined by a Metal4 trunk, in one ptap ring
+.subckt k042 c_a c_b b_a b_b e_a e_b vss b_d_a b_g_a b_d_b b_g_b b_s_a b_s_b
+XQ1 c_a b_a e_a vss npn13G2 Nx=2 m=2
+XQ2 c_b b_b e_b vss npn13G2 Nx=2 m=2
+XQ3 vss vss vss vss npn13G2 Nx=2 m=2
+XM1 b_d_a b_g_a b_s_a vss sg13_hv_nmos w=1u l=1u ng=2 m=2
+XM2 b_d_b b_g_b b_s_b vss sg13_hv_nmos w=1u l=1u ng=2 m=2
+XM3 vss vss vss vss sg13_hv_nmos w=1u l=1u ng=2 m=2
+.ends k042

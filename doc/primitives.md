@@ -181,8 +181,10 @@ check.
 
 The ring is tied to every pin of its net that ends at the cell's left or right edge, or that has only
 wells and implants between its end and the edge, such as a body track of an HV pmos that stops inside
-its n-well. Each such pin is carried out on its own metal to the ring, and the pins of one side whose
-spans overlap share one via stack down to Metal1. A pin on TopMetal1 lands on Metal5 through TopVia1
+its n-well. Each such pin is carried out on its own metal to the ring by a bridge as wide as the pin's
+narrow side, or the ring's width where the face is longer, at the middle of its face. A vertical track
+thus meets the ring with 0.8 um, never with its whole length, which would be wide metal. The bridges of
+one side whose spans overlap share one via stack down to Metal1. A pin on TopMetal1 lands on Metal5 through TopVia1
 cuts that sit partly over the clearance, because the ring side is narrower than TopMetal1's enclosure
 of the via allows. A TopMetal1 pin narrower than 1.26 um (one cut and its enclosure) is refused
 (`--around`). Where the net is a port of the cell inside and none of its pins can be reached, the
@@ -240,9 +242,23 @@ faces (0 east, 90 north, 180 west, 270 south), taken from the side of the cell's
 nearest. The first pin of a net gives the port named after the net, further pins `NET:2`, `NET:3` and
 so on. `instance.port(name)` gives a port where the parent sees it, on the parent's net. `wire` joins
 two ports of one net with one straight or L-shaped wire, `bus` runs ports of one net out to a straight
-trunk on another metal, and `via` draws a stack. Widths default to the ports' and are never below the
-kit's least width of the layer. Cuts follow the kit's rules. `export` makes a child's port a port of
-the parent, and the label is written on the metal behind it.
+trunk on another metal, and `via` draws a stack of one net. `export` makes a child's port a port of the
+parent, and the label is written on the metal behind it.
+
+A wire or a bus takes the width it is given, or else the least that its layer and via stacks allow
+(0.29 um from Metal3 to Metal4), and never the length of a port's face. Its landing reaches into the
+port's metal no wider than the face. A face narrower than the route is met by a neck of the face's
+width for the layer's spacing, so the full width keeps clear of the port's neighbours. Branches whose
+landings on the trunk overlap or lie closer than the metal spacing share one via stack. The parent's
+cuts are drawn once, when the cell is built: wherever landings meet they share one lattice of the
+kit's cut size and array spacing, and a cut that a child already holds is not drawn again.
+
+Before a call draws anything, every shape of it is checked against the children's metal and cuts,
+which are traced to nets from their pins through the via stack, and against the parent's own routes.
+A shape that overlaps another net, or comes closer to it than the layer's spacing, is refused with one
+line naming the child, the layer and both nets, and nothing of the call is drawn. A shape of the same
+net may overlap. Metal that no pin reaches counts as another net. Only the least spacing is checked;
+the wider spacing next to wide metal is left to DRC.
 
 ### Keep-outs
 
