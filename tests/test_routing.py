@@ -3,8 +3,8 @@ import pytest
 
 from watl import pdk, prims
 from watl.prims import BadArgument, Composite, Port, Primitive
-from watl.prims.compose import joined, route_width
-from watl.prims.draw import Canvas, cut_rules
+from watl.prims.compose import route_width
+from watl.prims.draw import Canvas, cut_rules, joined
 from watl.prims.nets import UNPORTED, conductors
 
 VIA3 = cut_rules("Via3")
@@ -197,7 +197,7 @@ def test_trunk_at_its_least_length_is_one_landing():
     ([(0.8 + 0.205, 1.8, 1), (0.0, 0.8, 2)], [(0.0, 1.8, 1)]),
 ])
 def test_landings_closer_than_the_spacing_join_with_their_lowest_level(landings, merged):
-    found = joined(landings, 0.21)
+    found = joined(landings, 0.21, min)
     assert [(round(low, 6), round(high, 6), level) for low, high, level in found] == merged
 
 

@@ -4,7 +4,7 @@ import pya
 
 from .. import pdk
 from . import arguments
-from .draw import METALS, VIAS, Canvas, bbox_um, box, cut_rules, snap, um
+from .draw import METALS, VIAS, Canvas, bbox_um, box, cut_rules, joined, snap, um
 from .errors import BadArgument
 from .keepout import KeepoutError, ceiling, keepout
 from .nets import UNPORTED, conductors, space
@@ -359,9 +359,9 @@ class Composite:
         points = [(x1, y1)] + ([corner] if corner not in ((x1, y1), (x2, y2)) else []) + [(x2, y2)]
         if len(points) == 2 and points[0] == points[1]:
             points = points[:1]
-        ends = [route.approach(port, width, layer, points[1] if len(points) > 1 else None)
-                for port, points in ((start, points), (end, points[::-1]))]
-        points[0], points[-1] = ends[0], ends[1]
+        beyond = (points[1], points[-2]) if len(points) > 1 else (None, None)
+        points[0] = route.approach(start, width, layer, beyond[0])
+        points[-1] = route.approach(end, width, layer, beyond[1])
         for number, (a, b) in enumerate(zip(points, points[1:])):
             bent = (number > 0, number < len(points) - 2)
             route.segment(layer, a, b, width, bent)
@@ -398,11 +398,14 @@ class Composite:
             target = (at + width / 2, centre) if across else (centre, at + width / 2)
             start = route.approach(port, width, port.layer, target)
             route.segment(port.layer, start, target, width, (False, True))
-            landings.append((centre - width / 2, centre + width / 2, METALS.index(port.layer)))
-        merged = joined(landings, max(space(metal) for metal in via_path(ports[0].layer, layer)))
-        for low, high, level in merged:
+            level = METALS.index(port.layer)
+            landings.append((centre - width / 2, centre + width / 2, (level, level)))
+        gap = max(space(metal) for port in ports for metal in via_path(port.layer, layer))
+        merged = joined(landings, gap, lambda first, second: (min(first[0], second[0]), max(first[1], second[1])))
+        for low, high, (lowest, highest) in merged:
             area = (at, low, at + width, high) if across else (low, at, high, at + width)
-            route.stack(METALS[level], layer, area)
+            trunk = METALS.index(layer)
+            route.stack(METALS[min(lowest, trunk)], METALS[max(highest, trunk)], area)
         low, high = merged[0][0], merged[-1][1]
         if span is not None:
             low, high = min(low, span[0]), max(high, span[1])
@@ -661,18 +664,6 @@ def route_width(argument, layer, layers, width):
         raise BadArgument(argument, f"'{width}' is narrower than {layer} and its via stacks allow; allowed:"
                                     f" {least:g} um or more")
     return snap(width)
-
-
-def joined(landings, gap):
-    """Landings (low, high, level) merged where they overlap or lie closer than gap, each with its lowest level."""
-    merged = []
-    for low, high, level in sorted(landings):
-        if merged and low < merged[-1][1] + gap - 1e-9:
-            last = merged[-1]
-            merged[-1] = (last[0], max(last[1], high), min(last[2], level))
-        else:
-            merged.append((low, high, level))
-    return merged
 
 
 def merge(lines, name, entry):

@@ -96,6 +96,18 @@ class Canvas:
             self.cuts(f"{via}.drawing", x1 + inset, y1 + inset, x2 - inset, y2 - inset, rules.size, rules.space)
 
 
+def joined(spans, gap, keep):
+    """Spans (low, high, level) merged where they overlap or lie closer than gap; keep(a, b) joins two levels."""
+    merged = []
+    for low, high, level in sorted(spans):
+        if merged and low < merged[-1][1] + gap - 1e-9:
+            last = merged[-1]
+            merged[-1] = (last[0], max(last[1], high), keep(last[2], level))
+        else:
+            merged.append((low, high, level))
+    return merged
+
+
 def snap(value, grid=None):
     """A length on the kit's grid, or on the grid given."""
     grid = grid or pdk.rule("grid")

@@ -5,7 +5,7 @@ import pya
 
 from .. import pdk
 from . import arguments
-from .draw import METALS, Canvas, bbox_um, box, cut_rules, snap, um
+from .draw import METALS, Canvas, bbox_um, box, cut_rules, joined, snap, um
 from .errors import BadArgument
 from .keepout import UNDER_OXIDE, WELL_TO_DIFFUSION, WELL_TO_WELL
 from .primitive import Primitive, load
@@ -196,7 +196,7 @@ def tie(canvas, around, net, edges, inner, outer):
             canvas.rect(metal, *side.rect((end, ring_out), (low, high)))
             spans.append((low, high, LAYERS.index(metal)))
             tied += 1
-        for low, high, highest in joined(spans):
+        for low, high, highest in joined(spans, JOIN, max):
             canvas.via_stack("Metal1", LAYERS[min(highest, len(METALS) - 1)], *side.rect((ring_in, ring_out),
                                                                                          (low, high)))
         for low, high, level in spans:
@@ -233,18 +233,6 @@ def clear(metals, metal, pin, corridor):
         elif not (found & region).is_empty():
             return False
     return True
-
-
-def joined(spans):
-    """Spans (low, high, level) merged where they overlap or lie closer than JOIN, with their highest level."""
-    merged = []
-    for low, high, level in sorted(spans):
-        if merged and low < merged[-1][1] + JOIN:
-            last = merged[-1]
-            merged[-1] = (last[0], max(last[1], high), max(last[2], level))
-        else:
-            merged.append((low, high, level))
-    return merged
 
 
 def top_via(canvas, side, edge, ring_out, low, high, net):
