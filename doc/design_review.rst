@@ -401,10 +401,11 @@ the last column names the step of the plan that adds it, and the item stays on `
      - Two branches whose landings on the trunk lay 30 nm apart drew two Via3 arrays that merged into
        0.22 um cuts (V3.a), and a trunk end and a landing put cuts 0.22 um apart (V3.b) (k053, k042, k089).
      - Landings of one bus that overlap or lie closer than the metal spacing share one via stack. The
-       parent's cuts are drawn when the cell is built, on one lattice wherever landings meet, and a cut
-       a child already holds is not drawn again.
+       parent's cuts are drawn when the cell is built, on one lattice wherever landings meet, a cut a
+       child already holds is not drawn again, and a landing that the shared lattice misses gets cuts of
+       its own.
      - ``tests/test_routing.py`` (two landings 30 nm apart in both orders, two calls at one spot, a
-       landing over a child's cut, a trunk at its least length). The instances ``k053``, ``k042`` and
+       landing that the shared lattice misses, a landing over a child's cut, a trunk at its least length). The instances ``k053``, ``k042`` and
        ``k089``.
    * - W4
      - high

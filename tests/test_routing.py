@@ -166,6 +166,22 @@ def test_landings_of_two_calls_at_one_spot_keep_one_lattice(column):
     assert len(cuts) == 9           # one 3 x 3 lattice over both, where each alone holds 3 x 3
 
 
+def test_landing_that_the_shared_lattice_misses_gets_a_cut_of_its_own(column):
+    # The small landing overlaps the large one's corner; the lattice centred on both misses it.
+    landings = [(0.0, 0.0, 1.3, 1.3), (1.2, -0.2, 1.49, 0.09)]
+    top = Composite("top")
+    top.place(column, "Xc", at=(-30.0, 0.0))
+    for area in landings:
+        top.via("Metal3", "Metal4", *area, "n")
+    top.build()
+    cuts = own(top, "Via3")
+    cuts_are_kit_sized_and_spaced(cuts)
+    inset = VIA3.enclosure
+    for x1, y1, x2, y2 in landings:
+        assert any(x1 + inset - 1e-9 <= cut[0] and cut[2] <= x2 - inset + 1e-9 and y1 + inset - 1e-9 <= cut[1]
+                   and cut[3] <= y2 - inset + 1e-9 for cut in cuts)
+
+
 def test_landing_over_a_child_cut_of_its_net_draws_it_once():
     # The child has one Via3 cut in its Metal4 pad; the parent's array over it leaves that spot to the child.
     pad = (0.0, 0.0, 1.3, 1.3)

@@ -460,40 +460,34 @@ class Composite:
                                         f" {gap:g} um or more from other nets")
 
     def cuts(self):
-        """Every cut that routes asked for, drawn once: on one lattice where landings meet, clear of the children's cuts."""
+        """Draw every cut that routes asked for, once.
+
+        Landings that meet or lie closer than the cut spacing share one lattice, so their cuts coincide or
+        keep the spacing, and a cut that a child already holds is not drawn again. A landing that the shared
+        lattice misses gets a lattice of its own, clear of the cuts around it.
+        """
         for layer, areas in self.landings.items():
             rules = cut_rules(layer)
-            size, pitch = um(rules.size), um(rules.size + rules.space)
-            reach = um(rules.space) - 1
-            wanted = pya.Region()
-            for area in areas:
-                wanted.insert(box(*area))
             children = pya.Region()
             for placed in self.instances:
                 children += self.conductors(placed).layers[layer]
-            index = self.canvas.index(f"{layer}.drawing")
-            for cluster in wanted.sized(reach // 2 + 1).merged().each():
-                inside = wanted & pya.Region(cluster)
-                found = inside.bbox()
-                columns = (found.width() + pitch - size) // pitch
-                rows = (found.height() + pitch - size) // pitch
-                left = um(snap(found.center().x * pdk.DBU - ((columns - 1) * pitch + size) * pdk.DBU / 2))
-                bottom = um(snap(found.center().y * pdk.DBU - ((rows - 1) * pitch + size) * pdk.DBU / 2))
-                placed = 0
-                for column in range(columns):
-                    for row in range(rows):
-                        cut = pya.Box(left + column * pitch, bottom + row * pitch, left + column * pitch + size,
-                                      bottom + row * pitch + size)
-                        if not (pya.Region(cut) - inside).is_empty():
-                            continue
-                        if not children.interacting(pya.Region(cut).sized(reach)).is_empty():
-                            continue
-                        self.cell.shapes(index).insert(cut)
-                        placed += 1
-                if not placed and (children & inside).is_empty():
-                    raise BadArgument("via", f"no {layer} cut fits the landing at ({found.center().x * pdk.DBU:g},"
-                                             f" {found.center().y * pdk.DBU:g}); allowed: landings of"
-                                             f" {rules.size + 2 * rules.enclosure:g} um or more")
+            wanted = pya.Region()
+            for area in areas:
+                wanted.insert(box(*area))
+            drawn = pya.Region()
+            for cluster in wanted.sized(um(rules.space) // 2).merged().each():
+                drawn += lattice(wanted & pya.Region(cluster), rules, children + drawn)
+            for area in areas:
+                landing = pya.Region(box(*area))
+                if (drawn + children).inside(landing).is_empty():
+                    drawn += lattice(landing, rules, children + drawn)
+                if (drawn + children).inside(landing).is_empty():
+                    raise BadArgument("via", f"no {layer} cut fits the landing at {area} clear of the cuts around it;"
+                                             f" allowed: landings of {rules.size + 2 * rules.enclosure:g} um or more"
+                                             " that keep the cut spacing from other cuts")
+            shapes = self.cell.shapes(self.canvas.index(f"{layer}.drawing"))
+            for cut in drawn.each():
+                shapes.insert(cut.bbox())
         self.landings = {}
 
     def export(self, port, name=None):
@@ -559,6 +553,7 @@ class Composite:
         return Primitive(name=self.name, layout=self.layout, cell=self.cell, terminals=terminals, devices=devices,
                          pins={net: list(places) for net, places in self.pins.items()}, units=units, groups=groups,
                          guard=guard, bodies=bodies, paths=paths, exported=list(self.exported) or None)
+
 
 class Route:
     """The shapes of one net that a wiring call draws, checked against every other net before any is drawn."""
@@ -664,6 +659,24 @@ def route_width(argument, layer, layers, width):
         raise BadArgument(argument, f"'{width}' is narrower than {layer} and its via stacks allow; allowed:"
                                     f" {least:g} um or more")
     return snap(width)
+
+
+def lattice(within, rules, avoid):
+    """Cuts of one array centred on a region's box, each inside the region and the cut spacing from avoid."""
+    found = within.bbox()
+    size, pitch = um(rules.size), um(rules.size + rules.space)
+    columns = max((found.width() + pitch - size) // pitch, 0)
+    rows = max((found.height() + pitch - size) // pitch, 0)
+    left = um(snap(found.center().x * pdk.DBU - ((columns - 1) * pitch + size) * pdk.DBU / 2))
+    bottom = um(snap(found.center().y * pdk.DBU - ((rows - 1) * pitch + size) * pdk.DBU / 2))
+    cuts = pya.Region()
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            cut = pya.Region(pya.Box(x, y, x + size, y + size))
+            if (cut - within).is_empty() and avoid.interacting(cut.sized(um(rules.space) - 1)).is_empty():
+                cuts += cut
+    return cuts
 
 
 def merge(lines, name, entry):

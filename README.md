@@ -59,7 +59,7 @@ ring to vss). MOS pairs always carry their tap rings, so `--part` is refused for
 Cells of your own are composed in Python. `watl.prims.Composite` places primitives with a move, a
 rotation by a multiple of 90 degrees and a mirror, maps their nets onto its own, joins their ports with
 wires, buses and via stacks, and refuses a child that comes closer to another than the kit's spacing
-rules allow. `build()` returns a `Primitive` with the composed netlist and JSON, which is written,
+rules allow, or a route that meets another net. `build()` returns a `Primitive` with the composed netlist and JSON, which is written,
 ringed and checked like any other. The section *Composing* of the page *Primitives* builds a pair on a
 mirror tail this way, and the gilbert core is built the same way.
 
