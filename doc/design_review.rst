@@ -11,7 +11,8 @@ was drawn. U1 to U4 were found by using the library from the README and the Pyth
 user would, on main at 4accc08, and U5 by two random draws of primitive calls on the same commit.
 P1 to P4 are the findings of the same names in *Design review of the watl plan* (Review of the fourth
 change to the plan), on the composition of primitives. W1 to W5 came from two random draws of 300
-cells composed through the public API on main at d1ecb2d, signed off for DRC and LVS.
+cells composed through the public API on main at d1ecb2d, signed off for DRC and LVS, and W6 from
+reading their repair.
 
 This table keeps every finding with the test or run that covers it. Where the part is not built yet,
 the last column names the step of the plan that adds it, and the item stays on ``signoff/pending``.
@@ -405,8 +406,8 @@ the last column names the step of the plan that adds it, and the item stays on `
        child already holds is not drawn again, and a landing that the shared lattice misses gets cuts of
        its own.
      - ``tests/test_routing.py`` (two landings 30 nm apart in both orders, two calls at one spot, a
-       landing that the shared lattice misses, a landing over a child's cut, a trunk at its least length). The instances ``k053``, ``k042`` and
-       ``k089``.
+       landing that the shared lattice misses, a landing over a child's cut, a trunk at its least
+       length). The instances ``k053``, ``k042`` and ``k089``.
    * - W4
      - high
      - A branch of the first of two npn13G2 parts ran across the second on Metal3, and LVS found vss
@@ -425,3 +426,14 @@ the last column names the step of the plan that adds it, and the item stays on `
      - Sizes in refusals are rounded to the kit's grid (0.005 um), and ``snap`` reads that grid from the
        kit.
      - ``tests/test_pair_mos.py`` (``--w 5.0 --ng 3`` and ``--w 0.5 --ng 3``).
+   * - W6
+     - medium
+     - Found by reading the repair of W1 and W4. Two branches of one bus, or the pieces of one wire, that
+       lie closer than the layer's spacing without touching leave a notch that DRC fails. A route that
+       runs beside a shape of its own net, closer than the spacing and not touching it, is neither
+       refused nor joined, because the check of W4 allows every shape of the same net.
+     - A route fills every gap between its own shapes that is narrower than the layer's spacing. The
+       second case is open: DRC still finds it, late.
+     - ``tests/test_routing.py``: branches 5 nm inside the spacing are joined and at it stay apart. The
+       open case is the listed miss ``test_route_beside_its_own_net_closer_than_the_spacing``, which is
+       expected to fail until it is repaired.

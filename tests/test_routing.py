@@ -217,6 +217,19 @@ def test_landings_closer_than_the_spacing_join_with_their_lowest_level(landings,
     assert [(round(low, 6), round(high, 6), level) for low, high, level in found] == merged
 
 
+@pytest.mark.parametrize("gap,pieces", [(0.205, 1), (0.21, 2)])
+def test_branches_closer_than_the_spacing_are_joined(gap, pieces):
+    # Two 0.8 um branches at the gap; a narrower gap is a notch that DRC fails, so the route fills it.
+    low = round(0.8 + gap, 3)
+    ports = [Port("a", "n", "Metal3", (0.0, 0.0), 0.8, 0, (-1.0, -0.4, 0.0, 0.4)),
+             Port("b", "n", "Metal3", (0.0, low), 0.8, 0, (-1.0, low - 0.4, 0.0, low + 0.4))]
+    top = Composite("top")
+    top.bus(ports, at=3.0, layer="Metal5", width=0.8)
+    region = pya.Region([pya.Box(*(pdk.to_dbu(value) for value in box)) for box in own(top, "Metal3")]).merged()
+    assert region.count() == pieces
+    assert region.space_check(pdk.to_dbu(pdk.rule("Mn_b"))).is_empty()
+
+
 # CROSSINGS
 
 def crossing(part, own_net):
@@ -269,6 +282,21 @@ def test_route_just_past_the_spacing_of_a_child_shape(column, gap, meets):
         assert "meets a of Xc (column)" in str(error)
     else:
         top.wire(*ports, width=0.8)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a route beside a child's shape of its own net, closer than"
+                                       " the spacing and not touching it, is neither refused nor joined")
+def test_route_beside_its_own_net_closer_than_the_spacing(column):
+    top = Composite("top")
+    top.place(column, "Xc")
+    ports = [Port("p", "a", "Metal3", (1.0, 1.0), 0.8, 90, (0.6, 0.0, 1.4, 1.0)),
+             Port("q", "a", "Metal3", (1.0, 5.0), 0.8, 270, (0.6, 5.0, 1.4, 6.0))]
+    try:
+        top.wire(*ports, width=0.8)
+    except BadArgument:
+        return
+    metal = pya.Region(top.cell.begin_shapes_rec(top.layout.find_layer(*pdk.layer("Metal3.drawing")))).merged()
+    assert metal.space_check(pdk.to_dbu(pdk.rule("Mn_b"))).is_empty()
 
 
 def test_shape_that_no_pin_reaches_is_another_net():

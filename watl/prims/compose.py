@@ -633,7 +633,23 @@ class Route:
         self.add(layer, (x, y - half, start[0], y + half) if along_x else (x - half, y, x + half, start[1]))
         return start
 
+    def close(self):
+        """Fill every gap between the route's own shapes that is narrower than the layer's spacing."""
+        for layer in sorted({layer for layer, _ in self.shapes}):
+            region = pya.Region()
+            for found, area in self.shapes:
+                if found == layer:
+                    region.insert(box(*area))
+            region.merge()
+            half = (um(space(layer)) - 1) // 2
+            gaps = region.sized(half).sized(-half) - region
+            for piece in gaps.decompose_trapezoids_to_region(pya.Polygon.TD_htrapezoids).each():
+                found = piece.bbox()
+                self.shapes.append((layer, tuple(round(value * pdk.DBU, 6) for value in (found.left, found.bottom,
+                                                                                        found.right, found.top))))
+
     def draw(self):
+        self.close()
         for layer, area in self.shapes + self.cuts:
             self.parent.refuse_meeting(self.call, self.net, layer, area)
         for layer, area in self.shapes:

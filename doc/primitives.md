@@ -249,7 +249,8 @@ A wire or a bus takes the width it is given, or else the least that its layer an
 (0.29 um from Metal3 to Metal4), and never the length of a port's face. Its landing reaches into the
 port's metal no wider than the face. A face narrower than the route is met by a neck of the face's
 width for the layer's spacing, so the full width keeps clear of the port's neighbours. Branches whose
-landings on the trunk overlap or lie closer than the metal spacing share one via stack. The parent's
+landings on the trunk overlap or lie closer than the metal spacing share one via stack, and a gap
+between a route's own shapes that is narrower than the spacing is filled. The parent's
 cuts are drawn once, when the cell is built: wherever landings meet they share one lattice of the
 kit's cut size and array spacing, and a cut that a child already holds is not drawn again.
 
@@ -258,7 +259,8 @@ which are traced to nets from their pins through the via stack, and against the 
 A shape that overlaps another net, or comes closer to it than the layer's spacing, is refused with one
 line naming the child, the layer and both nets, and nothing of the call is drawn. A shape of the same
 net may overlap. Metal that no pin reaches counts as another net. Only the least spacing is checked;
-the wider spacing next to wide metal is left to DRC.
+the wider spacing next to wide metal is left to DRC, and so is a route that runs closer than the
+spacing beside a shape of its own net that it does not touch.
 
 ### Keep-outs
 
