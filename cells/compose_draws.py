@@ -1,11 +1,12 @@
 import sys
 
 from watl import prims
+from watl.prims.draw import snap
 
 NPN = dict(dev="npn13G2")
 HVN = dict(dev="sg13_hv_nmos")
 TRUNK_WIDTH = 0.8
-TRUNK_CLEARANCE = 1.8       # from the farther child's box to the vss trunk
+TRUNK_CLEARANCE = 1.8       # from the children's boxes to the trunk's edge at `at`
 
 
 def two(name, first, rot_a, mir_a, second, side, rot_b, mir_b, gap, ring, bus=True):
@@ -15,12 +16,20 @@ def two(name, first, rot_a, mir_a, second, side, rot_b, mir_b, gap, ring, bus=Tr
     nets = {net: ("vss" if net == "vss" else f"b_{net}") for net in second.terminals}
     at = top.beside(a, second, side, rotation=rot_b, mirror=mir_b, gap=gap)
     b = top.place(second, "Xb", at=at, rotation=rot_b, mirror=mir_b, nets=nets)
-    if bus:
-        pa, pb = a.port("vss"), b.port("vss")
+
+    # VSS TRUNK
+    # The first two vss ports that face one way, and a trunk beyond both children on that side
+    facing = [(near, far) for near in a.ports_on("vss") for far in b.ports_on("vss")
+              if near.orientation == far.orientation]
+    if bus and facing:
+        near, far = facing[0]
         boxes = [a.bbox, b.bbox]
-        edge = {0: max(x[2] for x in boxes) + TRUNK_CLEARANCE, 90: max(x[3] for x in boxes) + TRUNK_CLEARANCE,
-                270: min(x[1] for x in boxes) - TRUNK_CLEARANCE}[pa.orientation]
-        top.bus([pa, pb], at=edge, layer="Metal4", width=TRUNK_WIDTH)
+        edge = {0: max(box[2] for box in boxes) + TRUNK_CLEARANCE,
+                90: max(box[3] for box in boxes) + TRUNK_CLEARANCE,
+                180: min(box[0] for box in boxes) - TRUNK_CLEARANCE,
+                270: min(box[1] for box in boxes) - TRUNK_CLEARANCE}[near.orientation]
+        top.bus([near, far], at=snap(edge), layer="Metal4", width=TRUNK_WIDTH)
+
     seen = set()
     for placed in (a, b):
         for port in placed.ports:

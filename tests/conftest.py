@@ -17,3 +17,18 @@ def run_watl(*arguments, cwd=None, env=None):
 @pytest.fixture
 def watl():
     return run_watl
+
+
+def refused(call, *args, **kwargs):
+    """The BadArgument that a call raises, whose message must be one line that starts with its argument."""
+    from watl.prims import BadArgument
+
+    with pytest.raises(BadArgument) as caught:
+        call(*args, **kwargs)
+    message = str(caught.value)
+    assert "\n" not in message and message.startswith(f"{caught.value.argument}: ")
+    return caught.value
+
+
+def shape_count(top):
+    return sum(top.cell.shapes(index).size() for index in top.layout.layer_indexes())

@@ -1,4 +1,5 @@
 import pytest
+from conftest import refused, shape_count
 
 from watl import pdk, prims
 from watl.prims import BadArgument, Composite, Port, Primitive
@@ -46,18 +47,6 @@ def stub():
                      pins={"a": [("Metal3", (0.6, 1.5, 1.8, 2.0))]}, units={"XS": [(0.4, 0.2, 1.4, 1.0)]},
                      groups=[{"devices": ["XS"], "rule": "centroid", "axis": [1, 0]},
                              {"devices": ["XS"], "rule": "centroid", "axis": [0, 1]}])
-
-
-def refused(call, *args, **kwargs):
-    with pytest.raises(BadArgument) as caught:
-        call(*args, **kwargs)
-    message = str(caught.value)
-    assert "\n" not in message and message.startswith(f"{caught.value.argument}: ")
-    return caught.value
-
-
-def shape_count(top):
-    return sum(top.cell.shapes(index).size() for index in top.layout.layer_indexes())
 
 
 def drawn(top, layer):

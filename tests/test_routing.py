@@ -1,5 +1,6 @@
 import pya
 import pytest
+from conftest import refused, shape_count
 
 from watl import pdk, prims
 from watl.prims import BadArgument, Composite, Port, Primitive
@@ -10,14 +11,6 @@ from watl.prims.nets import UNPORTED, conductors
 VIA3 = cut_rules("Via3")
 
 
-def refused(call, *args, **kwargs):
-    with pytest.raises(BadArgument) as caught:
-        call(*args, **kwargs)
-    message = str(caught.value)
-    assert "\n" not in message and message.startswith(f"{caught.value.argument}: ")
-    return caught.value
-
-
 def own(top, layer):
     """Boxes that the parent drew itself on one layer, in um."""
     index = top.layout.find_layer(*pdk.layer(f"{layer}.drawing"))
@@ -26,10 +19,6 @@ def own(top, layer):
     return sorted(tuple(round(value * pdk.DBU, 4) for value in (shape.box.left, shape.box.bottom, shape.box.right,
                                                                  shape.box.top))
                   for shape in top.cell.shapes(index).each())
-
-
-def shape_count(top):
-    return sum(top.cell.shapes(index).size() for index in top.layout.layer_indexes())
 
 
 def cuts_are_kit_sized_and_spaced(boxes):

@@ -1,14 +1,17 @@
 import argparse
 import json
 import random
+import sys
 from pathlib import Path
 
 from watl import prims
 from watl.prims import BadArgument
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "cells"))
+from compose_draws import two  # noqa: E402
+
 ROTATIONS = (0, 90, 180, 270)
 SIDES = ("east", "west", "north", "south")
-TRUNK_CLEARANCE = 1.8
 
 
 def primitive(rng):
@@ -25,36 +28,11 @@ def primitive(rng):
 
 
 def compose(rng, name):
-    """Two children side by side, vss ports facing one way joined by a Metal4 trunk, half of them ringed."""
     first, second = primitive(rng), primitive(rng)
-    ring = rng.random() < 0.5
-    top = prims.Composite(f"{name}_core" if ring else name)
     turn_a, flip_a = rng.choice(ROTATIONS), rng.random() < 0.5
     turn_b, flip_b = rng.choice(ROTATIONS), rng.random() < 0.5
-    side, gap = rng.choice(SIDES), rng.choice([0.0, 0.5, 2.0])
-    a = top.place(first, "Xa", rotation=turn_a, mirror=flip_a)
-    nets = {net: "vss" if net == "vss" else f"b_{net}" for net in second.terminals}
-    at = top.beside(a, second, side, rotation=turn_b, mirror=flip_b, gap=gap)
-    b = top.place(second, "Xb", at=at, rotation=turn_b, mirror=flip_b, nets=nets)
-
-    # VSS TRUNK
-    facing = [(near, far) for near in a.ports_on("vss") for far in b.ports_on("vss")
-              if near.orientation == far.orientation and near.orientation != 180]
-    if facing:
-        near, far = facing[0]
-        boxes = [a.bbox, b.bbox]
-        edge = {0: max(box[2] for box in boxes) + TRUNK_CLEARANCE, 90: max(box[3] for box in boxes) + TRUNK_CLEARANCE,
-                270: min(box[1] for box in boxes) - TRUNK_CLEARANCE}[near.orientation]
-        top.bus([near, far], at=round(edge, 3), layer="Metal4", width=0.8)
-
-    seen = set()
-    for placed in (a, b):
-        for port in placed.ports:
-            if port.net not in seen:
-                seen.add(port.net)
-                top.export(port)
-    cell = top.build()
-    return prims.ring(cell, kind="ptap", net="vss", name=name) if ring else cell
+    side, gap, ring = rng.choice(SIDES), rng.choice([0.0, 0.5, 2.0]), rng.random() < 0.5
+    return two(name, first, turn_a, flip_a, second, side, turn_b, flip_b, gap, ring)
 
 
 def main(seed, count, folder):
