@@ -45,11 +45,15 @@ a wire's end had overhung its port by half its width.
 
 ## A further draw
 
-`tests/cases/compose_draw.py 20261221 150` at f8118b1 composes 150 cells of the same kind (npn13G2 and
-HV nmos pairs, HV nmos mirrors and rppd arrays, half of them ringed). The API wrote 119 and refused 31:
-10 finger widths below the kit's minimum, 10 vss branches that met another net, 10 children holding a
-cell name already in the parent and one ring whose net had no reachable pin. `signoff run --only
-drc,lvs` against the netlists the API wrote passed DRC on all 119 and LVS on 93. Each of the 26 LVS
-failures is a cell whose two vss nets the draw left joined only through the substrate (no trunk, because
-no two vss ports faced one way, and no ring, or a part without one), and `watl.check.rings` fails all
-26. The refused crossings were not drawn, so they were not judged by signoff.
+`PYTHONPATH=. build/venv/bin/python tests/cases/compose_draw.py 20261221 150 FOLDER` at 628e167 composes
+150 cells with `two()` of `cells/compose_draws.py`, from npn13G2 and HV nmos pairs, HV nmos mirrors and
+rppd arrays in random orientations, half of them ringed. The API wrote 114 and refused 36: 16 finger
+widths off the kit's range, 11 children holding a cell name already in the parent, 8 vss branches that
+met another net, and one ring whose net had no pin it could reach. `signoff run FOLDER/draw.toml --only
+drc,lvs`, against the netlists the API wrote, passed DRC on all 114 and LVS on 100. Each of the 14 LVS
+failures is a cell whose two vss nets the draw left joined only through the substrate (no two vss
+ports faced one way, and the cell had no ring or held a part), and `watl.check.rings` fails all 14.
+
+The same draw was run once more with `Composite.refuse_meeting` replaced by a function that does
+nothing, so that the 8 refused cells were drawn. LVS found shorted ports in all 8 and DRC an M3.b
+space in one, so none of the refusals in this draw was a false alarm.
