@@ -12,6 +12,7 @@ timed with `/usr/bin/time -v`. The budget is 50 minutes.
 | 76e6159 | 2 min 58 s | 0.41 GB | as above with 673 tests, among them the primitive calls in child processes that hold the temporary folder, names and output folders |
 | fcc8ffb | 4 min 3 s | 0.42 GB | as above with 717 tests and eighteen primitive test instances, six of them calls of a random draw (DRC, LVS and extraction) |
 | 2142a20 | 4 min 55 s | 0.42 GB | as above with 1099 tests and 25 primitive test instances, seven of them composed cells (DRC, LVS and extraction), and the gilbert built through the composition API |
+| c212c48 | 4 min 37 s | 0.43 GB | as above with 1136 tests and one listed miss, and 30 primitive test instances, five of them composed cells of a random draw (DRC, LVS and extraction) |
 
 The tile is not drawn yet, so there is no extracted-tile transient and no figure of time points per
 second.

@@ -36,8 +36,8 @@ in `tests/test_routing.py`, and the call is refused naming `b_c_b`, `Xb` and Met
 
 ## After the repair
 
-At f8118b1, `make test` ran `signoff run signoff/prims.toml` with the five instances: DRC, LVS and
-extraction pass on all 30 instances, and the verdict is SIGNOFF PASS. The gilbert is XOR-clean against
+At c212c48, `.ci/run` on a fresh clone ran `signoff run signoff/prims.toml` with the five instances:
+DRC, LVS and extraction pass on all 30 instances, and the verdict is SIGNOFF PASS. The gilbert is XOR-clean against
 its build at d1ecb2d, because its branches already had the width of its tracks and its landings never
 met. `diffpair`, `keepout_nn`, `keepout_np`, `keepout_pp` and `cascode_nn` changed where a branch had
 taken a face longer than the call's width, where a wire had taken a port's width by default, or where
