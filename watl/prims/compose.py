@@ -637,16 +637,16 @@ class Route:
         """Fill every gap between the route's own shapes that is narrower than the layer's spacing."""
         for layer in sorted({layer for layer, _ in self.shapes}):
             region = pya.Region()
-            for found, area in self.shapes:
-                if found == layer:
+            for drawn, area in self.shapes:
+                if drawn == layer:
                     region.insert(box(*area))
             region.merge()
             half = (um(space(layer)) - 1) // 2
             gaps = region.sized(half).sized(-half) - region
             for piece in gaps.decompose_trapezoids_to_region(pya.Polygon.TD_htrapezoids).each():
-                found = piece.bbox()
-                self.shapes.append((layer, tuple(round(value * pdk.DBU, 6) for value in (found.left, found.bottom,
-                                                                                        found.right, found.top))))
+                fill = piece.bbox()
+                self.shapes.append((layer, tuple(round(value * pdk.DBU, 6) for value in (fill.left, fill.bottom,
+                                                                                        fill.right, fill.top))))
 
     def draw(self):
         self.close()

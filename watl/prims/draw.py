@@ -23,6 +23,14 @@ CUT_RULES = {
 }
 
 
+METAL_SPACE_RULES = {"Metal1": "M1_b", "TopMetal1": "TM1_b"}      # Mn_b for Metal2 to Metal5
+
+
+def metal_space(layer):
+    """The least spacing of a metal in um, from the kit's table."""
+    return pdk.rule(METAL_SPACE_RULES.get(layer, "Mn_b"))
+
+
 @dataclass(frozen=True)
 class Cut:
     size: float

@@ -3,18 +3,21 @@ from dataclasses import dataclass
 import pya
 
 from .. import pdk
-from .draw import box, um
+from .draw import box, cut_rules, metal_space, um
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
 STACK = tuple(zip(METALS, CUTS, METALS[1:]))
-SPACE_RULES = {"Metal1": "M1_b", "TopMetal1": "TM1_b", "Via1": "V1_b1", "TopVia1": "TV1_b"}
 UNPORTED = "a net with no port"
 
 
 def space(layer):
-    """The least spacing of a metal or cut layer in um, from the kit's table."""
-    return pdk.rule(SPACE_RULES.get(layer, "Mn_b" if layer in METALS else "Vn_b1"))
+    """The spacing a route keeps on a metal or cut layer in um: the metal's least, or the cut's array spacing."""
+    if layer in METALS:
+        return metal_space(layer)
+    if layer == "TopVia1":
+        return pdk.rule("TV1_b")
+    return cut_rules(layer).space
 
 
 @dataclass

@@ -5,7 +5,7 @@ import pya
 
 from .. import pdk
 from . import arguments
-from .draw import METALS, Canvas, bbox_um, box, cut_rules, joined, snap, um
+from .draw import METALS, Canvas, bbox_um, box, cut_rules, joined, metal_space, snap, um
 from .errors import BadArgument
 from .keepout import UNDER_OXIDE, WELL_TO_DIFFUSION, WELL_TO_WELL
 from .primitive import Primitive, load
@@ -17,7 +17,6 @@ MIN_WIDTH = 0.66            # room for two rows of contacts, a margin over one r
 CLEARANCE = 1.0
 WIDTH = 0.8
 LAYERS = METALS + ["TopMetal1"]
-SPACE_RULES = {"Metal1": "M1_b", "TopMetal1": "TM1_b"}     # Mn_b for Metal2 to Metal5
 JOIN = 0.3                  # pin spans closer than this on one side share one via stack, a margin over Mn_b
 
 
@@ -227,7 +226,7 @@ def clear(metals, metal, pin, corridor):
     own = metals[metal].interacting(pya.Region(box(*pin)))
     for level, found in metals.items():
         if level == metal:
-            space = um(pdk.rule(SPACE_RULES.get(level, "Mn_b")))
+            space = um(metal_space(level))
             if not ((found - own) & region.sized(space)).is_empty():
                 return False
         elif not (found & region).is_empty():
