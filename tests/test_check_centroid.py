@@ -9,7 +9,7 @@ from watl.check import centroid
 
 PITCH = 8.0
 ROW_PITCH = 6.0
-DEVICES = {"A": "XQA", "B": "XQB"}
+DEVICES = {"A": "XQA", "B": "XQB", "C": "XQC", "D": "XQD"}
 ORIENTATIONS = [(rotation, mirror) for mirror in (False, True) for rotation in range(4)]
 
 
@@ -121,6 +121,74 @@ def test_abba_limit(tmp_path, axis, shift, side):
         assert failures == []
     else:
         assert len(failures) == 1 and side in failures[0] and f"in {axis}" in failures[0]
+
+
+# SETS OF DEVICES
+
+SETS = [["XQA", "XQC"], ["XQB", "XQD"]]
+
+
+def sets(**changes):
+    """The group of XQA with XQC against XQB with XQD on the rows AB over DC, with keys replaced."""
+    entry = {"devices": SETS, "place": "AB/BA", "rule": "centroid", "layer": "EmWind.drawing", "axis": [1, 0]}
+    entry.update(changes)
+    return [entry]
+
+
+@pytest.mark.parametrize("place", ["AB/DC", "DC/AB", "ABBA/DCCD"])
+def test_sets_on_diagonals(tmp_path, place):
+    assert centroid.check(row(tmp_path, place, groups=sets(pitch=PITCH))) == []
+
+
+@pytest.mark.parametrize("place, side", [("AB/CD", "XQB+XQD right of XQA+XQC"), ("BA/DC", "XQA+XQC right of XQB+XQD")])
+def test_sets_in_columns(tmp_path, place, side):
+    failures = centroid.check(row(tmp_path, place, groups=sets(pitch=PITCH)))
+    assert len(failures) == 1 and f"differ by 8000.0 nm in x ({side})" in failures[0], failures
+
+
+@pytest.mark.parametrize("axis, shift, side", [
+    ("x", 10, None), ("x", -10, None), ("x", 11, "XQA+XQC right of XQB+XQD"), ("x", -11, "XQB+XQD right of XQA+XQC"),
+    ("y", 10, None), ("y", -10, None), ("y", 11, "XQA+XQC above XQB+XQD"), ("y", -11, "XQB+XQD above XQA+XQC"),
+])
+def test_sets_one_unit_moved(tmp_path, axis, shift, side):
+    # As in test_abba_limit, one of the two units of XQA+XQC moves the set's centroid by half as much.
+    move = (shift, 0) if axis == "x" else (0, shift)
+    failures = centroid.check(row(tmp_path, "AB/DC", {3: move}, groups=sets()))
+    if side is None:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and f"differ by 5.5 nm in {axis} ({side})" in failures[0], failures
+
+
+@pytest.mark.parametrize("shift", [5, -5, 6, -6])
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_sets_both_units_moved(tmp_path, axis, shift):
+    move = (shift, 0) if axis == "x" else (0, shift)
+    failures = centroid.check(row(tmp_path, "AB/DC", {0: move, 3: move}, groups=sets()))
+    if abs(shift) <= 5:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and f"differ by 6.0 nm in {axis}" in failures[0], failures
+
+
+def test_sets_on_the_lattice(tmp_path):
+    failures = centroid.check(row(tmp_path, "AB/DC", {3: (2, 0)}, groups=sets(pitch=PITCH)))
+    assert len(failures) == 1 and "unit 1 of XQC at (12.000, 8.000) is 2.0 nm off the pitch lattice" in failures[0]
+
+
+@pytest.mark.parametrize("devices", [
+    [["XQA"], ["XQB"]], [["XQA", "XQC"]], [["XQA", "XQC"], ["XQB", "XQA"]], [["XQA", "XQC"], ["XQB", 4]],
+    [["XQA", "XQC"], [["XQB"], "XQD"]], [["XQA", "XQC"], {"XQB": "XQD"}], ["XQA+XQC", ["XQA", "XQC"]],
+    [["XQA", "XQC"], []], "XQA+XQC, XQB+XQD", None,
+])
+def test_sets_garbled(tmp_path, devices):
+    failures = centroid.check(row(tmp_path, "AB/DC", groups=sets(devices=devices)))
+    assert len(failures) == 1 and "can't check" in failures[0] and "sets of devices" in failures[0], failures
+
+
+def test_set_member_without_units(tmp_path):
+    failures = centroid.check(row(tmp_path, "AB/.C", groups=sets()))
+    assert failures == ["row: centroid: group XQA+XQC, XQB+XQD (AB/BA): XQD has no units"]
 
 
 # ONE PITCH APART

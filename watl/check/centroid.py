@@ -43,15 +43,16 @@ def check_group(sheet, number, group):
     if not isinstance(group, dict):
         raise CheckError(f"group {number} is not an object")
     devices, rule, layer, pitch, pitch_y = (group.get(key) for key in ("devices", "rule", "layer", "pitch", "pitch_y"))
-    if (not isinstance(devices, list) or not all(isinstance(device, str) for device in devices)
-            or len(devices) < 2 or len(set(devices)) != len(devices)):
-        raise CheckError(f"group {number} does not name two or more distinct devices ({devices!r})")
+    members = members_of(devices)
+    if members is None:
+        raise CheckError(f"group {number} does not name two or more distinct devices or sets of devices"
+                         f" ({devices!r})")
     if rule not in RULES:
         raise CheckError(f"group {number} has rule {rule!r}; allowed: {', '.join(RULES)}")
     if not isinstance(layer, str):
         raise CheckError(f"group {number} names no layer")
-    if rule == "offset" and len(devices) != 2:
-        raise CheckError(f"group {number} has the offset rule but {len(devices)} devices")
+    if rule == "offset" and len(members) != 2:
+        raise CheckError(f"group {number} has the offset rule but {len(members)} devices")
     if (rule == "offset" or pitch is not None) and not positive(pitch):
         raise CheckError(f"group {number} has no valid pitch ({pitch!r})")
     if pitch_y is not None and not positive(pitch_y):
@@ -60,46 +61,46 @@ def check_group(sheet, number, group):
     if axis is None:
         raise CheckError(f"group {number} has no valid axis ({group.get('axis')!r});"
                          f" allowed: {', '.join(str(list(choice)) for choice in AXES)}")
-    title = f"group {', '.join(devices)} ({group.get('place', rule)})"
+    title = f"group {', '.join(members)} ({group.get('place', rule)})"
 
     # UNITS FROM THE GDS
     shapes = sheet.region(layer)
     failures = []
     units = {}
-    for device in devices:
-        boxes = footprints(sheet, device)
-        if not boxes:
-            failures.append(f"{title}: {device} has no units")
-            continue
-        units[device] = []
-        for index, box in enumerate(boxes, 1):
-            outline = pya.Region(box)
-            inside = shapes.inside(outline)
-            centre = box.center()
-            where = f"unit {index} of {device} at ({sheet.to_um(centre.x):.3f}, {sheet.to_um(centre.y):.3f})"
-            if not (shapes.overlapping(outline) - inside).is_empty():
-                failures.append(f"{title}: a {layer} shape crosses the outline of {where}")
-            area, moment_x, moment_y = moments(inside)
-            if area <= 0:
-                failures.append(f"{title}: {where} has no {layer} shape")
-                continue
-            extent = box.height() if axis[0] else box.width()
-            units[device].append(Unit(where, area, moment_x, moment_y, extent,
-                                      *project(axis, moment_x / area, moment_y / area)))
+    for member, names in members.items():
+        units[member] = []
+        for device in names:
+            boxes = footprints(sheet, device)
+            if not boxes:
+                failures.append(f"{title}: {device} has no units")
+            for index, box in enumerate(boxes, 1):
+                outline = pya.Region(box)
+                inside = shapes.inside(outline)
+                centre = box.center()
+                where = f"unit {index} of {device} at ({sheet.to_um(centre.x):.3f}, {sheet.to_um(centre.y):.3f})"
+                if not (shapes.overlapping(outline) - inside).is_empty():
+                    failures.append(f"{title}: a {layer} shape crosses the outline of {where}")
+                area, moment_x, moment_y = moments(inside)
+                if area <= 0:
+                    failures.append(f"{title}: {where} has no {layer} shape")
+                    continue
+                extent = box.height() if axis[0] else box.width()
+                units[member].append(Unit(where, area, moment_x, moment_y, extent,
+                                          *project(axis, moment_x / area, moment_y / area)))
     if failures:
         return failures
 
     centres = {}
-    for device, found in units.items():
+    for member, found in units.items():
         area = sum(unit.area for unit in found)
-        centres[device] = (sum(unit.moment_x for unit in found) / area, sum(unit.moment_y for unit in found) / area)
+        centres[member] = (sum(unit.moment_x for unit in found) / area, sum(unit.moment_y for unit in found) / area)
     limit = sheet.to_dbu(LIMIT)
 
     # COMMON CENTROID
     if rule == "centroid":
         for index, label, side in ((0, "x", "right of"), (1, "y", "above")):
-            low = min(devices, key=lambda device: centres[device][index])
-            high = max(devices, key=lambda device: centres[device][index])
+            low = min(members, key=lambda member: centres[member][index])
+            high = max(members, key=lambda member: centres[member][index])
             spread = centres[high][index] - centres[low][index]
             if spread > limit:
                 failures.append(f"{title}: centroids differ by {nm(sheet, spread)} in {label}"
@@ -107,12 +108,12 @@ def check_group(sheet, number, group):
 
     # ONE PITCH APART ALONG THE AXIS
     else:
-        first, second = devices
+        first, second = members
         if len(units[first]) != len(units[second]):
             failures.append(f"{title}: {first} has {counted(len(units[first]), 'unit')} and {second} has"
                             f" {len(units[second])}")
-        (first_along, first_across), (second_along, second_across) = (project(axis, *centres[device])
-                                                                        for device in devices)
+        (first_along, first_across), (second_along, second_across) = (project(axis, *centres[member])
+                                                                        for member in (first, second))
         offset = second_along - first_along
         if abs(abs(offset) - sheet.to_dbu(pitch)) > limit:
             far, near = (second, first) if offset > 0 else (first, second)
@@ -128,6 +129,29 @@ def check_group(sheet, number, group):
     if pitch is not None:
         failures += lattice(sheet, title, pitch, pitch_y, [unit for found in units.values() for unit in found])
     return failures
+
+
+def members_of(devices):
+    """The members of a group by label, each a device or a set of devices whose units count as one, or None.
+
+    A set is a list of two or more names and is labelled with its names joined by '+', such as XQ3+XQ5.
+    No device may appear twice in a group.
+    """
+    if not isinstance(devices, list) or len(devices) < 2:
+        return None
+    members = {}
+    for entry in devices:
+        if isinstance(entry, str):
+            names = [entry]
+        elif isinstance(entry, list) and len(entry) >= 2 and all(isinstance(name, str) for name in entry):
+            names = list(entry)
+        else:
+            return None
+        members["+".join(names)] = names
+    named = [name for names in members.values() for name in names]
+    if len(members) != len(devices) or len(set(named)) != len(named):
+        return None
+    return members
 
 
 def lattice(sheet, title, pitch, pitch_y, units):

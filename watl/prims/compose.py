@@ -524,7 +524,9 @@ class Composite:
             for device, areas in placed.child.units.items():
                 units.setdefault(placed.device(device), []).extend(placed.box(area) for area in areas)
             for group in placed.child.groups:
-                moved = dict(group, devices=[placed.device(device) for device in group["devices"]])
+                moved = dict(group, devices=[placed.device(member) if isinstance(member, str)
+                                             else [placed.device(device) for device in member]
+                                             for member in group["devices"]])
                 if "axis" in group:
                     moved["axis"] = placed.axis(group["axis"])
                 if moved not in groups:

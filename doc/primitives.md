@@ -291,14 +291,16 @@ maps a ptap body only onto the parent's `vss` and an ntap body onto any net but 
 take a mirror's sources off the rail (`mirror(..., sources=...)`) while its ring stays on the substrate.
 
 The parent's netlist is its children's device lines, each name prefixed with its instance
-(`Xtail_XMREF`), on the parent's nets. The JSON gathers the children's units, matched groups and rings
-in the parent's coordinates. Each device records its schematic instance path (`Xtail/XMREF`) and
-terminal nets, and each matched group its row axis, which turns with the child, so the centroid check
-measures AB and ABAB offsets along the row in every orientation. A parent never takes over a child's
-`part` statement, so a missing ring is still seen. A layout script that names its devices from one
-flat schematic places its children with `prefix=False`, and lines of one device from several children
-then merge as LVS merges parallel units. The gilbert core is built this way from its three rows, with
-its channel as buses.
+(`Xtail_XMREF`), on the parent's nets. The JSON gathers the children's units, matched groups and rings in
+the parent's coordinates. Each device records its schematic instance path (`Xtail/XMREF`) and terminal
+nets, and each matched group its row axis, which turns with the child, so the centroid check measures AB
+and ABAB offsets along the row in every orientation. A member of a group may also be a set of devices,
+such as `[["XQ3", "XQ5"], ["XQ4", "XQ6"]]`, whose units the check pools into one centroid. A layout
+script records devices of different rows this way, and a parent renames the devices of a set like any
+other. A parent never takes over a child's `part` statement, so a missing ring is still seen. A layout
+script that names its devices from one flat schematic places its children with `prefix=False`, and lines
+of one device from several children then merge as LVS merges parallel units. The gilbert core is built
+this way from its three rows, with its channel as buses.
 
 ## Test instances
 
