@@ -97,6 +97,32 @@ def test_band_takes_the_edges_next_to_the_peak():
     assert 2.0 < low < 3.0 and 5.0 < high < 6.0
 
 
+# GRID
+
+@pytest.mark.parametrize("vce, top", [(0.6, 3.83), (0.8, 4.64), (1.0, 5.62), (1.5, 5.62)])
+def test_grid_of_each_vce(vce, top):
+    grid = peak_ft.emitter_grid(vce)
+    assert grid[0] == pytest.approx(0.1)
+    assert grid[-1] == pytest.approx(top, rel=1e-3)
+    assert np.diff(np.log10(grid)) == pytest.approx(1 / 24)
+
+
+def test_record_holds_every_sweep_of_the_plan():
+    records = peak_ft.load_bands(ROOT / "runs" / "peak-ft.json")
+    found = sorted((entry["corner"], entry["temp_c"], entry["vce_v"], entry["nx"]) for entry in records)
+    plan = sorted((corner, temp, vce, nx) for corner in peak_ft.CORNERS for temp in peak_ft.TEMPERATURES
+                  for vce in peak_ft.VCES for nx in peak_ft.NXS)
+    assert found == plan
+    assert min(peak_ft.VCES) == 0.6
+
+
+@pytest.mark.parametrize("vce, hbt, temp", [(0.6, "wcs", -40), (0.8, "wcs", 27)])
+def test_top_of_a_low_vce_grid_reads(tmp_path, vce, hbt, temp):
+    top = peak_ft.emitter_grid(vce)[-1]
+    point = peak_ft.ft_point(2, vce, top, hbt=hbt, temp=temp, folder=tmp_path)
+    assert abs(point.slope - peak_ft.SLOPE) <= peak_ft.SLOPE_TOLERANCE
+
+
 # SLOPE AND CROSSING
 
 def test_reading_at_20_ghz_of_a_single_pole():

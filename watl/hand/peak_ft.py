@@ -20,7 +20,7 @@ UNIT = "mA per emitter"
 
 CORNERS = ("typ", "wcs", "bcs")
 TEMPERATURES = (-40, 27, 125)   # C
-VCES = (1.0, 1.5)               # V
+VCES = (0.6, 0.8, 1.0, 1.5)     # V
 NXS = (1, 2, 4)
 
 # AC GRID AND READING
@@ -35,8 +35,10 @@ ON_GRID = 1e-6                  # relative
 EMITTER_LOW_MA = 0.1            # per emitter
 PER_DECADE = 24
 # The grid stops at 5.62 mA per emitter, past every band's high edge, because near 6 mA the card's direct
-# Newton meets singular matrices, which the runner counts as a failed run.
-STEPS = 42
+# Newton meets singular matrices, which the runner counts as a failed run. Below 1 V it stops lower, still past
+# every high edge at that V_CE: at 0.6 V |h21| falls at less than 18.5 dB/dec at 20 GHz from 4.2 mA, and at
+# 0.8 V the singular matrices start at 5.1 mA.
+STEPS = {0.6: 38, 0.8: 40, 1.0: 42, 1.5: 42}        # last step, by V_CE
 BAND = 0.9
 
 # LOCKED CORNERS FOR THE QUAD
@@ -66,8 +68,8 @@ class BandError(RuntimeError):
 
 # DECKS
 
-def emitter_grid():
-    return [EMITTER_LOW_MA * 10 ** (step / PER_DECADE) for step in range(STEPS + 1)]
+def emitter_grid(vce):
+    return [EMITTER_LOW_MA * 10 ** (step / PER_DECADE) for step in range(STEPS[vce] + 1)]
 
 
 def sweep_name(hbt, temp, vce, nx):
@@ -295,13 +297,13 @@ def analyse(sweep):
 
 
 def run_sweeps(work, workers=None):
-    grid = emitter_grid()
     plan = [(corner, temp, vce, nx) for corner in CORNERS for temp in TEMPERATURES for vce in VCES for nx in NXS]
-    decks = [sweep_deck(nx, vce, corner, temp, grid) for corner, temp, vce, nx in plan]
+    decks = [sweep_deck(nx, vce, corner, temp, emitter_grid(vce)) for corner, temp, vce, nx in plan]
     results = run_many(decks, work, workers=workers)
     sweeps = []
     for (corner, temp, vce, nx), result in zip(plan, results):
-        points = [read_point(result, index, nx, vce, corner, temp, value) for index, value in enumerate(grid)]
+        points = [read_point(result, index, nx, vce, corner, temp, value)
+                  for index, value in enumerate(emitter_grid(vce))]
         sweeps.append(analyse(Sweep(corner, temp, vce, nx, points)))
     return sweeps
 
@@ -415,6 +417,10 @@ def _f(value, digits=4):
     return f"{value:.{digits}g}"
 
 
+def _listed(items):
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else items[0]
+
+
 def _order(sweeps):
     return sorted(sweeps, key=lambda sweep: (CORNERS.index(sweep.corner), sweep.temp, sweep.nx))
 
@@ -450,7 +456,11 @@ def report(sweeps, version, area, valid_ma):
     flattest = max(points, key=lambda point: point.slope)
     ratios = [(sweep.crossing_at_peak_ghz / sweep.peak_ft_ghz, sweep) for sweep in sweeps]
     low_ratio, high_ratio = min(ratios, key=lambda item: item[0]), max(ratios, key=lambda item: item[0])
-    grid = emitter_grid()
+    tops = {}
+    for vce in VCES:
+        tops.setdefault(emitter_grid(vce)[-1], []).append(f"{vce:g}")
+    reach = _listed([f"{_f(top, 3)} mA at {' and '.join(names)} V" for top, names in tops.items()])
+    highest_edge = {vce: max(sweep.band_ma[1] for sweep in sweeps if sweep.vce == vce) for vce in VCES}
     hottest = max(((point.operating["rise"], point) for point in points), key=lambda item: item[0])
     lines += [
         "## How fT was read", "",
@@ -458,9 +468,13 @@ def report(sweeps, version, area, valid_ma):
         f"grounded at DC through 1 H and driven by a 1 A AC current source. The collector is held {'V_CE'} above "
         f"the emitter by a voltage source in series with a unity VCVS that follows the emitter, so the collector "
         f"is AC-grounded and its AC current over the base's is h21. One deck a sweep steps the emitter current "
-        f"in a loop (`alter`, `op`, `ac`) from {_f(grid[0], 3)} to {_f(grid[-1], 3)} mA per emitter with "
-        f"{PER_DECADE} points a decade, {len(grid)} points in all. Density is the collector current of the "
-        f"operating point divided by Nx, so the base current is not counted.", "",
+        f"in a loop (`alter`, `op`, `ac`) from {_f(EMITTER_LOW_MA, 3)} mA per emitter with {PER_DECADE} points "
+        f"a decade, up to {reach}. Density is the collector current of the operating point divided by Nx, so "
+        f"the base current is not counted.", "",
+        f"Below 1 V the full grid can't be read to its top. There the slope rule below or a singular matrix in "
+        f"the card's Newton would stop the run, so the grid stops lower. Each top still lies above every high "
+        f"edge at its V_CE (the highest is "
+        + _listed([f"{_f(highest_edge[vce])} mA at {vce:g} V" for vce in VCES]) + ").", "",
         f"The AC grid is `ac {AC_SWEEP}`, which has {READ_AT / 1e9:g} GHz on it. fT is f |h21| there. The "
         f"slope of |h21| between {READ_AT / 1e9:g} GHz / 10^{SLOPE_SPAN:g} and {READ_AT / 1e9:g} GHz x "
         f"10^{SLOPE_SPAN:g} must be {SLOPE:g} dB/dec within {SLOPE_TOLERANCE:g} dB/dec at every point, and a point "
@@ -470,8 +484,7 @@ def report(sweeps, version, area, valid_ma):
         f"between {_f(min(slopes))} and {_f(max(slopes))} dB/dec. "
         f"The flattest was at {flattest.hbt}, {flattest.temp:g} C, {flattest.vce:g} V, Nx={flattest.nx} and "
         f"{_f(flattest.ma_per_emitter, 3)} mA per emitter. There |h21| at 0.2 GHz has fallen to "
-        f"{_f(flattest.h21_low, 3)} and its 3 dB corner has risen to about {_f(flattest.corner_ghz, 2)} GHz, so "
-        f"{READ_AT / 1e9:g} GHz is no longer far above the corner.", "",
+        f"{_f(flattest.h21_low, 3)} and its 3 dB corner lies at about {_f(flattest.corner_ghz, 2)} GHz.", "",
         "The frequency where |h21| crosses 1 (log-log interpolation on the AC grid) is reported beside fT. "
         f"At the peak the crossing lies {_f(low_ratio[0], 3)} to {_f(high_ratio[0], 3)} times f |h21|, the lowest "
         f"at {low_ratio[1].corner}, {low_ratio[1].temp:g} C, {low_ratio[1].vce:g} V, Nx={low_ratio[1].nx} and "
@@ -484,12 +497,23 @@ def report(sweeps, version, area, valid_ma):
 
     # QUAD
     quad = quad_rows(sweeps)
-    lowest = min(quad, key=lambda sweep: sweep.band_ma[0])
-    highest = max(quad, key=lambda sweep: sweep.band_ma[1])
+    highest_low = max(quad, key=lambda sweep: sweep.band_ma[0])
+    lowest_high = min(quad, key=lambda sweep: sweep.band_ma[1])
+    low_vce, high_vce = min(VCES), max(VCES)
+    falls = {0: [], 1: []}
+    for sweep in quad:
+        if sweep.vce == low_vce:
+            top = next(other for other in quad if (other.corner, other.temp, other.vce) ==
+                       (sweep.corner, sweep.temp, high_vce))
+            for side in falls:
+                falls[side].append(1 - sweep.band_ma[side] / top.band_ma[side])
+
+    def named(sweep):
+        return f"{LOCKED[(sweep.corner, sweep.temp)]}, {sweep.vce:g} V"
+
     lines += [
         "## Band for the quad", "",
-        f"Each quad device is one Nx={QUAD_NX} unit. Over the locked corners and both V_CE its band is as "
-        f"follows.", "",
+        f"Each quad device is one Nx={QUAD_NX} unit. Its band at the locked corners is as follows.", "",
         "| corner | HBT | temperature (C) | V_CE (V) | band low (mA) | band high (mA) | peak (mA) |",
         "|---|---|---|---|---|---|---|"]
     for sweep in quad:
@@ -497,13 +521,13 @@ def report(sweeps, version, area, valid_ma):
                      f"| {sweep.vce:g} | {_f(sweep.band_ma[0])} | {_f(sweep.band_ma[1])} | {_f(sweep.peak_ma)} |")
     lines += [
         "",
-        f"The lowest low edge is {_f(lowest.band_ma[0])} mA per emitter "
-        f"({LOCKED[(lowest.corner, lowest.temp)]}, {lowest.vce:g} V) and the highest high edge is "
-        f"{_f(highest.band_ma[1])} mA per emitter ({LOCKED[(highest.corner, highest.temp)]}, "
-        f"{highest.vce:g} V). A quad current that keeps both emitters of a device inside the band at every locked "
-        f"corner must therefore lie above the largest low edge in the table, "
-        f"{_f(max(sweep.band_ma[0] for sweep in quad))} mA per emitter, and below the smallest high edge, "
-        f"{_f(min(sweep.band_ma[1] for sweep in quad))} mA per emitter, with the bias's own spread on top.", ""]
+        f"From {high_vce:g} V down to {low_vce:g} V the low edge falls by {min(falls[0]):.0%} to {max(falls[0]):.0%} "
+        f"and the high edge by {min(falls[1]):.0%} to {max(falls[1]):.0%} over the locked corners. The quad's "
+        f"check (`make quad-bias`) therefore reads the band at the V_CE the quad has, interpolating both edges "
+        f"linearly in V_CE between the swept values, and a V_CE outside {low_vce:g} to {high_vce:g} V fails it.", "",
+        f"A density inside the band at every locked corner and every swept V_CE lies above the largest low edge "
+        f"in the table, {_f(highest_low.band_ma[0])} mA per emitter ({named(highest_low)}), and below the "
+        f"smallest high edge, {_f(lowest_high.band_ma[1])} mA per emitter ({named(lowest_high)}).", ""]
 
     # MODEL
     beyond = [sweep for sweep in sweeps if sweep.band_ma[1] > valid_ma]
@@ -554,7 +578,8 @@ def figure_svg(sweeps):
 
     colours = {1: "#1f77b4", 2: "#d62728", 4: "#2ca02c"}
     widths = {1: 5.0, 2: 3.0, 4: 1.2}        # the three Nx nearly coincide, so the wider lie underneath
-    dashes = {1.5: "", 1.0: ' stroke-dasharray="6 4"'}
+    dashes = {1.5: "", 1.0: ' stroke-dasharray="6 4"', 0.8: ' stroke-dasharray="3 3"',
+              0.6: ' stroke-dasharray="8 3 2 3"'}
     out = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
            f'viewBox="0 0 {width} {height}" font-family="sans-serif" font-size="12">',
            f'<rect x="0" y="0" width="{width}" height="{height}" fill="white"/>']
@@ -598,14 +623,18 @@ def figure_svg(sweeps):
                    f'stroke-width="{widths[sweep.nx]}"{dashes[sweep.vce]}/>')
 
     # LEGEND
-    y = height - bottom - 20 - 18 * (len(NXS) * len(VCES) - 1)
+    x = left + 110
+    y = height - bottom - 20 - 18 * (len(NXS) + len(VCES) - 1)
+    for nx in NXS:
+        out.append(f'<line x1="{x}" y1="{y - 4}" x2="{x + 30}" y2="{y - 4}" stroke="{colours[nx]}" '
+                   f'stroke-width="{widths[nx]}"/>')
+        out.append(f'<text x="{x + 38}" y="{y}">Nx={nx}</text>')
+        y += 18
     for vce in sorted(VCES, reverse=True):
-        for nx in NXS:
-            x = width - right - 190
-            out.append(f'<line x1="{x}" y1="{y - 4}" x2="{x + 30}" y2="{y - 4}" stroke="{colours[nx]}" '
-                       f'stroke-width="{widths[nx]}"{dashes[vce]}/>')
-            out.append(f'<text x="{x + 38}" y="{y}">Nx={nx}, V_CE {vce:g} V</text>')
-            y += 18
+        out.append(f'<line x1="{x}" y1="{y - 4}" x2="{x + 30}" y2="{y - 4}" stroke="black" '
+                   f'stroke-width="1.2"{dashes[vce]}/>')
+        out.append(f'<text x="{x + 38}" y="{y}">V_CE {vce:g} V</text>')
+        y += 18
     out.append("</svg>")
     return "\n".join(out) + "\n"
 
