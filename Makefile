@@ -4,7 +4,7 @@ WATL := $(PY) -m watl.cli
 GDS := build/gds
 INNER := build/gds/inner
 
-.PHONY: all setup layout prims cells figures check-layout wire-r study peak-ft hbt-model signoff test clean
+.PHONY: all setup layout prims cells figures check-layout wire-r study peak-ft hbt-model quad-bias signoff test clean
 
 all: signoff
 
@@ -63,18 +63,23 @@ wire-r: setup
 	$(PY) -m watl.check.wire_r $(GDS)/gilbert.gds
 
 # THE HBT STUDY
-# Both write reports into runs/ that are committed; make test regenerates them and fails on any difference.
-STUDY := runs/peak-ft.md runs/peak-ft.json runs/peak-ft.svg runs/hbt-model.md
+# Each writes reports into runs/ that are committed; make test regenerates them and fails on any difference.
+STUDY := runs/peak-ft.md runs/peak-ft.json runs/peak-ft.svg runs/hbt-model.md runs/quad-bias.md
 
 study:
 	$(MAKE) --no-print-directory peak-ft
 	$(MAKE) --no-print-directory hbt-model
+	$(MAKE) --no-print-directory quad-bias
 
 peak-ft: setup
 	$(PY) -m watl.hand.peak_ft --out runs --work build/peak-ft
 
 hbt-model: setup
 	$(PY) -m watl.hand.hbt_model --out runs --work build/hbt-model
+
+# The quad's on-state density at every locked corner against the band of runs/peak-ft.json
+quad-bias: setup
+	$(PY) -m watl.hand.quad_bias --out runs --work build/quad-bias
 
 # SIGN-OFF
 signoff: layout

@@ -12,7 +12,8 @@ user would, on main at 4accc08, and U5 by two random draws of primitive calls on
 P1 to P4 are the findings of the same names in *Design review of the watl plan* (Review of the fourth
 change to the plan), on the composition of primitives. W1 to W5 came from two random draws of 300
 cells composed through the public API on main at d1ecb2d, signed off for DRC and LVS, and W6 from
-reading their repair.
+reading their repair. I1 is the finding of that name in *Design review of the watl plan* (Review of the
+fifth change to the plan), which binds the mixer's benches.
 
 This table keeps every finding with the test or run that covers it. Where the part is not built yet,
 the last column names the step of the plan that adds it, and the item stays on ``signoff/pending``.
@@ -50,7 +51,9 @@ the last column names the step of the plan that adds it, and the item stays on `
        it (``Nx=.. m=..``). The fault names one row and may stay a listed miss.
      - ``tests/test_pair.py`` (``nx=(2, 1)`` on the larger pitch), ``tests/test_gilbert.py`` (a quad device
        at Nx=1 in the schematic is drawn at Nx=1), LVS of ``pair_nx21`` in ``signoff run
-       signoff/prims.toml``. The run of the fault on the schematic comes with the mixer's schematic (step 4).
+       signoff/prims.toml``. The report *The fault quad_nx1 on the mixer's schematic* runs the fault at
+       every locked corner: conversion gain falls by 0.16 to 0.32 dB, so ``quad_nx1`` stays a listed
+       miss (``mixif:fault:quad_nx1``), while ``quad_nx1_offset`` and ``quad_nx1_centroid`` catch it.
    * - R4
      - medium
      - The datasheet and the Verilog-A figures come from the sign-off run's report, which does not exist yet
@@ -109,7 +112,12 @@ the last column names the step of the plan that adds it, and the item stays on `
      - signoff does not judge voltages across devices, and npn13G2 breaks down above 1.6 V collector to
        emitter.
      - Our own SOA check reads every bench's operating point.
-     - Not built (``watl:check:soa`` pending). It comes with the first bench of the mixer (step 4).
+     - ``watl.measure.soa`` with ``tests/test_measure_soa.py`` (a device on a missing net fails, both orders
+       of unequal values, a deck with a known V_CE read within 1 mV). The mixer's rows ``mixer_vce``,
+       ``mixer_vbe``, ``mixer_veb`` and their ``mixer_p1db_*`` twins in ``signoff run
+       signoff/mixif.toml``. The check found the mixer's base-current helper at 2.16 V from collector to
+       emitter in the first draft of the mixer. The driver's, the bias cell's and the tile's benches are
+       not built (``watl:check:soa`` narrowed to them).
    * - L3
      - medium
      - signoff does not run the kit's antenna rules.
@@ -130,8 +138,11 @@ the last column names the step of the plan that adds it, and the item stays on `
      - The measurement code: ``tests/test_measure_fourier.py`` refuses 200 points per window for the
        7th harmonic of 5.7 GHz and every grid up to 798 points, accepts 799, and shows the 7th harmonic
        landing on 100 MHz when fmax is understated. ``tests/test_measure_sim.py`` runs an LO alone through
-       ngspice and reads the IF bin below 1 uV. The fault comes with the mixer's schematic (step 4,
-       ``watl:fault:quad_nx1`` pending).
+       ngspice and reads the IF bin below 1 uV. On the mixer's schematic the fault moves conversion gain
+       by 0.16 to 0.32 dB and puts 135 to 179 mV of DC at the mixer's output, against the 21 mV of the
+       plan's probe, because one Nx=1 device now carries a whole side (report *The fault quad_nx1 on the
+       mixer's schematic*). ``quad_nx1`` is a listed miss and ``quad_nx1_offset`` is caught by
+       ``mixer_out_dc``.
    * - S1
      - high
      - The on-chip reference has no reference pin and no start-up circuit is named. A self-biased reference
@@ -159,13 +170,20 @@ the last column names the step of the plan that adds it, and the item stays on `
      - The band per corner, V_CE and Nx is in the report *Peak fT of npn13G2* (``make peak-ft`` at 10b3d99). Its low
        edge for an Nx=2 unit lies between 0.99 and 1.32 mA per emitter over the locked corners, the
        largest at fast_hot and 1.5 V, so the 2.6 mA a side of the plan's budget sits just under it there.
-       ``quad_bias`` comes with the mixer (step 4, ``watl:hand:quad_bias`` pending).
+       The sweep now reaches V_CE 0.6 V. ``make quad-bias`` steers the quad by a DC offset on its base
+       feeds at every locked corner and holds each on device to the band at its own V_CE, with
+       ``tests/test_quad_bias.py`` (each edge just inside and outside, a V_CE outside the sweep, a missing
+       or garbled band record). The report *Bias of the switching quad* finds the worst margin 22.9 % above
+       the low edge at fast_hot.
    * - C3
      - medium
      - With two Nx=1 units a quad device, ``quad_nx1`` leaves three units in a row, which ``pair``
        refuses, so the patched build crashes and counts as no catch.
      - One Nx=2 unit a device on a 2-D common centroid, so the fault is Nx=2 to Nx=1 on the same pitch.
-     - Not built (the mixer, step 4, ``watl:fault:quad_nx1`` pending).
+     - The gilbert's quad on two rows (XQ3 XQ4 under XQ6 XQ5), with the group of XQ3 and XQ5 against XQ4
+       and XQ6 in its JSON, held by ``watl.check.centroid`` (``tests/test_check_centroid.py``, a unit
+       moved just past 5 nm). The patched gilbert builds and passes DRC and LVS, and ``signoff run
+       signoff/mixif.toml`` runs the three ``quad_nx1`` faults on it.
    * - C4
      - medium
      - Capacitance-only extraction covers every cell with an HBT, so no wire resistance reaches a tile
@@ -180,7 +198,9 @@ the last column names the step of the plan that adds it, and the item stays on `
      - A ``soa`` bench over the conv transient alone misses the start-up dead state, the swing search and
        the P1dB steps, and V_GD had no row.
      - Every large-signal bench prints the largest device voltages over its run, V_GD included.
-     - Not built (``watl:check:soa`` pending).
+     - ``mixconv`` prints them over its window and ``mixp1db`` over its largest step (+3 dBm), read by net
+       name, with rows at every corner. No row is written for ``vbc_max`` (5.1 V, above the supply). The
+       startup, latch and swing benches come with the bias cell and the driver (``watl:check:soa``).
    * - M1
      - medium
      - fT read where \|h21\| crosses 1 lies about 18 % above f times \|h21\| at 20 GHz on this model,
@@ -437,3 +457,13 @@ the last column names the step of the plan that adds it, and the item stays on `
      - ``tests/test_routing.py``: branches 5 nm inside the spacing are joined and at it stay apart. The
        open case is the listed miss ``test_route_beside_its_own_net_closer_than_the_spacing``, which is
        expected to fail until it is repaired.
+   * - I1
+     - high
+     - From *Design review of the watl plan* (fifth change). The feedback network's DC also flows through
+       R_L, so a mixer bench that ties Rg to an AC ground at a fixed level reads the quad's V_CE 0.2 V high
+       and the mixer's current 0.9 mA low.
+     - Each mixer bench ends each output in Rg, then Rf to the driver's 1.65 V, with the node between them
+       AC-grounded by a bench capacitor.
+     - ``benches/mixconv.sp``, ``benches/mixp1db.sp`` and ``benches/rfport.sp``, and ``make quad-bias``,
+       which reads their values. The mixer's outputs sit at 1.90 to 2.12 V with 0.2 to 0.4 mA a side in
+       Rg and Rf (the note *Mixer*, Bias and headroom).

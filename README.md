@@ -29,7 +29,13 @@ signoff run signoff/mixif.toml    # the tile's cells against the locked specific
 ```
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the list of open items in `signoff/pending`, which `make test` prints.
+failed is on the list of open items in `signoff/pending`, which `make test` prints. A cell that is not drawn
+yet, such as the mixer, is measured on its schematic: signoff reports each of its rows as
+`ROW/schematic`, and the row itself stays open until the layout exists.
+
+`make study` runs the project's own hand analysis of npn13G2: the peak-fT sweep, the lumped model of
+the paper against ngspice, and `make quad-bias`, which holds the mixer's switching quad to the band where
+fT is at least 90 % of its peak at every locked corner.
 
 ## Primitives
 

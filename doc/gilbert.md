@@ -76,8 +76,8 @@ the quad's group is added to the core once it is built.
 ## Figures
 
 From `signoff run --only drc,lvs,pex` of a configuration that holds the gilbert alone (the limits of the
-primitive sign-off, `parasitics = "rc"`), on the tree of commit 76d5c04 with the two-row quad not yet
-committed: DRC, LVS and extraction pass, the cell is 3927 um2, and Magic extracts 73.0 fF of wiring
+primitive sign-off, `parasitics = "rc"`), at commit
+7b86d90: DRC, LVS and extraction pass, the cell is 3927 um2, and Magic extracts 73.0 fF of wiring
 capacitance and no wire resistance. The total wiring capacitance on each signal net, to vss and to the
 other nets, is:
 

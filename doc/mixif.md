@@ -10,7 +10,7 @@ planted faults.
 | cell | contents | state |
 |---|---|---|
 | gilbert | RF pair, switching quad and their guard ring | drawn, DRC, LVS and extraction pass (see *Gilbert core*) |
-| mixer | gilbert, loads, RF input network, LO bias | not drawn |
+| mixer | gilbert, loads, RF input network, LO bias | schematic, every project row met on it at the five corners (see *Mixer*), not drawn |
 | ifdrv | fully differential IF driver with class-AB output | not designed |
 | mixif | mixer, ifdrv and the bias, with fill | not drawn |
 

@@ -2,34 +2,34 @@
 
 Before the mixer is sized we measured where npn13G2 is fastest on the kit's model and checked the
 lumped HBT model of *165-GHz Transceiver in SiGe Technology* (Section III-C) against ngspice at 5.8 GHz.
-Every figure below comes from `make peak-ft` and `make hbt-model` at commit 10b3d99. The full tables are
-in the reports *Peak fT of npn13G2* and *Lumped HBT model against ngspice* in `runs/`.
+The figures of the lumped model come from `make hbt-model` at commit 10b3d99, and those of the sweep
+from `make peak-ft` at commit 1792ced. The full tables are in the reports *Peak fT of npn13G2* and
+*Lumped HBT model against ngspice* in `runs/`.
 
 ## Peak fT and the band for the quad
 
 fT is f times |h21| at 20 GHz, where |h21| falls at 20 dB per decade, which is how device data define it.
-The sweep covers Nx of 1, 2 and 4, V_CE of 1.0 and 1.5 V, the HBT corners typ, wcs and bcs and the
-temperatures -40, 27 and 125 C (54 sweeps).
+The sweep covers Nx of 1, 2 and 4, V_CE of 0.6, 0.8, 1.0 and 1.5 V, the HBT corners typ, wcs and bcs and
+the temperatures -40, 27 and 125 C (108 sweeps). The sweeps at 1.0 and 1.5 V are those of commit 10b3d99,
+unchanged. The lower two were added because the mixer's quad runs at 0.75 to 0.90 V, and their current
+grids stop lower (3.83 mA per emitter at 0.6 V, 4.64 mA at 0.8 V), where the slope check still holds.
 
-- The peak lies between 2.25 and 2.86 mA per emitter (36 to 45 mA/um2 of mask emitter) in every sweep.
-  At typ, 27 C and 1.5 V it is 2.74 mA per emitter with fT = 356 GHz. Over the sweeps the peak fT runs
-  from 242 GHz (wcs, 125 C, 1.0 V) to 495 GHz (bcs, -40 C, 1.5 V).
-- Nx hardly matters. The three Nx of one corner give one curve within 0.1 % of peak fT, because the card
-  scales currents and capacitances with Nx.
-- The |h21| = 1 crossing lies 1.14 to 1.25 times above f |h21| at the peak. Nothing is read from it.
+- The peak lies between 1.49 and 2.86 mA per emitter (24 to 45 mA/um2 of mask emitter), the lowest at
+  wcs, 125 C and 0.6 V. At typ, 27 C and 1.5 V it is 2.74 mA per emitter with fT = 356 GHz. Over the
+  sweeps the peak fT runs from 198 GHz (wcs, 125 C, 0.6 V) to 495 GHz (bcs, -40 C, 1.5 V).
+- Nx hardly matters. The three Nx of one corner, temperature and V_CE give one curve within 0.7 % of
+  peak fT, because the card scales currents and capacitances with Nx.
+- The |h21| = 1 crossing lies 1.04 to 1.25 times above f |h21| at the peak. Nothing is read from it.
 
 Each quad device is one Nx=2 unit, and with the LO steered to one side it carries the whole current of its
-side. Over the locked corners the band where fT is at least 90 % of the peak has its low edge between 0.99
-mA per emitter (slow_cold, 1.0 V) and 1.32 mA per emitter (fast_hot, 1.5 V), and its high edge at 3.5 mA or
-more. A current a side between 2.63 and 7.0 mA therefore keeps both emitters of the on device inside the
-band at every locked corner, before the bias's own spread is added.
+side. The band where fT is at least 90 % of the peak moves down with V_CE. From 1.5 V to 0.6 V its low edge
+falls by 12 to 41 % and its high edge by 24 to 46 % over the locked corners, so the band must be read at
+the quad's own V_CE. `make quad-bias` does so, interpolating both edges linearly in V_CE between the swept
+values, and fails a V_CE outside 0.6 to 1.5 V. For the mixer of `cells/mixer.spice` it finds every on
+device between 30 % above the low edge (fast_hot, 1.47 mA per emitter at 0.82 V) and 50 % below the high
+edge (slow_hot), from the report *Bias of the switching quad*.
 
-- The budget's 2.6 to 3.0 mA a side lies at the bottom of that window, and 2.6 mA falls just under the
-  band at fast_hot and 1.5 V. The bias's spread over the corners must fit above 2.63 mA.
-- The stack gives the quad about 0.9 V, below the 1.0 V that the sweep covers. The low edge falls by 0.02 to
-  0.11 mA from 1.5 V to 1.0 V over the locked corners. `quad_bias` reads the band at the quad's own V_CE,
-  so the quad must sit at 1.0 V or more, or the sweep must be extended to cover it.
-- The card's valid range ends at 3 mA per emitter. Every peak lies inside it, and every high edge beyond.
+The card's valid range ends at 3 mA per emitter. Every peak lies inside it, and many high edges beyond.
 
 ## The lumped model at 5.8 GHz
 

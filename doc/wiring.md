@@ -87,7 +87,8 @@ typical variant, so Magic's contact values are read per cut.
 
 ## Gilbert figures
 
-From `make layout` and `make wire-r` at commit 25e3ec4. The full output is in the report *Wire
+From `make layout` and `make wire-r` at commit 7b86d90, with the quad on two rows of one Nx=2 unit a
+device. The rf and em nets did not move from the earlier layout. The full output is in the report *Wire
 resistance of the gilbert*.
 
 | net | bound at hrhc (Ohm) | metal (Ohm) | vias (Ohm) | typ (Ohm) |
@@ -96,12 +97,12 @@ resistance of the gilbert*.
 | rf_n | 99.4 | 19.4 | 80.0 | 52.3 |
 | em_p | 41.2 | 11.2 | 30.0 | 23.0 |
 | em_n | 40.8 | 10.8 | 30.0 | 22.6 |
-| x_p | 138.1 | 28.1 | 110.0 | 73.2 |
-| x_n | 140.3 | 30.3 | 110.0 | 75.1 |
-| lo_p | 252.1 | 52.1 | 200.0 | 133.9 |
-| lo_n | 253.7 | 53.7 | 200.0 | 135.3 |
-| out_p | 118.3 | 28.3 | 90.0 | 64.3 |
-| out_n | 115.2 | 25.2 | 90.0 | 61.6 |
+| x_p | 100.8 | 20.8 | 80.0 | 53.5 |
+| x_n | 103.1 | 23.1 | 80.0 | 55.4 |
+| lo_p | 155.6 | 35.6 | 120.0 | 84.1 |
+| lo_n | 151.4 | 31.4 | 120.0 | 80.5 |
+| out_p | 67.2 | 17.2 | 50.0 | 37.0 |
+| out_n | 66.3 | 16.3 | 50.0 | 36.2 |
 | vss | 457.4 | 127.4 | 330.0 | 254.4 |
 
 The vias carry most of every bound. Each base strap lands on its 0.3 um base track (rf and lo) with a

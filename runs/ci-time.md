@@ -16,3 +16,29 @@ timed with `/usr/bin/time -v`. The budget is 50 minutes.
 
 The tile is not drawn yet, so there is no extracted-tile transient and no figure of time points per
 second.
+
+## Time steps of the mixer's benches
+
+Each transient bench takes the largest step whose IF bin agrees within 0.01 dB with the run at half that
+step. The deck of mixconv as signoff ran it at slow_hot, on the mixer's schematic of commit MIXERRUN, was
+rerun with ngspice at other steps (`tran STEP 30n 20n`), one process each, and the IF bin read from the
+window. Wall time and peak memory are those of one ngspice process on an idle core.
+
+| RF (dBm) | step (ps) | conversion gain (dB) | LO at the output (dBc) | wall time | peak memory |
+|---|---|---|---|---|---|
+| -30 | 0.5 | 1.8357 | -15.72 | 20.4 s | 74 MB |
+| -30 | 1 | 1.8354 | -15.72 | 10.5 s | 45 MB |
+| -30 | 2 | 1.8345 | -15.70 | 5.7 s | 36 MB |
+| -30 | 4 | 1.8345 | -15.67 | 4.2 s | 27 MB |
+| +3 | 0.25 | -0.4073 | -13.45 | 35.9 s | 128 MB |
+| +3 | 0.5 | -0.3008 | -13.57 | 20.9 s | 74 MB |
+| +3 | 1 | -0.2244 | -13.72 | 12.6 s | 45 MB |
+| +3 | 2 | -0.1785 | -13.92 | 6.5 s | 37 MB |
+
+- mixconv runs at 2 ps. It agrees with 1 ps within 0.0009 dB. The rule would allow 4 ps, but the post
+  reads tones up to 200 GHz and refuses a grid coarser than 2.5 ps.
+- At +3 dBm the gain moves by 0.05 to 0.11 dB per halving and has not settled at 0.25 ps, so no step meets
+  the rule there. mixp1db runs at 1 ps, where the P1dB point moved by about 0.08 dB per halving in a
+  first probe, against 15.6 dB of margin. This stays open (the note *Mixer*, Benches).
+- The longest bench is mixp1db, six steps at 1 ps: 72 s and 105 MB of peak memory for one ngspice
+  process at fast_hot, measured with `/usr/bin/time -v`.

@@ -1,7 +1,7 @@
 # Wire resistance of the gilbert
 
-Run on the tree of commit 76d5c04 with the two-row switching quad (one Nx=2 unit a quad device) in place,
-before that change was committed, on the layout that `make layout` built there. The table is written by
+Run at commit 7b86d90, the two-row switching quad with one Nx=2 unit a quad device, on the layout that
+`make layout` built there. The table is written by
 hand from the output at the end.
 
 ```
