@@ -159,7 +159,7 @@ at fast_cold, under the card and over the specification's minimum.
 
 ## Results
 
-From `signoff run signoff/mixif.toml` at commit MIXERRUN, on the schematic (the mixer is not drawn). Every
+From `signoff run signoff/mixif.toml` at commit d763bc9, on the schematic (the mixer is not drawn). Every
 row is met at the five locked corners. The table is written by hand from the run's
 `build/signoff/mixif/spec/values.csv`.
 

@@ -20,7 +20,7 @@ second.
 ## Time steps of the mixer's benches
 
 Each transient bench takes the largest step whose IF bin agrees within 0.01 dB with the run at half that
-step. The deck of mixconv as signoff ran it at slow_hot, on the mixer's schematic of commit MIXERRUN, was
+step. The deck of mixconv as signoff ran it at slow_hot, on the mixer's schematic of commit d763bc9, was
 rerun with ngspice at other steps (`tran STEP 30n 20n`), one process each, and the IF bin read from the
 window. Wall time and peak memory are those of one ngspice process on an idle core.
 
