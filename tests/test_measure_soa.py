@@ -175,6 +175,13 @@ def test_the_largest_device_sets_each_kind(tmp_path, first, second, device):
     assert "over 1.6 V (vce_max of npn13G2" in soa.report(figures)[0]
 
 
+@pytest.mark.parametrize("vce, state", [(1.6, "within"), (1.6005, "over")])
+def test_a_device_just_past_its_card_limit_is_reported_over(tmp_path, vce, state):
+    table = record(**{"o": [vce], "xdut.xp.n": [0.0], "supply": [1.0]})
+    line = soa.report(soa.device_voltages(table, DECK, "amp", schematics(tmp_path)))[0]
+    assert line.startswith(f"vce: {vce:.4f} V at xp.xq1, {state} 1.6 V")
+
+
 def test_inner_net_under_its_extracted_name(tmp_path):
     table = record(o=[1.5])
     table["v(xdut.xp_n)"] = table.pop("v(xdut.xp.n)") * 0.2

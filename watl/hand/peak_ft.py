@@ -641,7 +641,8 @@ def figure_svg(sweeps):
 
 # COMMAND LINE
 
-def _write(path, text):
+def write_report(path, text):
+    """Writes a report in one step, so that an interrupted run leaves the last one whole."""
     partial = path.with_name(path.name + ".partial")
     partial.write_text(text)
     os.replace(partial, path)
@@ -669,9 +670,9 @@ def main(argv=None):
         return 1
 
     out.mkdir(parents=True, exist_ok=True)
-    _write(out / "peak-ft.json", dumps(record(sweeps, version, area)) + "\n")
-    _write(out / "peak-ft.md", report(sweeps, version, area, valid_ma))
-    _write(out / "peak-ft.svg", figure_svg(sweeps))
+    write_report(out / "peak-ft.json", dumps(record(sweeps, version, area)) + "\n")
+    write_report(out / "peak-ft.md", report(sweeps, version, area, valid_ma))
+    write_report(out / "peak-ft.svg", figure_svg(sweeps))
 
     for sweep in quad_rows(sweeps):
         print(f"{LOCKED[(sweep.corner, sweep.temp)]:>9}  V_CE {sweep.vce:g} V  Nx={sweep.nx}  "

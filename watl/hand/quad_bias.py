@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import sys
 import time
@@ -9,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from watl import pdk
-from watl.hand.peak_ft import BAND, BandError, figure, load_bands
+from watl.hand.peak_ft import BAND, BandError, figure, load_bands, write_report
 from watl.netlist import NetlistError, integer, read_subckt
 from watl.sim import Deck, SimError, corner_libs, run_many, version as ngspice_version
 
@@ -389,12 +388,6 @@ def report(readings, params, version):
 
 # COMMAND LINE
 
-def _write(path, text):
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m watl.hand.quad_bias",
                                      description="The quad's on-state density against its fT band at every corner")
@@ -432,7 +425,7 @@ def main(argv=None):
 
     if not arguments.corner:
         out.mkdir(parents=True, exist_ok=True)
-        _write(out / "quad-bias.md", report(readings, params, version))
+        write_report(out / "quad-bias.md", report(readings, params, version))
     for reading in readings:
         if reading.miss:
             print(f"quad-bias: {reading.miss}", file=sys.stderr)
