@@ -28,20 +28,20 @@ The schematic is `cells/mixer.spice`, and the core is the gilbert cell of `cells
 | XCLP, XCLN | LO coupling | cap_cmim 1.0 pF |
 | XRQP, XRQN | quad base feeds | rppd 2 kOhm from lob_p and lob_n |
 
-The RF pair is a replica mirror. ibias flows into the collector of XQR, whose emitter resistor is
-scaled from R_E and the tail, and the follower XQH holds node rb, which feeds both RF bases through
-XRBP and XRBN, at the voltage that makes XQR take ibias. The follower also supplies the RF pair's base
-current (up to 13 uA a side at slow_hot), which would otherwise be taken from ibias and move the tail with
-beta. XRCH and XRCR hold both devices near 1 V from collector to emitter, and XCB keeps the RF that
-XRBP couples back off rb, where a large input would otherwise pump rb down through XQH's emitter and
-raise XQH's V_CE. The RF pair's current is then set by the ratio of XRER to R_E and the tail, both rppd, and by the
+The RF pair is a replica mirror. ibias flows into the collector of XQR, whose emitter resistor is scaled
+from R_E and the tail, and the follower XQH holds node rb, which feeds both RF bases through XRBP and
+XRBN, at the voltage that makes XQR take ibias. The follower also supplies the RF pair's base current (up
+to 13 uA a side at slow_hot), which would otherwise be taken from ibias and move the tail with beta. XRCH
+and XRCR hold both devices near 1 V from collector to emitter, and XCB keeps the RF that XRBP couples
+back off rb, where a large input would otherwise pump rb down through XQH's emitter and raise XQH's V_CE.
+The RF pair's current is then set by the ratio of XRER to R_E and the tail, both rppd, and by the
 difference of V_BE between XQR and an RF device at their current densities. It stays within 2.78 to 3.10
 mA a side over the locked corners with ibias fixed.
 
 The quad's bases are biased from lob_p and lob_n through 2 kOhm each and AC-coupled to the LO pins. The
-tail is a resistor rather than a current source, as in the paper, because it takes only 0.11 to 0.14 V
-of the stack. The pair's differential current is v / (R_E + r_e) whatever the tail, and only the
-common-mode current that a single-ended drive puts into the tail depends on it.
+tail is a resistor rather than a current source, for the headroom that made the paper use L_E, and it
+takes only 0.11 to 0.14 V of the stack. The pair's differential current is v / (R_E + r_e) whatever the
+tail, and only the common-mode current that a single-ended drive puts into the tail depends on it.
 
 Both terminations sit ahead of their coupling capacitors, so a grounded source draws no DC and the
 match does not depend on the bases. The RF input matches to 50 Ohm without an inductor because the

@@ -13,6 +13,7 @@ timed with `/usr/bin/time -v`. The budget is 50 minutes.
 | fcc8ffb | 4 min 3 s | 0.42 GB | as above with 717 tests and eighteen primitive test instances, six of them calls of a random draw (DRC, LVS and extraction) |
 | 2142a20 | 4 min 55 s | 0.42 GB | as above with 1099 tests and 25 primitive test instances, seven of them composed cells (DRC, LVS and extraction), and the gilbert built through the composition API |
 | c212c48 | 4 min 37 s | 0.43 GB | as above with 1136 tests and one listed miss, and 30 primitive test instances, five of them composed cells of a random draw (DRC, LVS and extraction) |
+| 9875354 | 9 min 30 s | 0.44 GB | as above with 1311 tests and two listed misses, the peak-fT sweep down to V_CE 0.6 V (108 sweeps), `make quad-bias`, and the mixer's schematic benches mixconv, mixp1db and rfport at 5 corners, with the faults quad_nx1, quad_nx1_offset and quad_nx1_centroid |
 
 The tile is not drawn yet, so there is no extracted-tile transient and no figure of time points per
 second.
