@@ -8,7 +8,7 @@ replaced by its extraction.
 signoff extract signoff/mixif.toml gilbert          # build/extracted/gilbert.spice, capacitance only
 ```
 
-In a copy of the tree at commit 6a0a0f1, that file was given as the gilbert's schematic (a `[[cell]]`
+In a copy of the tree at commit 428ba34, that file was given as the gilbert's schematic (a `[[cell]]`
 entry `schematic = "ext/gilbert.spice"` added to the copy's configuration), and
 
 ```
