@@ -177,6 +177,10 @@ row is met at the five locked corners. The table is written by hand from the run
 | mixer_p1db_vbe | V | at most 1.6 | 1.08 | 1.16 | 1.03 | 1.08 | 0.97 |
 | mixer_p1db_veb | V | at most 1.0 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 
+With the gilbert's extraction (capacitance only) in place of its schematic, the conversion gain falls by
+0.04 to 0.06 dB and P1dB by up to 0.04 dB at every corner, and the output DC rises to a few uV (report
+*The mixer with the extracted gilbert*).
+
 LO feedthrough at the mixer's output is -15 to -18 dBc of the IF tone at -30 dBm, about 2 mV at 5.7
 GHz, which the driver's roll-off will suppress. The tile's stretch row (-40 dBc) is read at the driver's
 output.
