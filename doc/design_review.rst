@@ -116,7 +116,7 @@ the last column names the step of the plan that adds it, and the item stays on `
        of unequal values, a deck with a known V_CE read within 1 mV). The mixer's rows ``mixer_vce``,
        ``mixer_vbe``, ``mixer_veb`` and their ``mixer_p1db_*`` twins in ``signoff run
        signoff/mixif.toml``. The check found the mixer's base-current helper at 2.16 V from collector to
-       emitter in the first draft of the mixer. The driver's, the bias cell's and the tile's benches are
+       emitter in a ``signoff sim`` of the first, uncommitted draft of the mixer. The driver's, the bias cell's and the tile's benches are
        not built (``watl:check:soa`` narrowed to them).
    * - L3
      - medium

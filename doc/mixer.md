@@ -31,16 +31,16 @@ The schematic is `cells/mixer.spice`, and the core is the gilbert cell of `cells
 The RF pair is a replica mirror. ibias flows into the collector of XQR, whose emitter resistor is scaled
 from R_E and the tail, and the follower XQH holds node rb, which feeds both RF bases through XRBP and
 XRBN, at the voltage that makes XQR take ibias. The follower also supplies the RF pair's base current (up
-to 13 uA a side at slow_hot), which would otherwise be taken from ibias and move the tail with beta. XRCH
-and XRCR hold both devices near 1 V from collector to emitter, and XCB keeps the RF that XRBP couples
-back off rb, where a large input would otherwise pump rb down through XQH's emitter and raise XQH's V_CE.
-The RF pair's current is then set by the ratio of XRER to R_E and the tail, both rppd, and by the
-difference of V_BE between XQR and an RF device at their current densities. It stays within 2.78 to 3.10
-mA a side over the locked corners with ibias fixed.
+to 12.4 uA a side at slow_hot), which would otherwise be taken from ibias and move the tail with beta.
+XRCH and XRCR hold both devices near 1 V from collector to emitter, and XCB keeps the RF that XRBP
+couples back off rb, where a large input would otherwise pump rb down through XQH's emitter and raise
+XQH's V_CE. The RF pair's current is then set by the ratio of XRER to R_E and the tail, both rppd, and by
+the difference of V_BE between XQR and an RF device at their current densities. It stays within 2.78 to
+3.10 mA a side over the locked corners with ibias fixed.
 
 The quad's bases are biased from lob_p and lob_n through 2 kOhm each and AC-coupled to the LO pins. The
 tail is a resistor rather than a current source, for the headroom that made the paper use L_E, and it
-takes only 0.11 to 0.14 V of the stack. The pair's differential current is v / (R_E + r_e) whatever the
+takes only 0.10 to 0.14 V of the stack. The pair's differential current is v / (R_E + r_e) whatever the
 tail, and only the common-mode current that a single-ended drive puts into the tail depends on it.
 
 Both terminations sit ahead of their coupling capacitors, so a grounded source draws no DC and the
@@ -64,6 +64,10 @@ LO steered to one side.
 
 ## Bias and headroom
 
+The operating points in this section and in the two above come from the mixop bench,
+`signoff sim signoff/mixif.toml mixop --schematic` at commit 1683466, which prints each figure at the
+five locked corners. The hand budget takes its resistor values from the kit's rppd corners.
+
 The benches bias the mixer as the tile will. Each output ends in Rg = 250 Ohm and then Rf = 1 kOhm to
 the driver's input common mode of 1.65 V, with the node between them AC-grounded by a bench capacitor.
 The feedback network's DC then flows through R_L as it will in the tile, 0.2 to 0.4 mA a side, and the
@@ -78,9 +82,9 @@ the LO balanced, and with the quad steered to one side by the LO's peak of 0.22 
 | quad, V_CE of the on device | 0.94 | 0.77 |
 | RF pair, V_CE | 0.66 | 0.82 |
 | R_E | 0.17 | 0.17 |
-| tail | 0.14 | 0.14 |
+| tail | 0.13 | 0.13 |
 
-The quad's on device has 0.77 V at slow_cold and 0.75 to 0.90 V over the locked corners, so its fT band
+The quad's on device has 0.77 V at slow_cold and 0.77 to 0.90 V over the locked corners, so its fT band
 is read at that V_CE (below).
 
 ## Hand budget at slow_cold
@@ -93,9 +97,10 @@ r_e), whatever the tail does. The driven base sees half the source's open-circui
 G = (2 / pi) (R_L || Rg) / (R_E + r_e)
 
 At slow_cold R_L is 429 Ohm and R_E 55 Ohm (rppd at wcs), Rg is 250 Ohm, so R_L || Rg = 158 Ohm, and 1 /
-gm of the RF device is 8 Ohm at 3.1 mA. G = 1.60, or 4.1 dB. The mixconv bench gives 2.63 dB. The rest
-is lost to the LO's finite slope at 0 dBm, which leaves both halves of the quad conducting for part of
-each period, and to the capacitance at the quad's emitters.
+gm of the RF device's inner junction is 8 Ohm at 3.1 mA, to which the card's emitter resistance adds. G =
+1.60, or 4.1 dB. The mixconv bench gives 2.63 dB. The rest is lost to the LO's finite slope at 0 dBm,
+which leaves both halves of the quad conducting for part of each period, and to the capacitance at the
+quad's emitters.
 
 The pair steers fully when the differential current reaches twice the side current, at a base amplitude
 of 2 I (R_E + r_e) = 0.39 V, which a matched source delivers at +1.8 dBm available. The 1 dB point lies
@@ -103,10 +108,11 @@ below that, and the mixp1db bench puts it at +1.1 dBm at slow_cold, 16 dB above 
 
 Less degeneration buys conversion gain and noise figure at the cost of compression. With R_E at 35 Ohm
 and the replica's resistor scaled to hold the same current, the mixer gave 4.65 dB and -0.64 dBm at typ,
-against 2.53 dB and +1.08 dBm with 50 Ohm (the same benches on a copy of the schematic). The tile's
-P1dB is set by the driver, whose input amplitude grows with the mixer's gain, so the 2.1 dB of gain
-would cost the tile about 2.1 dB of P1dB. We keep 50 Ohm until the driver's compression at 100 MHz is
-known.
+against 2.53 dB and +1.08 dBm with 50 Ohm (`signoff sim signoff/mixif.toml mixconv --schematic --corner
+typ` and the same for mixp1db, on a copy of the tree at commit d763bc9 with XRE1 and XRE2 at l=1.078u and
+XRER at l=5.76u). The tile's P1dB is set by the driver, whose input amplitude grows with the mixer's
+gain, so the 2.1 dB of gain would cost the tile about 2.1 dB of P1dB. We keep 50 Ohm until the driver's
+compression at 100 MHz is known.
 
 ## Bias of the quad
 
@@ -129,6 +135,7 @@ more room on both sides. At a fixed ibias the RF pair's current moves from 2.78 
 | mixconv | `benches/mixconv.sp` | RF -30 dBm and LO 0 dBm available, 20 ns of settling, one 10 ns window on a 2 ps grid |
 | mixp1db | `benches/mixp1db.sp` | six RF steps from -30 to +3 dBm in one run, one 10 ns window a step on a 1 ps grid |
 | rfport | `benches/rfport.sp` | `.ac` at 5.8 GHz with the quad steered to one side by 0.22 V on lob_p and lob_n |
+| mixop | `benches/mixop.sp` | operating point, balanced and steered; prints figures and holds no row |
 
 The post scripts in `benches/post/` read each window with `watl.measure`. The conversion gain is 20 log10
 of the differential output at 100 MHz over half the open-circuit amplitude of the 50 Ohm RF source, so
@@ -139,10 +146,11 @@ the steps, with the first step's gain as the small-signal gain. Each tone is rea
 200 GHz, so a grid too coarse for the LO's harmonics is refused.
 
 Each bench's step was chosen as the plan asks, from runs at half and twice the step (report *CI time*).
-At -30 dBm the IF bin moves by 0.0012 dB from 1 ps to 2 ps, so mixconv runs at 2 ps. At the +3 dBm step
-it moves by 0.05 to 0.11 dB per halving down to 0.25 ps without settling, because the DC level of the
-AC-coupled bases depends on how finely the base current's peaks are resolved. The P1dB point moves by
-about 0.08 dB per halving, against 15.6 dB of margin, so mixp1db runs at 1 ps.
+At -30 dBm the IF bin moves by 0.0009 dB from 1 ps to 2 ps, so mixconv runs at 2 ps. At the +3 dBm step
+it moves by 0.05 to 0.11 dB per halving down to 0.25 ps without settling. In a probe of an earlier draft
+the mean level of the AC-coupled quad bases moved with the step as well, so we suspect the resolution of
+the base current's peaks, but this is not shown. The P1dB point moves by 0.04 and 0.06 dB per halving
+from 2 ps to 0.5 ps, against 15.6 dB of margin, so mixp1db runs at 1 ps and the question stays open.
 
 ## Device voltages
 

@@ -21,13 +21,13 @@ grids stop lower (3.83 mA per emitter at 0.6 V, 4.64 mA at 0.8 V), where the slo
   peak fT, because the card scales currents and capacitances with Nx.
 - The |h21| = 1 crossing lies 1.04 to 1.25 times above f |h21| at the peak. Nothing is read from it.
 
-Each quad device is one Nx=2 unit, and with the LO steered to one side it carries the whole current of its
-side. The band where fT is at least 90 % of the peak moves down with V_CE. From 1.5 V to 0.6 V its low edge
-falls by 12 to 41 % and its high edge by 24 to 46 % over the locked corners, so the band must be read at
-the quad's own V_CE. `make quad-bias` does so, interpolating both edges linearly in V_CE between the swept
-values, and fails a V_CE outside 0.6 to 1.5 V. For the mixer of `cells/mixer.spice` it finds every on
-device between 30 % above the low edge (fast_hot, 1.47 mA per emitter at 0.82 V) and 50 % below the high
-edge (slow_hot), from the report *Bias of the switching quad*.
+Each quad device is one Nx=2 unit, and with the LO steered to one side it carries the whole current of
+its side. The band where fT is at least 90 % of the peak moves down with V_CE. From 1.5 V to 0.6 V its
+low edge falls by 12 to 41 % and its high edge by 24 to 46 % over the locked corners, so the band must be
+read at the quad's own V_CE. `make quad-bias` does so, interpolating both edges linearly in V_CE between
+the swept values, and fails a V_CE outside 0.6 to 1.5 V. For the mixer of `cells/mixer.spice` at commit
+d763bc9 it finds every on device between 22.9 % above the low edge (fast_hot, 1.415 mA per emitter at
+0.843 V) and 52.5 % below the high edge (slow_hot), in the report *Bias of the switching quad*.
 
 The card's valid range ends at 3 mA per emitter. Every peak lies inside it, and many high edges beyond.
 

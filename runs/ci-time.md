@@ -39,7 +39,9 @@ window. Wall time and peak memory are those of one ngspice process on an idle co
 - mixconv runs at 2 ps. It agrees with 1 ps within 0.0009 dB. The rule would allow 4 ps, but the post
   reads tones up to 200 GHz and refuses a grid coarser than 2.5 ps.
 - At +3 dBm the gain moves by 0.05 to 0.11 dB per halving and has not settled at 0.25 ps, so no step meets
-  the rule there. mixp1db runs at 1 ps, where the P1dB point moved by about 0.08 dB per halving in a
-  first probe, against 15.6 dB of margin. This stays open (the note *Mixer*, Benches).
+  the rule there. mixp1db runs at 1 ps. Its deck as signoff ran it at slow_hot (commit d763bc9), rerun at
+  2, 1 and 0.5 ps, put the P1dB point at +0.667, +0.631 and +0.571 dBm, 0.04 and 0.06 dB per halving,
+  against 15.6 dB of margin. The 0.5 ps run took 122 s and 195 MB. This stays open (the note *Mixer*,
+  Benches).
 - The longest bench is mixp1db, six steps at 1 ps: 72 s and 105 MB of peak memory for one ngspice
   process at fast_hot, measured with `/usr/bin/time -v`.

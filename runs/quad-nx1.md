@@ -1,8 +1,7 @@
 # The fault quad_nx1 on the mixer's schematic
 
 The fault patch `tests/faults/quad_nx1.patch` shrinks the quad device XQ3 of the gilbert from Nx=2 to
-Nx=1 on the same pitch. It was applied to a copy of the tree with the mixer of this change, and both
-trees ran
+Nx=1 on the same pitch. It was applied to a copy of the tree at commit d763bc9, and both trees ran
 
 ```
 signoff sim signoff/mixif.toml mixconv --schematic
