@@ -4,7 +4,7 @@ WATL := $(PY) -m watl.cli
 GDS := build/gds
 INNER := build/gds/inner
 
-.PHONY: all setup layout prims cells figures check-layout wire-r study peak-ft hbt-model quad-bias signoff test clean
+.PHONY: all setup layout prims cells figures check-layout wire-r study peak-ft hbt-model quad-bias startup-clean signoff test clean
 
 all: signoff
 
@@ -80,6 +80,15 @@ hbt-model: setup
 # The quad's on-state density at every locked corner against the band of runs/peak-ft.json
 quad-bias: setup
 	$(PY) -m watl.hand.quad_bias --out runs --work build/quad-bias
+
+# THE BIAS CELL
+# The clean design's operating point at every locked corner, which the startup bench holds each run to,
+# committed with this generator. The bench's rows miss while the table is stale, and the tile's rows are
+# not measured, so the simulation's status is ignored; the generator fails on any corner whose run
+# printed no operating point.
+startup-clean: setup
+	-signoff sim signoff/mixif.toml startup --schematic
+	$(PY) -m watl.measure.startup clean build/signoff/mixif.sim.startup/spec/startup benches/data/startup-clean.csv
 
 # SIGN-OFF
 signoff: layout

@@ -1,7 +1,5 @@
 mixop: mixer operating point with the LO balanced, then with the quad steered to one side by the LO's peak
 
-.param ibias = 100u
-.param vlob = 1.9
 .param rg = 250
 .param rf = 1k
 .param vocm = 1.65
@@ -12,9 +10,17 @@ mixop: mixer operating point with the LO balanced, then with the quad steered to
 Xdut out_p out_n rf_in lo_p lo_n ibias lob_p lob_n vdd 0 mixer
 
 Vsup vdd 0 {vdd}
-Ibias 0 ibias {ibias}
-Vlob_p lob_p 0 {vlob + steer * vsteer}
-Vlob_n lob_n 0 {vlob - steer * vsteer}
+
+* BIAS
+* the bias cell has its own supply, so that the mixer's current is read alone
+XB ibias lob idp1 idp2 idn1 idn2 vddb 0 bias
+Vsupb vddb 0 {vdd}
+Vdp1 idp1 0 {vdd / 2}
+Vdp2 idp2 0 {vdd / 2}
+Vdn1 idn1 0 {vdd / 2}
+Vdn2 idn2 0 {vdd / 2}
+Vsteer_p lob_p lob {steer * vsteer}
+Vsteer_n lob lob_n {steer * vsteer}
 
 Vfb_p out_p fb_p 0
 Rg_p fb_p in_p {rg}
@@ -50,7 +56,7 @@ reset
 op
 let steered_vce_quad_v = v(out_p) - v(xdut.xg.x_p)
 let steered_vce_rf_v = v(xdut.xg.x_p) - v(xdut.em_p)
-let steered_lob_ua = -i(vlob_p) * 1e6
+let steered_lob_ua = -i(vsteer_p) * 1e6
 print steered_vce_quad_v steered_vce_rf_v steered_lob_ua
 .endc
 .end

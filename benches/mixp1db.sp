@@ -1,10 +1,8 @@
 mixp1db: mixer input 1 dB compression, six RF steps from -30 to +3 dBm available, LO 0 dBm, one 10 ns window a step
 
-* BIAS
-* ibias and vlob stand in for the bias cell; rg, rf and vocm are the driver's input network and its
-* input common mode, which set the mixer's output level in the tile
-.param ibias = 100u
-.param vlob = 1.9
+* DRIVER INPUT
+* rg, rf and vocm are the driver's input network and its input common mode, which set the mixer's
+* output level in the tile
 .param rg = 250
 .param rf = 1k
 .param vocm = 1.65
@@ -21,8 +19,15 @@ Xdut out_p out_n rf_in lo_p lo_n ibias lob lob vdd 0 mixer
 
 Vsup sup 0 {vdd}
 Vidd sup vdd 0
-Ibias 0 ibias {ibias}
-Vlob lob 0 {vlob}
+
+* BIAS
+* the bias cell has its own supply, so that the mixer's current is read alone
+XB ibias lob idp1 idp2 idn1 idn2 vddb 0 bias
+Vsupb vddb 0 {vdd}
+Vdp1 idp1 0 {vdd / 2}
+Vdp2 idp2 0 {vdd / 2}
+Vdn1 idn1 0 {vdd / 2}
+Vdn2 idn2 0 {vdd / 2}
 
 * DRIVER INPUT NETWORK
 Rg_p out_p in_p {rg}

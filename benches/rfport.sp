@@ -1,7 +1,5 @@
 rfport: RF input reflection at 5.8 GHz in 50 Ohm, the LO held static with the quad steered to one side
 
-.param ibias = 100u
-.param vlob = 1.9
 .param rg = 250
 .param rf = 1k
 .param vocm = 1.65
@@ -11,9 +9,17 @@ rfport: RF input reflection at 5.8 GHz in 50 Ohm, the LO held static with the qu
 Xdut out_p out_n rf_in lo_p lo_n ibias lob_p lob_n vdd 0 mixer
 
 Vsup vdd 0 {vdd}
-Ibias 0 ibias {ibias}
-Vlob_p lob_p 0 {vlob + vsteer}
-Vlob_n lob_n 0 {vlob - vsteer}
+
+* BIAS
+* the bias cell has its own supply, so that the mixer's current is read alone
+XB ibias lob idp1 idp2 idn1 idn2 vddb 0 bias
+Vsupb vddb 0 {vdd}
+Vdp1 idp1 0 {vdd / 2}
+Vdp2 idp2 0 {vdd / 2}
+Vdn1 idn1 0 {vdd / 2}
+Vdn2 idn2 0 {vdd / 2}
+Vsteer_p lob_p lob {vsteer}
+Vsteer_n lob lob_n {vsteer}
 
 Rg_p out_p in_p {rg}
 Rg_n out_n in_n {rg}

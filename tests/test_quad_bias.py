@@ -1,5 +1,6 @@
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -155,6 +156,30 @@ def test_missing_column_fails():
         quad_bias.on_devices(table, DEVICES, CORNER, "n", "deck")
 
 
+# BIAS FROM THE CELL
+
+def test_bias_point_of_a_deck():
+    table = {"ibias_ua": np.array([101.84081]), "lob_v": np.array([1.845120])}
+    assert quad_bias.bias_point(table, CORNER, "n", "deck") == quad_bias.Point("fast_hot", "n", 101.8, 1.845)
+
+
+@pytest.mark.parametrize("key", ["ibias_ua", "lob_v"])
+def test_bias_point_without_its_column_fails(key):
+    table = {"ibias_ua": np.array([100.0]), "lob_v": np.array([1.9])}
+    del table[key]
+    with pytest.raises(SimError, match=f"deck: no column {key}"):
+        quad_bias.bias_point(table, CORNER, "p", "deck")
+
+
+def test_report_lists_the_bias_of_every_deck():
+    held = [quad_bias.hold(reading(2.0, vce=0.75, device=device), RECORDS) for device in ("XQ3", "XQ6")]
+    points = [quad_bias.Point("fast_hot", "p", 101.8, 1.845), quad_bias.Point("fast_hot", "n", 101.7, 1.8451)]
+    text = quad_bias.report(held, points, quad_bias.bench_params(), "ngspice-45 : test")
+    assert "biased by the bias cell of `cells/bias.spice` as in the rfport bench" in text
+    assert "| fast_hot | lob_p | 101.8 | 1.845 |\n| fast_hot | lob_n | 101.7 | 1.845 |" in text
+    assert "| ibias |" not in text and "vlob" not in text
+
+
 # SCHEMATIC, BENCH AND CORNERS
 
 def test_quad_nodes_from_the_schematics():
@@ -183,23 +208,39 @@ def test_mixer_with_other_ports_fails(tmp_path):
         quad_bias.quad_devices(mixer=mixer)
 
 
-def test_bias_values_come_from_the_rfport_bench():
+def test_values_come_from_the_rfport_bench():
     params = quad_bias.bench_params()
-    assert list(params) == list(quad_bias.BIAS)
-    assert params["vlob"] == "1.9"
+    assert list(params) == list(quad_bias.PARAMS) == ["rg", "rf", "vocm", "vsteer"]
+    assert params["rg"] == "250"
 
 
-@pytest.mark.parametrize("damage, message", [("drop", "no .param vsteer"), ("twice", ".param vocm is set twice")])
-def test_bench_without_a_value_fails(tmp_path, damage, message):
+@pytest.mark.parametrize("damage, message", [
+    ("drop", "no .param vsteer"),
+    ("twice", ".param vocm is set twice"),
+    ("steer", "no line 'Vsteer_n lob lob_n {vsteer}', so the decks would not bias the mixer as the bench does"),
+    ("cell", "no line 'XB ibias lob idp1 idp2 idn1 idn2 vddb 0 bias'"),
+])
+def test_bench_without_a_value_or_the_bias_cell_fails(tmp_path, damage, message):
     lines = (ROOT / "benches" / "rfport.sp").read_text().splitlines()
     if damage == "drop":
         lines = [line for line in lines if not line.startswith(".param vsteer")]
-    else:
+    elif damage == "twice":
         lines.insert(3, ".param vocm = 1.2")
+    elif damage == "steer":
+        lines = [line.replace("lob_n {vsteer}", "lob_n {vsteer / 2}") for line in lines]
+    else:
+        lines = [line.replace("vddb 0 bias", "vdd 0 bias") for line in lines]
     bench = tmp_path / "rfport.sp"
     bench.write_text("\n".join(lines) + "\n")
-    with pytest.raises(QuadError, match=message.replace(".", r"\.")):
+    with pytest.raises(QuadError, match=re.escape(message)):
         quad_bias.bench_params(bench)
+
+
+def test_bench_lines_match_with_other_spacing_and_case(tmp_path):
+    text = (ROOT / "benches" / "rfport.sp").read_text()
+    bench = tmp_path / "rfport.sp"
+    bench.write_text(text.replace("Vsteer_p lob_p lob {vsteer}", "vsteer_p  lob_p lob  {vsteer}"))
+    assert quad_bias.bench_params(bench) == quad_bias.bench_params()
 
 
 def test_corners_from_the_limits_file():
@@ -216,12 +257,29 @@ def test_corner_without_temperature_fails(tmp_path):
         quad_bias.read_corners(limits)
 
 
+def deck_lines(side):
+    text = quad_bias.steered_deck(CORNER, side, quad_bias.quad_devices(), quad_bias.bench_params()).text
+    return text, text.splitlines()
+
+
 def test_steered_deck_sets_the_offset_and_the_corner():
-    params = quad_bias.bench_params()
-    text = quad_bias.steered_deck(CORNER, "n", quad_bias.quad_devices(), params).text
-    assert "Vlob_p lob_p 0 {vlob - vsteer}" in text and "Vlob_n lob_n 0 {vlob + vsteer}" in text
+    text, lines = deck_lines("n")
+    assert "Vsteer_p lob_p lob {-vsteer}" in lines and "Vsteer_n lob lob_n {-vsteer}" in lines
     assert "cornerHBT.lib hbt_bcs" in text and "cornerMOShv.lib mos_ff" in text and ".temp 125" in text
-    assert ".param vsteer = {sqrt(8 * 100 * 1e-3) / 4}" in text
+    assert ".param vsteer = {sqrt(8 * 100 * 1e-3) / 4}" in lines
+    assert f".include {ROOT / 'cells' / 'bias.spice'}" in lines
+
+
+def test_steered_deck_biases_the_mixer_as_the_rfport_bench():
+    bench = (ROOT / "benches" / "rfport.sp").read_text()
+    block = bench.split("* BIAS\n", 1)[1].split("\n\n", 1)[0]
+    elements = [line for line in block.splitlines() if not line.startswith("*")]
+    assert len(elements) == 8
+    _, lines = deck_lines("p")
+    assert all(line in lines for line in elements)
+    assert "xdut out_p out_n rf_in lo_p lo_n ibias_i lob_p lob_n vdd 0 mixer" in lines
+    assert "Vib ibias ibias_i 0" in lines
+    assert not any(line.lower().startswith(("ibias", "vlob")) for line in lines)
 
 
 # COMMAND LINE

@@ -18,19 +18,33 @@ LIMITS = ROOT / "signoff" / "mixif.limits.toml"
 BENCH = ROOT / "benches" / "rfport.sp"
 MIXER = ROOT / "cells" / "mixer.spice"
 GILBERT = ROOT / "cells" / "gilbert.spice"
+BIAS_CELL = ROOT / "cells" / "bias.spice"
 
 QUAD = ("XQ3", "XQ4", "XQ5", "XQ6")
 DEVICE = "npn13g2"
 INNER = "qnpn13g2"              # the VBIC element inside the kit's npn13G2
-BIAS = ("ibias", "vlob", "rg", "rf", "vocm", "vsteer")
+PARAMS = ("rg", "rf", "vocm", "vsteer")
 PORTS = ("out_p", "out_n", "rf_in", "lo_p", "lo_n", "ibias", "lob_p", "lob_n", "vdd", "vss")
-TOP = PORTS[:-1] + ("0",)       # the deck's nets on those ports
+TOP = ("out_p", "out_n", "rf_in", "lo_p", "lo_n", "ibias_i", "lob_p", "lob_n", "vdd", "0")   # the deck's nets on PORTS
 HOLDER = "xdut"
 SIDES = ("p", "n")              # which lob port is steered high
 SECTIONS = ("hbt", "res", "cap")     # beside the MOS process
 # A device counts as on when it carries this share of its emitter node's current, so a quad that does not
 # switch fully is refused rather than judged.
 ON_SHARE = 0.9
+
+# BIAS AS IN THE RFPORT BENCH
+# The lines of benches/rfport.sp that bias the mixer, with the quad steered to lob_p. A bench without any
+# of them is refused, because the decks would then no longer bias the mixer as the bench does.
+BIAS_LINES = (
+    "XB ibias lob idp1 idp2 idn1 idn2 vddb 0 bias",
+    "Vsupb vddb 0 {vdd}",
+    "Vdp1 idp1 0 {vdd / 2}",
+    "Vdp2 idp2 0 {vdd / 2}",
+    "Vdn1 idn1 0 {vdd / 2}",
+    "Vdn2 idn2 0 {vdd / 2}",
+)
+STEER_LINES = ("Vsteer_p lob_p lob {{{sign}vsteer}}", "Vsteer_n lob lob_n {{{sign}vsteer}}")
 
 
 class QuadError(RuntimeError):
@@ -144,8 +158,13 @@ def quad_devices(mixer=MIXER, gilbert=GILBERT):
 
 # BENCH VALUES
 
+def _spaced(line):
+    return " ".join(line.lower().split())
+
+
 def bench_params(path=BENCH):
-    """The .param lines of the rfport bench that bias the mixer, as written there."""
+    """The .param lines of the rfport bench that load and steer the mixer, as written there. The bench must
+    bias the mixer by the lines that the decks use."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -154,14 +173,19 @@ def bench_params(path=BENCH):
     found = {}
     for line in text.splitlines():
         written = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S.*?)\s*$", line, re.IGNORECASE)
-        if written and written.group(1).lower() in BIAS:
+        if written and written.group(1).lower() in PARAMS:
             name = written.group(1).lower()
             if name in found:
                 raise QuadError(f"{path}: .param {name} is set twice")
             found[name] = written.group(2)
-    missing = [name for name in BIAS if name not in found]
+    missing = [name for name in PARAMS if name not in found]
     if missing:
         raise QuadError(f"{path}: no .param {', '.join(missing)}")
+
+    bench = {_spaced(line) for line in text.splitlines()}
+    for line in BIAS_LINES + tuple(steer.format(sign="") for steer in STEER_LINES):
+        if _spaced(line) not in bench:
+            raise QuadError(f"{path}: no line '{line}', so the decks would not bias the mixer as the bench does")
     return found
 
 
@@ -172,10 +196,12 @@ def deck_name(corner, side):
 
 
 def steered_deck(corner, side, devices, params):
-    """The rfport bench's circuit without its AC source, with lob_{side} vsteer above vlob and the other below."""
+    """The rfport bench's circuit without its AC source, with lob_{side} vsteer above the bias cell's lob and the
+    other below."""
     name = deck_name(corner, side)
-    sign = {"p": ("+", "-"), "n": ("-", "+")}[side]
-    lines = "\n".join(f".param {key} = {params[key]}" for key in BIAS)
+    sign = {"p": "", "n": "-"}[side]
+    lines = "\n".join(f".param {key} = {params[key]}" for key in PARAMS)
+    bias = "\n".join(BIAS_LINES + tuple(steer.format(sign=sign) for steer in STEER_LINES))
     probes = "\n".join(f"let ic_{device.name.lower()} = @{device.element}[ic]\n"
                        f"let vce_{device.name.lower()} = v({device.collector}) - v({device.emitter})"
                        for device in devices)
@@ -187,13 +213,20 @@ def steered_deck(corner, side, devices, params):
 {lines}
 .include {GILBERT}
 .include {MIXER}
+.include {BIAS_CELL}
 
 {HOLDER} {" ".join(TOP)} mixer
 
+* Newton's first pass from 0 V overheats the HBTs' thermal nodes and can then find the inner nodes of
+* the gilbert's dummies singular, which fails the run. Gmin stepping from the start finds the same point.
+.option noopiter
+
 Vsup vdd 0 {{vdd}}
-Ibias 0 ibias {{ibias}}
-Vlob_p lob_p 0 {{vlob {sign[0]} vsteer}}
-Vlob_n lob_n 0 {{vlob {sign[1]} vsteer}}
+
+* BIAS
+{bias}
+* Vib reads ibias only. In the bench the cell's output goes straight to the mixer.
+Vib ibias ibias_i 0
 
 Rg_p out_p in_p {{rg}}
 Rg_n out_n in_n {{rg}}
@@ -212,7 +245,9 @@ set wr_vecnames
 set wr_singlescale
 op
 {probes}
-wrdata {name}.txt {columns}
+let ibias_ua = i(vib) * 1e6
+let lob_v = v(lob)
+wrdata {name}.txt ibias_ua lob_v {columns}
 .endc
 .end
 """)
@@ -238,6 +273,22 @@ class Reading:
     def margins(self):
         """Margin to the low and to the high edge in %, positive inside the band."""
         return 100 * (self.ma_per_emitter / self.low - 1), 100 * (1 - self.ma_per_emitter / self.high)
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    side: str
+    ibias_ua: float             # sourced by the bias cell into the mixer
+    lob_v: float
+
+
+def bias_point(columns, corner, side, where):
+    """The bias that the cell gave the mixer in one deck."""
+    for key in ("ibias_ua", "lob_v"):
+        if key not in columns:
+            raise SimError(f"{where}: no column {key} was written")
+    return Point(corner.name, side, figure(float(columns["ibias_ua"][0])), figure(float(columns["lob_v"][0])))
 
 
 def on_devices(columns, devices, corner, side, where):
@@ -269,16 +320,17 @@ def measure(corners, devices, params, work, workers=None):
     plan = [(corner, side) for corner in corners for side in SIDES]
     decks = [steered_deck(corner, side, devices, params) for corner, side in plan]
     results = run_many(decks, work, workers=workers)
-    readings = []
+    readings, points = [], []
     for (corner, side), result in zip(plan, results):
         columns = result.table(f"{result.deck.name}.txt")
+        points.append(bias_point(columns, corner, side, f"{result.deck.name}.cir"))
         readings += on_devices(columns, devices, corner, side, f"{result.deck.name}.cir")
     for corner in corners:
         seen = sorted(reading.device for reading in readings if reading.corner == corner.name)
         if seen != sorted(device.name for device in devices):
             raise SimError(f"{corner.name}: the two offsets turn on {', '.join(seen)}, not each quad device once")
     order = [corner.name for corner in corners]
-    return sorted(readings, key=lambda reading: (order.index(reading.corner), reading.device))
+    return sorted(readings, key=lambda reading: (order.index(reading.corner), reading.device)), points
 
 
 # BAND
@@ -344,23 +396,33 @@ def _f(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def report(readings, params, version):
+def report(readings, points, params, version):
     misses = [reading for reading in readings if reading.miss]
     lines = ["# Bias of the switching quad", "",
              "Generated by `make quad-bias` (watl.hand.quad_bias) and not to be edited by hand.", "",
              f"Every figure below comes from `{COMMAND}` on {version.split(' :')[0]}, with the band of "
              f"`runs/peak-ft.json`.", "",
              f"Each quad device must carry a current per emitter inside the band where fT is at least {BAND:.0%} "
-             f"of its peak, at the device's own V_CE. The mixer of `cells/mixer.spice` is biased as in the rfport "
-             "bench, with these values from the `.param` lines of `benches/rfport.sp`.", "",
+             f"of its peak, at the device's own V_CE. The mixer of `cells/mixer.spice` is biased by the bias cell of "
+             "`cells/bias.spice` as in the rfport bench. The cell has a supply source of its own at vdd, and the "
+             "driver's four currents end at half of vdd. The driver's input network and the LO offset take these "
+             "values from the `.param` lines of `benches/rfport.sp`.", "",
              "| parameter | value |", "|---|---|"]
-    lines += [f"| {key} | `{params[key]}` |" for key in BIAS]
+    lines += [f"| {key} | `{params[key]}` |" for key in PARAMS]
     lines += [
         "",
-        "The LO ports see 50 Ohm to ground and no signal. Instead lob_p is set vsteer above vlob and lob_n "
-        "vsteer below, which steers the quad to one side as the LO's peak does. A second deck reverses the "
-        "offset, so every quad device is read once as the on device. The on device of an emitter node is the "
-        f"one with the larger current, and it must carry at least {ON_SHARE:.0%} of that node's current.", "",
+        "The LO ports see 50 Ohm to ground and no signal. Instead lob_p is set vsteer above the cell's lob "
+        "and lob_n vsteer below, as in the bench, which steers the quad to one side as the LO's peak does. A "
+        "second deck reverses the offset, so every quad device is read once as the on device. The on device of "
+        f"an emitter node is the one with the larger current, and it must carry at least {ON_SHARE:.0%} of that "
+        "node's current.", "",
+        "The bias that the cell gave the mixer in each deck is listed below. ibias is the current sourced into "
+        "the mixer's ibias port, read by a 0 V source in series, and lob is the cell's quad base bias between "
+        "the two offsets.", "",
+        "| corner | high side | ibias (uA) | lob (V) |", "|---|---|---|---|"]
+    lines += [f"| {point.corner} | lob_{point.side} | {_f(point.ibias_ua)} | {point.lob_v:.3f} |" for point in points]
+    lines += [
+        "",
         "Current per emitter is the operating point's collector current over Nx times m. V_CE is read between "
         "the collector and emitter nodes. Both band edges are interpolated linearly in V_CE between the swept "
         "values of the corner's HBT section, temperature and Nx, and a V_CE outside the swept range is a miss.",
@@ -418,14 +480,15 @@ def main(argv=None):
                 swept(records, corner.hbt, corner.temp, nx)
         params = bench_params()
         version = ngspice_version()
-        readings = [hold(reading, records) for reading in measure(corners, devices, params, work, arguments.workers)]
+        measured, points = measure(corners, devices, params, work, arguments.workers)
+        readings = [hold(reading, records) for reading in measured]
     except (SimError, BandError, QuadError, pdk.KitError) as error:
         print(f"quad-bias: {error}", file=sys.stderr)
         return 1
 
     if not arguments.corner:
         out.mkdir(parents=True, exist_ok=True)
-        write_report(out / "quad-bias.md", report(readings, params, version))
+        write_report(out / "quad-bias.md", report(readings, points, params, version))
     for reading in readings:
         if reading.miss:
             print(f"quad-bias: {reading.miss}", file=sys.stderr)

@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
@@ -52,6 +52,7 @@ class Device:
     path: str               # instance path below the cell, lower case (xg.xq3)
     model: str              # lower case
     nets: dict              # pin: net below the cell (xg.x_p), or 0 for ground
+    parameters: dict = field(default_factory=dict)      # as the schematic writes them, keys lower case (l: 2u)
 
 
 @dataclass(frozen=True)
@@ -179,7 +180,8 @@ def devices(cell, schematics=SCHEMATICS):
                 if len(nets) != len(pins):
                     raise MeasureError(f"{path}: {instance.model} takes {len(pins)} nets ({' '.join(pins)}), "
                                        f"the schematic gives {len(nets)}")
-                found.append(Device(path, model, dict(zip(pins, nets))))
+                parameters = {key.lower(): value for key, value in instance.params.items()}
+                found.append(Device(path, model, dict(zip(pins, nets)), parameters))
             elif (Path(schematics) / f"{instance.model}.spice").is_file():
                 inner(instance.model, path + ".", nets, stack + (name.lower(),))
             else:

@@ -35,3 +35,13 @@ XG vss quad_nets
 Rx_p x_p vss 1k
 Rx_n x_n vss 1k
 .ends quad_nets
+
+* The bias cell's stand-in, on its own supply in the bench
+.subckt bias ibias lob idp1 idp2 idn1 idn2 vdd vss
+Iibias vdd ibias 100u
+Vlob lob vss 1.9
+Rdp1 idp1 vss 1meg
+Rdp2 idp2 vss 1meg
+Rdn1 idn1 vss 1meg
+Rdn2 idn2 vss 1meg
+.ends bias
