@@ -115,7 +115,7 @@ def reference(schematic=SCHEMATIC, folder=None):
     except (NetlistError, OSError) as error:
         raise BiasError(f"{schematic}: {error}") from None
     by_name = {instance.name.upper(): instance for instance in subckt.instances}
-    for name in ("XR1", "XR2", "XMO1", "XMPS"):
+    for name in ("XR1", "XR2", "XMPS"):
         if name not in by_name:
             raise BiasError(f"{schematic}: no {name}")
 
@@ -123,7 +123,11 @@ def reference(schematic=SCHEMATIC, folder=None):
     r2 = rppd_ohm(_size(by_name["XR2"], "w"), _size(by_name["XR2"], "l"), "typ", folder)
     emitters_q1 = _emitters(subckt.instances, "na")
     ratio = _emitters(subckt.instances, "ne") / emitters_q1
-    mirror = _size(by_name["XMO1"], "m") / _size(by_name["XMPS"], "m")
+    outputs = [instance for instance in subckt.instances
+               if instance.model.lower() == "sg13_hv_pmos" and [net.lower() for net in instance.nets[:2]] == ["ibias", "ps"]]
+    if not outputs:
+        raise BiasError(f"{schematic}: no sg13_hv_pmos from ps into ibias")
+    mirror = sum(_size(instance, "m") for instance in outputs) / _size(by_name["XMPS"], "m")
 
     thermal = BOLTZMANN * (27 + 273.15) / CHARGE
     ptat = thermal * math.log(ratio) / r1
