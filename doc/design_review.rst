@@ -13,7 +13,8 @@ P1 to P4 are the findings of the same names in *Design review of the watl plan* 
 change to the plan), on the composition of primitives. W1 to W5 came from two random draws of 300
 cells composed through the public API on main at d1ecb2d, signed off for DRC and LVS, and W6 from
 reading their repair. I1 is the finding of that name in *Design review of the watl plan* (Review of the
-fifth change to the plan), which binds the mixer's benches.
+fifth change to the plan), which binds the mixer's benches. B1 to B5 are the findings of the same names
+in the same review (sixth change), on the bias cell and its start-up bench.
 
 This table keeps every finding with the test or run that covers it. Where the part is not built yet,
 the last column names the step of the plan that adds it, and the item stays on ``signoff/pending``.
@@ -151,16 +152,22 @@ the last column names the step of the plan that adds it, and the item stays on `
      - The reference must have a start-up circuit or only one stable state. A bench ramps vdd from 0 V
        with every node discharged, fast and slow, at every corner, and compares supply current and output
        common mode with the operating point.
-     - Not built. Rows ``bias_startup_idd`` and ``bias_startup_vcm`` of ``signoff/mixif.toml`` are pending
-       until the reference and its ``startup`` bench exist.
+     - ``cells/bias.spice`` has a start-up circuit (XMS1 to XMS4, XMCS). The ``startup`` bench runs the bias
+       cell with the mixer from the dead state and on vdd ramps of 10 ns and 100 us at every locked corner,
+       and ``bias_dead_iref``, ``bias_dead_tail``, ``bias_ramp_iref`` and ``bias_ramp_tail`` hold the
+       settled currents within 1 % of the clean design's operating point (met on the schematic, ``signoff
+       run signoff/mixif.toml`` at 37bb1ed, note *Bias*). The post script is tested on recorded runs in
+       ``tests/test_measure_startup.py``. The tile's rows ``bias_startup_idd`` and ``bias_startup_vcm`` stay
+       pending until the tile exists.
    * - C1
      - high
      - A ramp of vdd from discharged nodes starts a reference that has no start-up circuit, because its
        PMOS gates start at 0 V. Held at 3.3 V from the dead state, the same reference stays off.
      - The startup bench also starts from the dead state, and the fault ``no_startup`` removes the start-up
        circuit and must fail the dead-state row.
-     - Not built (the bias cell, step 5). ``mixif:spec:bias_startup_idd`` and
-       ``mixif:spec:bias_startup_vcm`` stay pending, and their reasons name the fault.
+     - The fault ``no_startup`` (``tests/faults/no_startup.patch``) removes the start-up circuit and is
+       caught by ``bias_dead_iref`` (``signoff run signoff/mixif.toml`` at 37bb1ed): the copy stays at zero
+       current for the whole run at every corner.
    * - C2
      - medium
      - Two emitters at 2.2 mA sit just below the band where fT is at least 90 % of the peak at slow_hot and
@@ -173,8 +180,8 @@ the last column names the step of the plan that adds it, and the item stays on `
        The sweep now reaches V_CE 0.6 V. ``make quad-bias`` steers the quad by a DC offset on its base
        feeds at every locked corner and holds each on device to the band at its own V_CE, with
        ``tests/test_quad_bias.py`` (each edge just inside and outside, a V_CE outside the sweep, a missing
-       or garbled band record). The report *Bias of the switching quad* finds the worst margin 22.9 % above
-       the low edge at fast_hot.
+       or garbled band record). With the bias cell in place of ideal sources, the report *Bias of the
+       switching quad* finds the worst margin 22.4 % above the low edge at slow_cold.
    * - C3
      - medium
      - With two Nx=1 units a quad device, ``quad_nx1`` leaves three units in a row, which ``pair``
@@ -199,8 +206,12 @@ the last column names the step of the plan that adds it, and the item stays on `
        the P1dB steps, and V_GD had no row.
      - Every large-signal bench prints the largest device voltages over its run, V_GD included.
      - ``mixconv`` prints them over its window and ``mixp1db`` over its largest step (+3 dBm), read by net
-       name, with rows at every corner. No row is written for ``vbc_max`` (5.1 V, above the supply). The
-       startup, latch and swing benches come with the bias cell and the driver (``watl:check:soa``).
+       name, with rows at every corner. No row is written for ``vbc_max`` (5.1 V, above the supply).
+       ``biasdc`` holds the bias cell's devices at the operating point, and ``startup`` prints every
+       device's voltages over the start-up under the transient rules, with the time above each settled
+       limit (rows ``bias_start_*`` and ``bias_settled_*``). Three start-up rows are not met and are listed
+       (note *Bias*, Device voltages). The latch and swing benches come with the driver
+       (``watl:check:soa``).
    * - M1
      - medium
      - fT read where \|h21\| crosses 1 lies about 18 % above f times \|h21\| at 20 GHz on this model,
@@ -467,3 +478,45 @@ the last column names the step of the plan that adds it, and the item stays on `
      - ``benches/mixconv.sp``, ``benches/mixp1db.sp`` and ``benches/rfport.sp``, and ``make quad-bias``,
        which reads their values. The mixer's outputs sit at 1.90 to 2.12 V with 0.2 to 0.4 mA a side in
        Rg and Rf (the note *Mixer*, Bias and headroom).
+   * - B1
+     - high
+     - From *Design review of the watl plan* (sixth change). With ``uic``, ngspice starts the inner nodes of
+       the kit's MOS models at 0 V, which wakes a reference without start-up at once, so ``no_startup``
+       could never be caught.
+     - The dead state is set by ``.ic`` held through the operating point, never ``uic``, and the rows read
+       the settled currents 10 us after release.
+     - ``benches/startup.sp`` (``.ic`` on pg, ps, nd, na, nb, ne, nc, n4 and ng, no ``uic``). The copy
+       without start-up stays dead for 12 us at every corner, and ``no_startup`` is caught (run at
+       37bb1ed).
+   * - B2
+     - medium
+     - A reference rests in the dead state with its PMOS gate line at vdd above nodes at 0 V, so some devices
+       hold the whole supply until the start-up acts.
+     - Settled states keep the cards' limits, transients are judged against the process specification's
+       ratings, and the report prints the time each device spends above its settled limit.
+     - ``watl.measure.startup`` with ``tests/test_measure_startup.py``; each run's ``post.log`` lists every
+       device over its settled limit with its time and rule.
+   * - B3
+     - high
+     - After extraction an ``.ic`` on a missing node only warns, so a run starts live, and a ``no_startup``
+       copy whose own operating point is live passes against itself.
+     - The run fails unless ibias at the first sample is under 1 % of the clean design's figure, the
+       missing-node warning fails it, and settled currents are compared with the clean design's figures.
+     - ``benches/data/startup-clean.csv`` (``make startup-clean``) holds the clean figures. The recorded
+       cases ``awake`` and ``missing_node`` in ``tests/cases/startup/`` must fail, and do.
+   * - B4
+     - high
+     - A plain delta-V_BE/R reference spreads 2.07x over the five corners, which no scaling fits into the
+       mixer's tail window.
+     - A temperature-compensated current with a spread of 1.5x or less over the five corners.
+     - PTAT plus V_BE/R in ``cells/bias.spice``: ibias spreads 1.35x (78.3 to 105.4 uA, rows ``bias_ibias``,
+       ``bias_idp`` and ``bias_idn`` at 1.22x about typ), and every mixer row is met with it at every corner
+       (run at 37bb1ed, notes *Bias* and *Mixer*).
+   * - B5
+     - high
+     - With the bias dead, the quad holds about 3.3 V from collector to emitter during the dead state and
+       the ramps, over the card's 1.6 V, in a correct design.
+     - A non-conducting npn13G2 is held to BV_CBO (3.8 V) in transients, a conducting one to 1.6 V V_CE.
+     - ``bias_start_vcb_off`` is met (3.40 V or less). ``bias_start_vce_on`` is not: the mixer's helper XQH
+       and quad conduct at low current with their collectors near vdd, up to 2.97 V (run at 37bb1ed). It
+       stays pending as an open item of the mixer (note *Bias*, Device voltages).

@@ -37,6 +37,10 @@ yet, such as the mixer, is measured on its schematic: signoff reports each of it
 the paper against ngspice, and `make quad-bias`, which holds the mixer's switching quad to the band where
 fT is at least 90 % of its peak at every locked corner.
 
+The bias cell's `startup` bench holds each start-up run to the clean design's operating point, which is
+committed in `benches/data/startup-clean.csv`. After a change to the bias cell or the mixer, `make
+startup-clean` writes it again from the design's own runs, or the start-up rows fail.
+
 ## Primitives
 
 | command | result |

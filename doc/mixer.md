@@ -31,12 +31,13 @@ The schematic is `cells/mixer.spice`, and the core is the gilbert cell of `cells
 The RF pair is a replica mirror. ibias flows into the collector of XQR, whose emitter resistor is scaled
 from R_E and the tail, and the follower XQH holds node rb, which feeds both RF bases through XRBP and
 XRBN, at the voltage that makes XQR take ibias. The follower also supplies the RF pair's base current (up
-to 12.4 uA a side at slow_hot), which would otherwise be taken from ibias and move the tail with beta.
+to 10.1 uA a side at slow_hot), which would otherwise be taken from ibias and move the tail with beta.
 XRCH and XRCR hold both devices near 1 V from collector to emitter, and XCB keeps the RF that XRBP
 couples back off rb, where a large input would otherwise pump rb down through XQH's emitter and raise
 XQH's V_CE. The RF pair's current is then set by the ratio of XRER to R_E and the tail, both rppd, and by
-the difference of V_BE between XQR and an RF device at their current densities. It stays within 2.78 to
-3.10 mA a side over the locked corners with ibias fixed.
+the difference of V_BE between XQR and an RF device at their current densities. With ibias fixed at 100
+uA it stayed within 2.78 to 3.10 mA a side over the locked corners (mixop at commit 1683466). With ibias
+from the bias cell, which carries the rppd corner, it lies between 2.33 and 3.01 mA (below).
 
 The quad's bases are biased from lob_p and lob_n through 2 kOhm each and AC-coupled to the LO pins. The
 tail is a resistor rather than a current source, for the headroom that made the paper use L_E, and it
@@ -54,37 +55,38 @@ RF pair's base, behind 1 pF, is a far higher impedance at 5.8 GHz than the 50 Oh
 | rf_in | input | single-ended RF, 5.8 GHz, 50 Ohm termination on chip |
 | lo_p, lo_n | input | differential LO, 5.7 GHz, 100 Ohm termination on chip |
 | out_p, out_n | output | quad collectors and loads, to the driver's input resistors |
-| ibias | input | 100 uA sourced into the replica, at 1.68 to 2.10 V over the locked corners |
-| lob_p, lob_n | input | quad base bias, 1.9 V; joined in the tile, and held apart only by benches that steer the quad by DC |
+| ibias | input | sourced into the replica by the bias cell, 78 to 105 uA at 1.70 to 2.01 V over the locked corners |
+| lob_p, lob_n | input | quad base bias from the bias cell's lob, 1.92 to 1.96 V; joined in the tile, and held apart only by benches that steer the quad by DC |
 | vdd, vss | supply | 3.3 V and ground; vss is the only substrate tie |
 
-The bias cell will drive ibias, lob_p and lob_n. Until it exists the benches drive them from ideal
-sources. lob_p and lob_n supply the quad's base current, at most about 30 uA each at slow_hot with the
-LO steered to one side.
+The bias cell (note *Bias*) drives ibias and lob. Every bench instantiates it on a supply of its own, so
+that the mixer's current is read alone, and ties lob to lob_p and lob_n, directly or through sources that
+steer the quad about lob. lob_p and lob_n supply the quad's base current, at most 24 uA at slow_hot with
+the LO steered to one side.
 
 ## Bias and headroom
 
-The operating points in this section and in the two above come from the mixop bench,
-`signoff sim signoff/mixif.toml mixop --schematic` at commit 1683466, which prints each figure at the
+The operating points in this section and in the two above come from the mixop bench with the bias cell,
+`signoff sim signoff/mixif.toml mixop --schematic` at commit bfbc3f5, which prints each figure at the
 five locked corners. The hand budget takes its resistor values from the kit's rppd corners.
 
 The benches bias the mixer as the tile will. Each output ends in Rg = 250 Ohm and then Rf = 1 kOhm to
 the driver's input common mode of 1.65 V, with the node between them AC-grounded by a bench capacitor.
-The feedback network's DC then flows through R_L as it will in the tile, 0.2 to 0.4 mA a side, and the
-outputs settle at 1.90 to 2.15 V. ibias is 100 uA and lob_p and lob_n sit at 1.9 V.
+The feedback network's DC then flows through R_L as it will in the tile, 0.36 to 0.39 mA a side, and the
+outputs settle at 2.10 to 2.14 V.
 
 At slow_cold, where V_BE is largest, the stack divides the 3.3 V supply as follows (operating point with
 the LO balanced, and with the quad steered to one side by the LO's peak of 0.22 V at each base).
 
 | part | balanced (V) | at the LO's peak (V) |
 |---|---|---|
-| R_L at 3.10 mA plus 0.20 mA of feedback DC | 1.40 | 1.40 |
-| quad, V_CE of the on device | 0.94 | 0.77 |
-| RF pair, V_CE | 0.66 | 0.82 |
-| R_E | 0.17 | 0.17 |
-| tail | 0.13 | 0.13 |
+| R_L at 2.36 mA plus 0.39 mA of feedback DC | 1.16 | 1.16 |
+| quad, V_CE of the on device | 1.11 | 0.93 |
+| RF pair, V_CE | 0.80 | 0.97 |
+| R_E | 0.13 | 0.13 |
+| tail | 0.10 | 0.10 |
 
-The quad's on device has 0.77 V at slow_cold and 0.77 to 0.90 V over the locked corners, so its fT band
+The quad's on device has 0.93 V at slow_cold and 0.75 to 0.93 V over the locked corners, so its fT band
 is read at that V_CE (below).
 
 ## Hand budget at slow_cold
@@ -97,14 +99,14 @@ r_e), whatever the tail does. The driven base sees half the source's open-circui
 G = (2 / pi) (R_L || Rg) / (R_E + r_e)
 
 At slow_cold R_L is 429 Ohm and R_E 55 Ohm (rppd at wcs), Rg is 250 Ohm, so R_L || Rg = 158 Ohm, and 1 /
-gm of the RF device's inner junction is 8 Ohm at 3.1 mA, to which the card's emitter resistance adds. G =
-1.60, or 4.1 dB. The mixconv bench gives 2.63 dB. The rest is lost to the LO's finite slope at 0 dBm,
+gm of the RF device is 10.4 Ohm at 2.36 mA (mixop). G = 1.54, or 3.7 dB. The mixconv bench gives 2.45 dB. The rest is lost to the LO's finite slope at 0 dBm,
 which leaves both halves of the quad conducting for part of each period, and to the capacitance at the
 quad's emitters.
 
 The pair steers fully when the differential current reaches twice the side current, at a base amplitude
-of 2 I (R_E + r_e) = 0.39 V, which a matched source delivers at +1.8 dBm available. The 1 dB point lies
-below that, and the mixp1db bench puts it at +1.1 dBm at slow_cold, 16 dB above the row.
+of 2 I (R_E + r_e) = 0.31 V, which a matched source delivers at -0.2 dBm available. The mixp1db bench
+puts the 1 dB point at -0.25 dBm at slow_cold, 14.7 dB above the row. With ibias fixed at 100 uA the side
+current was 3.10 mA there, and the point lay at +1.1 dBm (mixp1db at commit d763bc9).
 
 Less degeneration buys conversion gain and noise figure at the cost of compression. With R_E at 35 Ohm
 and the replica's resistor scaled to hold the same current, the mixer gave 4.65 dB and -0.64 dBm at typ,
@@ -116,17 +118,16 @@ compression at 100 MHz is known.
 
 ## Bias of the quad
 
-`make quad-bias` steers the quad to each side in turn by a DC offset of 0.22 V on lob_p and lob_n,
-reads each on device's current per emitter and V_CE from the operating point at every locked corner,
-and holds it to the band of the report *Peak fT of npn13G2* at that V_CE. Every on device lies inside.
-The tightest margin is 22.9 % above the low edge at fast_hot (1.415 mA per emitter at 0.84 V), and the
-report *Bias of the switching quad* gives every device.
+`make quad-bias` biases the mixer with the bias cell, steers the quad to each side in turn by a DC offset
+of 0.22 V about lob, reads each on device's current per emitter and V_CE from the operating point at every
+locked corner, and holds it to the band of the report *Peak fT of npn13G2* at that V_CE. Every on device
+lies inside. The tightest margin is 22.4 % above the low edge at slow_cold (1.184 mA per emitter at 0.93
+V), and the report *Bias of the switching quad* gives every device.
 
-The bias cell must therefore deliver an ibias that keeps the quad in its band and the mixer under its
-share of the supply at each corner. At fast_hot ibias may fall to about 81 uA before the quad leaves the
-band, and at fast_cold it may rise by about 4 % before the mixer reaches 7.3 mA. The other corners leave
-more room on both sides. At a fixed ibias the RF pair's current moves from 2.78 mA (slow_hot) to 3.10 mA
-(slow_cold), a spread of 1.12 over the corners.
+This window set the bias cell's reference. With ibias fixed at 100 uA the tightest margin was 22.9 % at
+fast_hot, ibias could fall to about 81 uA there before the quad left the band, and at fast_cold it could
+rise by only about 4 % before the mixer reached 7.3 mA. The bias cell's current rises by about 10 % from
+-40 to 125 C, which lifts the hot corners, and it is set so that fast_cold draws 6.80 mA.
 
 ## Benches
 
@@ -162,34 +163,39 @@ row. The mixer holds no MOS.
 
 The card's 1.6 V V_CE is the typical BV_CEO of the same specification, whose minimum is 1.4 V. We hold
 the rows to the card, as the plan does for every settled state. In the conversion window no device
-exceeds 1.26 V, under both. At the +3 dBm step, 18 dB above the P1dB row's limit, the quad reaches 1.53 V
+exceeds 1.29 V (commit 37bb1ed), under both. At the +3 dBm step, 18 dB above the P1dB row's limit, the quad reaches 1.53 V
 at fast_cold, under the card and over the specification's minimum.
 
 ## Results
 
-From `signoff run signoff/mixif.toml` at commit d763bc9, on the schematic (the mixer is not drawn). Every
-row is met at the five locked corners. The table is written by hand from the run's
+From `signoff run signoff/mixif.toml` at commit 37bb1ed, on the schematic with the bias cell (the mixer is
+not drawn). Every row is met at the five locked corners. The table is written by hand from the run's
 `build/signoff/mixif/spec/values.csv`.
 
 | row | unit | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| mixer_conv_gain | dB | at least -0.5 | 2.53 | 2.63 | 1.83 | 3.01 | 2.04 |
-| mixer_p1db | dBm | at least -15 | 1.08 | 1.11 | 0.63 | 1.13 | 0.88 |
-| mixer_out_dc | mV | at most 7.5 | 0.0002 | 0.0003 | 0.0002 | 0.0003 | 0.0002 |
-| mixer_idd | mA | at most 7.3 | 6.68 | 6.71 | 6.17 | 7.02 | 6.54 |
+| mixer_conv_gain | dB | at least -0.5 | 2.40 | 2.45 | 1.62 | 2.97 | 2.13 |
+| mixer_p1db | dBm | at least -15 | 0.48 | -0.25 | 0.07 | 0.84 | 1.05 |
+| mixer_out_dc | mV | at most 7.5 | 0.0002 | 0.0001 | 0.0002 | 0.0002 | 0.0002 |
+| mixer_idd | mA | at most 7.3 | 6.14 | 5.60 | 5.51 | 6.80 | 6.84 |
 | mixer_s11 | dB | at most -10 | -33.7 | -30.1 | -29.3 | -24.5 | -24.6 |
-| mixer_vce | V | at most 1.6 | 1.09 | 1.18 | 0.99 | 1.26 | 1.26 |
-| mixer_vbe | V | at most 1.6 | 0.92 | 0.99 | 0.86 | 0.95 | 0.81 |
+| mixer_vce | V | at most 1.6 | 1.13 | 1.29 | 1.11 | 1.27 | 1.21 |
+| mixer_vbe | V | at most 1.6 | 0.91 | 0.97 | 0.84 | 0.94 | 0.82 |
 | mixer_veb | V | at most 1.0 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| mixer_p1db_vce | V | at most 1.6 | 1.44 | 1.42 | 1.38 | 1.53 | 1.44 |
-| mixer_p1db_vbe | V | at most 1.6 | 1.08 | 1.16 | 1.03 | 1.08 | 0.97 |
+| mixer_p1db_vce | V | at most 1.6 | 1.45 | 1.48 | 1.43 | 1.53 | 1.45 |
+| mixer_p1db_vbe | V | at most 1.6 | 1.07 | 1.14 | 1.01 | 1.08 | 0.98 |
 | mixer_p1db_veb | V | at most 1.0 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+
+Against the same rows with ibias fixed at 100 uA and lob at 1.9 V (the run at commit d763bc9), the
+on-chip bias lowers the gain by up to 0.2 dB and P1dB by up to 1.4 dB at the slow corners, where its
+current is lowest, and raises the supply current by 0.3 mA at fast_hot, where it is highest. The worst
+supply current moves from fast_cold to fast_hot and falls from 7.02 to 6.84 mA.
 
 With the gilbert's extraction (capacitance only) in place of its schematic, the conversion gain falls by
 0.04 to 0.06 dB and P1dB by up to 0.04 dB at every corner, and the output DC rises to a few uV (report
 *The mixer with the extracted gilbert*).
 
-LO feedthrough at the mixer's output is -15 to -18 dBc of the IF tone at -30 dBm, about 2 mV at 5.7
+LO feedthrough at the mixer's output is -14.8 to -17.8 dBc of the IF tone at -30 dBm (commit 37bb1ed), about 2 mV at 5.7
 GHz, which the driver's roll-off will suppress. The tile's stretch row (-40 dBc) is read at the driver's
 output.
 

@@ -11,18 +11,22 @@ planted faults.
 |---|---|---|
 | gilbert | RF pair, switching quad and their guard ring | drawn, DRC, LVS and extraction pass (see *Gilbert core*) |
 | mixer | gilbert, loads, RF input network, LO bias | schematic, every project row met on it at the five corners (see *Mixer*), not drawn |
+| bias | reference with start-up, mirrors for the mixer and the driver | schematic, every project row but three start-up voltage rows met on it at the five corners (see *Bias*), not drawn |
 | ifdrv | fully differential IF driver with class-AB output | not designed |
 | mixif | mixer, ifdrv and the bias, with fill | not drawn |
 
 ## Bias
 
-Every bias current of the tile comes from an on-chip reference, and there is no reference pin. A
-self-biased reference (constant-gm, PTAT or bandgap) also has a stable state at zero current, and a bench
-that starts from the operating point never shows it. The reference must therefore have a start-up
-circuit, or a topology with only one stable state.
+Every bias current of the tile comes from an on-chip reference, and there is no reference pin. The bias
+cell sums a PTAT current and a V_BE/R current, which rises by about 10 % from -40 to 125 C and spreads
+1.35x over the five corners, and its start-up circuit draws under 1 uA once the reference runs (the note
+*Bias*). A self-biased reference also has a stable state at zero current, which no bench from the
+operating point shows.
 
-The `startup` bench checks this. It starts with vdd at 0 V and every node discharged, ramps vdd to
-3.3 V in 10 ns and in 100 us, and compares the settled supply current and IF output common mode with
-their operating-point values at every corner. The project rows `bias_startup_idd` (2 % or less) and
-`bias_startup_vcm` (20 mV or less) of `signoff/mixif.toml` hold them, and stay on `signoff/pending`
-until the reference and its bench exist.
+The `startup` bench therefore starts the bias cell with the mixer from that dead state (vdd at 3.3 V, the
+reference's nodes held at zero current by `.ic` through the operating point and released), and ramps
+vdd from 0 V in 10 ns and in 100 us, at every locked corner. The bias cell's rows hold the settled
+reference current and the mixer's tail to the clean design's operating point within 1 %, and the fault
+`no_startup`, which removes the start-up circuit, fails the dead-state row. The tile's own rows
+`bias_startup_idd` (2 % or less) and `bias_startup_vcm` (20 mV or less) need the tile and the driver and
+stay on `signoff/pending`.

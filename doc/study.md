@@ -25,9 +25,10 @@ Each quad device is one Nx=2 unit, and with the LO steered to one side it carrie
 its side. The band where fT is at least 90 % of the peak moves down with V_CE. From 1.5 V to 0.6 V its
 low edge falls by 12 to 41 % and its high edge by 24 to 46 % over the locked corners, so the band must be
 read at the quad's own V_CE. `make quad-bias` does so, interpolating both edges linearly in V_CE between
-the swept values, and fails a V_CE outside 0.6 to 1.5 V. For the mixer of `cells/mixer.spice` at commit
-d763bc9 it finds every on device between 22.9 % above the low edge (fast_hot, 1.415 mA per emitter at
-0.843 V) and 52.5 % below the high edge (slow_hot), in the report *Bias of the switching quad*.
+the swept values, and fails a V_CE outside 0.6 to 1.5 V. For the mixer of `cells/mixer.spice`, biased by
+the bias cell at commit 37bb1ed, it finds every on device between 22.4 % above the low edge (slow_cold,
+1.184 mA per emitter at 0.931 V) and 58.1 % below the high edge (fast_hot), in the report *Bias of the
+switching quad*.
 
 The card's valid range ends at 3 mA per emitter. Every peak lies inside it, and many high edges beyond.
 

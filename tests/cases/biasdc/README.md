@@ -1,7 +1,7 @@
 # Recorded biasdc runs
 
 Both cases are the run.sp and biasdc.txt of `signoff sim signoff/mixif.toml biasdc --schematic` in a copy
-of the tree, as written, one operating point each.
+of the tree, as written, one operating point each, with the kit's path in run.sp written as `$PDK_ROOT`.
 
 | case | run | mirror_err_pct |
 |---|---|---|

@@ -2,6 +2,7 @@
 
 Each case holds the run.sp, run.log and startup.txt of one run of the startup bench at typ with tramp = 0,
 made with `signoff sim signoff/mixif.toml startup --schematic --corner typ` in a copy of the tree. The
+kit's path in run.sp is written as `$PDK_ROOT`, since the tests never run the decks. The
 record is thinned by `thin.py` to keep the files small:
 
     PYTHONPATH=. build/venv/bin/python tests/cases/startup/thin.py RUN_FOLDER tests/cases/startup/CASE
