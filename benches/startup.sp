@@ -4,10 +4,10 @@ startup: the bias cell and the mixer from the dead state (tramp = 0) or with vdd
 * zero current. The .ic holds through the initial operating point (never uic) and is released at t = 0.
 * tramp > 0: vdd rises from 0 V in tramp, and every node starts discharged from the operating point at
 * 0 V. Each run goes on for 12 us after the release or the end of the ramp, and the post script reads
-* the settled currents from 10 us on against the clean design's figures (doc/bias.md).
+* the settled currents from 10 us on against the clean design's figures (the note Bias, Start-up).
 .param tramp = 0
 
-* The driver's inputs stand in for its input network, as in the mixer's benches
+* the driver's input network, as in the mixer's benches
 .param rg = 250
 .param rf = 1k
 .param vocm = 1.65
