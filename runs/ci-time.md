@@ -14,9 +14,16 @@ timed with `/usr/bin/time -v`. The budget is 50 minutes.
 | 2142a20 | 4 min 55 s | 0.42 GB | as above with 1099 tests and 25 primitive test instances, seven of them composed cells (DRC, LVS and extraction), and the gilbert built through the composition API |
 | c212c48 | 4 min 37 s | 0.43 GB | as above with 1136 tests and one listed miss, and 30 primitive test instances, five of them composed cells of a random draw (DRC, LVS and extraction) |
 | 9875354 | 9 min 30 s | 0.44 GB | as above with 1311 tests and two listed misses, the peak-fT sweep down to V_CE 0.6 V (108 sweeps), `make quad-bias`, and the mixer's schematic benches mixconv, mixp1db and rfport at 5 corners, with the faults quad_nx1, quad_nx1_offset and quad_nx1_centroid |
+| 5d3e7c9 | 23 min 38 s | 0.44 GB | as above with 1417 tests, the bias cell's benches biasdc (5 corners and 40 mismatch samples) and startup (5 corners, dead state and two vdd ramps), the mixer's benches with the bias cell in place of ideal sources, and the fault no_startup |
 
 The tile is not drawn yet, so there is no extracted-tile transient and no figure of time points per
 second.
+
+At 5d3e7c9 the mixif spec stage took 947 s and its faults 264 s of the run. With the bias cell in the
+deck, mixp1db stays the longest bench. The fifteen startup runs took about 2 minutes together on the two
+cores (a 10 us dead-state run and a 10 ns ramp take 1 to 2 minutes each at the cold corners and a few
+seconds at the hot ones, on an idle core). The startup bench states its largest step, 10 ns, and runs with
+gear integration at a reltol of 1e-5 (the note *Bias*, Start-up).
 
 ## Time steps of the mixer's benches
 
