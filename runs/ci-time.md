@@ -20,10 +20,9 @@ The tile is not drawn yet, so there is no extracted-tile transient and no figure
 second.
 
 At 5d3e7c9 the mixif spec stage took 947 s and its faults 264 s of the run. With the bias cell in the
-deck, mixp1db stays the longest bench. The fifteen startup runs took about 2 minutes together on the two
-cores (a 10 us dead-state run and a 10 ns ramp take 1 to 2 minutes each at the cold corners and a few
-seconds at the hot ones, on an idle core). The startup bench states its largest step, 10 ns, and runs with
-gear integration at a reltol of 1e-5 (the note *Bias*, Start-up).
+deck, mixp1db stays the longest bench. The fifteen startup runs finished within about 70 s of each other
+on the two cores (by the times of their records), the 100 us ramps last. The startup bench states its
+largest step, 10 ns, and runs with gear integration at a reltol of 1e-5 (the note *Bias*, Start-up).
 
 ## Time steps of the mixer's benches
 
