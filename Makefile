@@ -54,9 +54,11 @@ cells: setup
 figures: setup
 	$(PY) doc/figures.py
 
+# watl.check.wide stands in for the wide-metal rules where the kit's deck misses two wide lines
 check-layout: setup
 	$(PY) -m watl.check.centroid $(wildcard $(GDS)/*.gds $(INNER)/*.gds)
 	$(PY) -m watl.check.rings $(wildcard $(GDS)/*.gds $(INNER)/*.gds)
+	$(PY) -m watl.check.wide $(wildcard $(GDS)/*.gds $(INNER)/*.gds)
 
 # The bound that stands in for the wire resistance extraction does not give next to an HBT
 wire-r: setup

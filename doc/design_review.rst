@@ -11,8 +11,8 @@ was drawn. U1 to U4 were found by using the library from the README and the Pyth
 user would, on main at 4accc08, and U5 by two random draws of primitive calls on the same commit.
 P1 to P4 are the findings of the same names in *Design review of the watl plan* (Review of the fourth
 change to the plan), on the composition of primitives. W1 to W5 came from two random draws of 300
-cells composed through the public API on main at d1ecb2d, signed off for DRC and LVS, and W6 from
-reading their repair. I1 is the finding of that name in *Design review of the watl plan* (Review of the
+cells composed through the public API on main at d1ecb2d, signed off for DRC and LVS, W6 from
+reading their repair, and W7 from a DRC report on main at 3a877fc that the sign-off did not show. I1 is the finding of that name in *Design review of the watl plan* (Review of the
 fifth change to the plan), which binds the mixer's benches. B1 to B5 are the findings of the same names
 in the same review (sixth change), on the bias cell and its start-up bench.
 
@@ -468,6 +468,23 @@ the last column names the step of the plan that adds it, and the item stays on `
      - ``tests/test_routing.py``: branches 5 nm inside the spacing are joined and at it stay apart. The
        open case is the listed miss ``test_route_beside_its_own_net_closer_than_the_spacing``, which is
        expected to fail until it is repaired.
+   * - W7
+     - high
+     - A ring's Metal5 landing for a TopMetal1 pin stops the least spacing Mn_b (0.21 um) short of the
+       cell, beside the capacitor array's wide bottom plate over 1.64 um, which breaks M5.e (0.24 um)
+       at (49.745, -0.82) in ``caparray_c11_ptap``. The kit's deck, and so the sign-off's DRC, reports
+       no wide-metal pair of which both lines are wide (the README, Known issues).
+     - The landing keeps the keep-out spacing of Metal5 from the cell's Metal5 (Mn_e, or Mn_f beside a
+       shape wider than 10 um), and the ring's left and right sides move out where one cut has no room.
+       A tie's way out keeps the keep-out spacing of its layer from other metal. ``watl.check.wide`` in
+       ``make check-layout`` holds M1.e, M1.f, Mn.e, Mn.f and TM2.bR between two wide lines on every
+       built cell.
+     - ``tests/test_ring.py`` (the landing exactly Mn_e from the bottom plate at both ring sizes, the ring
+       moved out at a clearance 5 nm short of room for a cut and left at it, a blocker 5 nm inside and
+       exactly at Mn_e), ``tests/test_compose.py`` (the keep-out spacing just past 10 um),
+       ``tests/test_check_wide.py`` (each rule just past its spacing, width and run, both orders, a notch,
+       unreadable files). The fault ``ring_landing_mn_b`` of ``signoff run signoff/prims.toml`` must be
+       reported by ``make check-layout`` as M5.e 0.210 um at (49.745, -0.820).
    * - I1
      - high
      - From *Design review of the watl plan* (fifth change). The feedback network's DC also flows through

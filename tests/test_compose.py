@@ -1,3 +1,4 @@
+import pya
 import pytest
 from conftest import refused, shape_count
 
@@ -5,7 +6,7 @@ from watl import pdk, prims
 from watl.prims import BadArgument, Composite, Port, Primitive
 from watl.prims.compose import overlap
 from watl.prims.draw import Canvas, bbox_um
-from watl.prims.keepout import ceiling, keepout
+from watl.prims.keepout import ceiling, keepout, space_beside
 from watl.prims.primitive import ports_of
 
 SIDES = ("east", "north", "west", "south")
@@ -291,6 +292,15 @@ def test_ptap_mirror_keeps_psd_spacing_where_psd_is_outermost(nmos):
         assert found[side] == pdk.rule("pSD_b") == 0.31
     for side in SIDES:
         assert found[side] >= pdk.rule("pSD_b") - inset[side] - 1e-9
+
+
+@pytest.mark.parametrize("layer,rules", [("Metal1.drawing", ("M1_e", "M1_f")), ("Metal5.drawing", ("Mn_e", "Mn_f"))])
+@pytest.mark.parametrize("side,wide", [(10.0, False), (10.005, True)])
+def test_space_beside_takes_the_wide_rule_just_past_its_width(layer, rules, side, wide):
+    # A square of side 10 um is not wider than M1_f_w and Mn_f_w (10 um); 5 nm more is.
+    region = pya.Region(pya.Box(0, 0, pdk.to_dbu(side), pdk.to_dbu(side)))
+    assert space_beside(layer, region) == pdk.rule(rules[1] if wide else rules[0])
+    assert pdk.rule(rules[0]) < pdk.rule(rules[1])
 
 
 @pytest.mark.parametrize("name", ["pmos", "pmos_vnw"])

@@ -3,7 +3,7 @@ import pytest
 
 from watl import pdk, prims
 from watl.check import geometry
-from watl.prims.draw import Canvas
+from watl.prims.draw import Canvas, bbox_um
 from watl.prims.errors import BadArgument
 from watl.prims.primitive import Primitive
 
@@ -106,13 +106,39 @@ def test_ring_around_a_cap_array(clearance, width):
         assert (cut.width(), cut.height()) == (size, size)
         assert (pya.Region(cut.enlarged(dbu(pdk.rule("TV1_d")), dbu(pdk.rule("TV1_d")))) - top).is_empty()
         assert (pya.Region(cut.enlarged(dbu(pdk.rule("TV1_c")), dbu(pdk.rule("TV1_c")))) - metal5).is_empty()
-    # the Metal5 under the cuts keeps Mn_b from the cell inside and reaches down to the ring
-    assert own(made, "Metal5.drawing").separation_check(flat(inside, "Metal5.drawing"),
-                                                        dbu(pdk.rule("Mn_b"))).is_empty()
+    # the Metal5 under the cuts keeps exactly Mn_e from the wide bottom plate inside, which reaches the
+    # cell's right edge, and reaches down to the ring; edges are compared, since a region's separation
+    # check passes two wide shapes
+    landing, plate = own(made, "Metal5.drawing").edges(), flat(inside, "Metal5.drawing").edges()
+    space = dbu(pdk.rule("Mn_e"))
+    assert landing.separation_check(plate, space).is_empty()
+    assert landing.separation_check(plate, space + 1).count() == 1
     sheet = geometry.Sheet(made.name, made.layout, made.cell, {})
     reached = geometry.trace(sheet, own(made, "Metal1.drawing"))
     assert (cuts - reached["Metal5"]).is_empty()
     assert not top.interacting(pya.Region(sheet.box(inside.pins["vss"][0][1]))).interacting(cuts).is_empty()
+
+
+@pytest.mark.parametrize("clearance,moved", [(0.52, False), (0.515, True)])
+def test_ring_moves_out_for_one_top_via(clearance, moved):
+    # Mn_e, the cut's Metal5 enclosure, the cut and its TopMetal1 enclosure: 0.24 + 0.1 + 0.42 + 0.42 um
+    # from the cell's edge to the ring's outer edge on the tied sides; the other sides stay where asked.
+    room = pdk.rule("Mn_e") + pdk.rule("TV1_c") + pdk.rule("TV1_a") + pdk.rule("TV1_d")
+    assert room == pytest.approx(1.18)
+    inside = prims.caparray(dev="cap_cmim", w=2.0, l=2.0, ratio=(1, 1), name=f"c11m{int(clearance * 1000)}")
+    made = prims.ring(inside, kind="ptap", clearance=clearance, width=0.66)
+    edges, outer = bbox_um(inside.cell), made.loop["outer"]
+    left, right, bottom = edges[0] - outer[0], outer[2] - edges[2], edges[1] - outer[1]
+    assert left == pytest.approx(room if moved else clearance + 0.66)
+    assert right == pytest.approx(left)
+    assert bottom == pytest.approx(clearance + 0.66)
+    assert own(made, "TopVia1.drawing").count() == 2
+
+
+def test_ring_without_top_metal_keeps_its_clearance():
+    inside = prims.resarray(units=2, name="r2keep")
+    made = prims.ring(inside, kind="ptap", clearance=0.5, width=0.66)
+    assert bbox_um(inside.cell)[0] - made.loop["outer"][0] == pytest.approx(0.5 + 0.66)
 
 
 @pytest.mark.parametrize("height,lands", [(1.26, True), (1.255, False)])
@@ -172,9 +198,10 @@ def test_metal_of_another_layer_blocks_too():
         prims.ring(synthetic("blocked2", blocker_metal="Metal2"), kind="ntap")
 
 
-@pytest.mark.parametrize("start,ties", [(0.71, True), (0.705, False)])
+@pytest.mark.parametrize("start,ties", [(0.74, True), (0.735, False)])
 def test_blocker_just_past_the_metal_space(start, ties):
-    # The corridor from the track's left end to the edge must keep Mn_b (0.21 um) from other Metal3.
+    # The corridor from the track's left end to the edge must keep Mn_e (0.24 um) from other Metal3: the
+    # 0.5 um track and the 1.6 by 0.5 um blocker are both wider than 0.39 um and face over 1.6 um.
     inside = synthetic(f"near{int(start * 1000)}", blocker_y=start)
     if ties:
         made = prims.ring(inside, kind="ntap")

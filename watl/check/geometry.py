@@ -66,7 +66,25 @@ def name_of(path):
 def load(path):
     """NAME.gds with NAME.json beside it. Anything missing or unreadable raises CheckError."""
     path = Path(path)
+    layout, top = read_gds(path)
     meta_path = path.with_suffix(".json")
+    if not meta_path.is_file():
+        raise CheckError(f"{meta_path} does not exist")
+    try:
+        meta = json.loads(meta_path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CheckError(f"{meta_path} is not JSON ({error})") from None
+    if not isinstance(meta, dict):
+        raise CheckError(f"{meta_path} does not hold an object")
+    for key, kind in (("units", dict), ("groups", list), ("guard", list)):
+        if not isinstance(meta.get(key, kind()), kind):
+            raise CheckError(f"{meta_path} has a '{key}' that is not a {kind.__name__}")
+    return Sheet(str(meta.get("name") or path.stem), layout, top, meta)
+
+
+def read_gds(path):
+    """The layout of a GDS file and its one top cell, which holds shapes. Anything else raises CheckError."""
+    path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path} does not exist")
     with open(path, "rb") as stream:
@@ -85,19 +103,7 @@ def load(path):
         raise CheckError(f"{path} has {len(tops)} top cells, expected one")
     if tops[0].bbox().empty():
         raise CheckError(f"{path} has no shapes")
-
-    if not meta_path.is_file():
-        raise CheckError(f"{meta_path} does not exist")
-    try:
-        meta = json.loads(meta_path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CheckError(f"{meta_path} is not JSON ({error})") from None
-    if not isinstance(meta, dict):
-        raise CheckError(f"{meta_path} does not hold an object")
-    for key, kind in (("units", dict), ("groups", list), ("guard", list)):
-        if not isinstance(meta.get(key, kind()), kind):
-            raise CheckError(f"{meta_path} has a '{key}' that is not a {kind.__name__}")
-    return Sheet(str(meta.get("name") or path.stem), layout, tops[0], meta)
+    return layout, tops[0]
 
 
 def counted(number, noun):
@@ -197,9 +203,14 @@ def main(argv, program, description, reporter, noun):
     parser.add_argument("files", nargs="+", metavar="FILE.gds")
     parser.add_argument("--require", action="store_true", help=f"fail a cell whose JSON names no {noun}")
     arguments = parser.parse_args(argv)
+    return run(arguments.files, lambda path: reporter(path, arguments.require))
+
+
+def run(paths, reporter):
+    """Print the failure lines and the summary line of each cell; 1 if any cell failed, else 0."""
     status = 0
-    for path in arguments.files:
-        failures, summary = reporter(path, arguments.require)
+    for path in paths:
+        failures, summary = reporter(path)
         for line in failures:
             print(line)
         print(summary)

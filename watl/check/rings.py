@@ -156,14 +156,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if not arguments.files:
         parser.error("no cells given")
-    status = 0
-    for path in arguments.files:
-        failures, summary = report(path)
-        for line in failures:
-            print(line)
-        print(summary)
-        status = status or int(bool(failures))
-    return status
+    return geometry.run(arguments.files, report)
 
 
 if __name__ == "__main__":

@@ -73,18 +73,24 @@ def keepout(layout, cell):
             raise KeepoutError(f"{cell.name} draws {name}, for which no spacing to another cell is known")
         regions[name] = region.merged()
     for name, region in regions.items():
-        rules = [pdk.rule(rule) for rule in SPACE[name]]
-        if name in WIDE:
-            width, rule = WIDE[name]
-            # A shape wider than the limit is what is left after shrinking by half the limit from every side.
-            if not region.sized(-pdk.to_dbu(pdk.rule(width) / 2)).is_empty():
-                rules.append(pdk.rule(rule))
-        widen(needs, edges, region, max(rules))
+        widen(needs, edges, region, space_beside(name, region))
     if "Activ.drawing" in regions and "ThickGateOx.drawing" in regions:
         covered = regions["Activ.drawing"] & regions["ThickGateOx.drawing"]
         if not covered.is_empty():
             widen(needs, edges, covered, max(pdk.rule(rule) for rule in UNDER_OXIDE))
     return {side: ceiling(value) for side, value in needs.items()}
+
+
+def space_beside(name, region):
+    """The spacing in um that a shape drawn beside region on one layer keeps from it, whatever its net: the
+    largest rule of SPACE, and the layer's wide-metal rule where region holds a shape wider than its limit."""
+    rules = [pdk.rule(rule) for rule in SPACE[name]]
+    if name in WIDE:
+        width, rule = WIDE[name]
+        # A shape wider than the limit is what is left after shrinking by half the limit from every side.
+        if not region.sized(-pdk.to_dbu(pdk.rule(width) / 2)).is_empty():
+            rules.append(pdk.rule(rule))
+    return max(rules)
 
 
 def widen(needs, edges, region, space):

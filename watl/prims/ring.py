@@ -5,9 +5,9 @@ import pya
 
 from .. import pdk
 from . import arguments
-from .draw import METALS, Canvas, bbox_um, box, cut_rules, joined, metal_space, snap, um
+from .draw import METALS, Canvas, bbox_um, box, cut_rules, joined, snap, um
 from .errors import BadArgument
-from .keepout import UNDER_OXIDE, WELL_TO_DIFFUSION, WELL_TO_WELL
+from .keepout import UNDER_OXIDE, WELL_TO_DIFFUSION, WELL_TO_WELL, ceiling, space_beside
 from .primitive import Primitive, load
 
 KINDS = {"ptap": "vss", "ntap": "vdd"}
@@ -82,6 +82,13 @@ def ring(around, kind="ptap", net=None, clearance=CLEARANCE, width=WIDTH, name=N
                                                    region.bbox().top)]
             inner = [min(inner[0], snap(found[0] - reach)), min(inner[1], snap(found[1] - reach)),
                      max(inner[2], snap(found[2] + reach)), max(inner[3], snap(found[3] + reach))]
+
+    # ROOM FOR A TOPMETAL1 LANDING
+    # A TopMetal1 pin of the net lands on Metal5 beside the cell through one TopVia1 or more (top_via), so
+    # the left and right sides move out where the ring lies too close to the cell's edge for one cut.
+    if any(metal == "TopMetal1" for metal, _ in around.pins.get(net, [])):
+        reach = ceiling(landing_room(flat(around, "Metal5.drawing")) - width)
+        inner[0], inner[2] = min(inner[0], snap(edges[0] - reach)), max(inner[2], snap(edges[2] + reach))
     outer = [snap(inner[0] - width), snap(inner[1] - width), snap(inner[2] + width), snap(inner[3] + width)]
 
     layout = around.layout
@@ -200,7 +207,7 @@ def tie(canvas, around, net, edges, inner, outer):
                                                                                          (low, high)))
         for low, high, level in spans:
             if LAYERS[level] == "TopMetal1":
-                top_via(canvas, side, edge, ring_out, low, high, net)
+                top_via(canvas, side, edge, ring_out, low, high, net, metals["Metal5"])
     return tied
 
 
@@ -218,7 +225,11 @@ def tie_span(area, side, width):
 
 
 def clear(metals, metal, pin, corridor):
-    """Whether nothing of the cell's metal but the pin's own piece lies in the corridor or near it on its layer."""
+    """Whether nothing of the cell's metal but the pin's own piece lies in the corridor or near it on its layer.
+
+    Near means closer than the keep-out spacing of the layer (space_beside), which covers the wide-metal
+    rule whatever the widths, as between two cells.
+    """
     x1, y1, x2, y2 = corridor
     if abs(x2 - x1) < 1e-6 or abs(y2 - y1) < 1e-6:
         return True
@@ -226,26 +237,45 @@ def clear(metals, metal, pin, corridor):
     own = metals[metal].interacting(pya.Region(box(*pin)))
     for level, found in metals.items():
         if level == metal:
-            space = um(metal_space(level))
-            if not ((found - own) & region.sized(space)).is_empty():
+            others = found - own
+            space = um(space_beside(f"{level}.drawing", others + region))
+            if not (others & region.sized(space)).is_empty():
                 return False
         elif not (found & region).is_empty():
             return False
     return True
 
 
-def top_via(canvas, side, edge, ring_out, low, high, net):
-    """TopVia1 cuts under a TopMetal1 bridge, on Metal5 that reaches from the ring to Mn_b short of the cell.
+def landing_space(metal5, landing=None):
+    """The spacing in um between a TopMetal1 pin's Metal5 landing and the cell's Metal5, whatever their nets.
+
+    It is the keep-out spacing of Metal5: Mn_e, since a landing is at least 1.26 um across, or Mn_f where
+    the cell's Metal5 or the landing holds a shape wider than 10 um.
+    """
+    return space_beside("Metal5.drawing", metal5 if landing is None else metal5 + pya.Region(box(*landing)))
+
+
+def landing_room(metal5):
+    """The distance in um from the cell's edge to the ring's outer edge that one TopVia1 on a landing needs:
+    the landing's spacing, the cut's Metal5 enclosure, the cut, and its TopMetal1 enclosure at the ring's
+    outer edge. Only the cell's Metal5 is read: a landing wider than 10 um lies in a ring more than 10 um
+    out, which leaves room for Mn_f."""
+    return landing_space(metal5) + pdk.rule("TV1_c") + pdk.rule("TV1_a") + pdk.rule("TV1_d")
+
+
+def top_via(canvas, side, edge, ring_out, low, high, net, metal5):
+    """TopVia1 cuts under a TopMetal1 bridge, on Metal5 that reaches from the ring to the keep-out spacing
+    of the cell's Metal5 short of the cell.
 
     The ring's side is narrower than TopMetal1's enclosure of its via allows, so the cuts sit partly over
-    the clearance. The least clearance and width leave room for one cut.
+    the clearance. ring() moves the tied sides out far enough for one cut.
     """
     cut, space = pdk.rule("TV1_a"), pdk.rule("TV1_b")
     below, above = pdk.rule("TV1_c"), pdk.rule("TV1_d")
     if high - low < cut + 2 * above - 1e-9:
         raise BadArgument("--around", f"the TopMetal1 pin of '{net}' is {high - low:g} um wide, too narrow for a"
                                       f" TopVia1; allowed: TopMetal1 pins of {cut + 2 * above:g} um or more")
-    short = snap(edge + side.sign * pdk.rule("Mn_b"))
+    short = snap(edge + side.sign * landing_space(metal5, side.rect((edge, ring_out), (low, high))))
     canvas.rect("Metal5", *side.rect((short, ring_out), (low, high)))
     near = snap(short + side.sign * below)
     far = snap(ring_out - side.sign * above)

@@ -181,13 +181,20 @@ check.
 
 The ring is tied to every pin of its net that ends at the cell's left or right edge, or that has only
 wells and implants between its end and the edge, such as a body track of an HV pmos that stops inside
-its n-well. Each such pin is carried out on its own metal to the ring by a bridge as wide as the pin's
+its n-well. The way out must also keep the keep-out spacing of its metal (see *Keep-outs* below) from
+the cell's other metal on that layer, which covers the wider spacing beside wide metal whatever the
+widths. Each such pin is carried out on its own metal to the ring by a bridge as wide as the pin's
 narrow side, or the ring's width where the face is longer, at the middle of its face. A vertical track
 thus meets the ring with 0.8 um, never with its whole length, which would be wide metal. The bridges of
 one side whose spans overlap share one via stack down to Metal1. A pin on TopMetal1 lands on Metal5 through TopVia1
 cuts that sit partly over the clearance, because the ring side is narrower than TopMetal1's enclosure
-of the via allows. A TopMetal1 pin narrower than 1.26 um (one cut and its enclosure) is refused
-(`--around`). Where the net is a port of the cell inside and none of its pins can be reached, the
+of the via allows. The landing is wide metal, so it keeps Mn_e (0.24 um) from the cell's Metal5, or
+Mn_f (0.6 um) where a shape wider than 10 um takes part. With Mn_e one cut needs 1.18 um from the cell's
+edge to the ring's outer edge (Mn_e, 0.1 um of Metal5 around the cut, the 0.42 um cut and 0.42 um of
+TopMetal1 around it). Where the clearance and width asked for come to less, the left and right sides
+of the ring move out to that distance; the ring around the capacitor array at the least clearance and
+width (0.5 and 0.66 um) lies 1.18 um out on those sides. A TopMetal1 pin narrower than 1.26 um (one cut
+and its enclosure) is refused (`--around`). Where the net is a port of the cell inside and none of its pins can be reached, the
 ring is refused (`--net`, exit status 2), because the ring would otherwise form a second net of the same
 name.
 
@@ -258,9 +265,11 @@ Before a call draws anything, every shape of it is checked against the children'
 which are traced to nets from their pins through the via stack, and against the parent's own routes.
 A shape that overlaps another net, or comes closer to it than the layer's spacing, is refused with one
 line naming the child, the layer and both nets, and nothing of the call is drawn. A shape of the same
-net may overlap. Metal that no pin reaches counts as another net. Only the least spacing is checked;
-the wider spacing next to wide metal is left to DRC, and so is a route that runs closer than the
-spacing beside a shape of its own net that it does not touch.
+net may overlap. Metal that no pin reaches counts as another net. Only the least spacing is checked.
+The wider spacing next to wide metal is left to the layout checks: the sign-off's DRC finds it where
+one of the two lines is narrow, and `watl.check.wide` in `make check-layout` where both are wide, which
+the kit's DRC deck does not report (the README, *Known issues*). A route that runs closer than the
+spacing beside a shape of its own net that it does not touch is also left to DRC.
 
 ### Keep-outs
 
