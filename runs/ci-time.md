@@ -15,9 +15,14 @@ timed with `/usr/bin/time -v`. The budget is 50 minutes.
 | c212c48 | 4 min 37 s | 0.43 GB | as above with 1136 tests and one listed miss, and 30 primitive test instances, five of them composed cells of a random draw (DRC, LVS and extraction) |
 | 9875354 | 9 min 30 s | 0.44 GB | as above with 1311 tests and two listed misses, the peak-fT sweep down to V_CE 0.6 V (108 sweeps), `make quad-bias`, and the mixer's schematic benches mixconv, mixp1db and rfport at 5 corners, with the faults quad_nx1, quad_nx1_offset and quad_nx1_centroid |
 | 5d3e7c9 | 23 min 38 s | 0.44 GB | as above with 1417 tests, the bias cell's benches biasdc (5 corners and 40 mismatch samples) and startup (5 corners, dead state and two vdd ramps), the mixer's benches with the bias cell in place of ideal sources, and the fault no_startup |
+| f982420 | 12 min 48 s | 0.44 GB | as above with 1448 tests, the wide-metal check `watl.check.wide` in the layout checks, and the primitives' fault ring_landing_mn_b |
 
 The tile is not drawn yet, so there is no extracted-tile transient and no figure of time points per
 second.
+
+At f982420 the mixif spec stage took 485 s and its faults 136 s, against 947 s and 264 s at 5d3e7c9,
+with the same benches and decks; the cause of the difference was not traced. The fault
+ring_landing_mn_b took 19 s.
 
 At 5d3e7c9 the mixif spec stage took 947 s and its faults 264 s of the run. With the bias cell in the
 deck, mixp1db stays the longest bench. The fifteen startup runs finished within about 70 s of each other
