@@ -5,16 +5,17 @@ The plan of watl had one round of review before any cell was drawn, by three rev
 Each read the requirements and the plan and hunted one kind of fault: ordinary operation, limits, errors
 and mode changes, and the budgets. A second reading of the plan and the specification added S1. After
 the gilbert core was drawn, one reviewer read the change to the plan and worked the cases C1 to C5, and
-a probe of our own added M1. The study of npn13G2 found M2 and M3. A review of what landed with the first layouts (pair, ring and gilbert
-core) asked for five repairs: the wording of this opening, and G1 to G4. D1 was found while the mirror
-was drawn. U1 to U4 were found by using the library from the README and the Python API alone, as a new
-user would, on main at 4accc08, and U5 by two random draws of primitive calls on the same commit.
-P1 to P4 are the findings of the same names in *Design review of the watl plan* (Review of the fourth
-change to the plan), on the composition of primitives. W1 to W5 came from two random draws of 300
-cells composed through the public API on main at d1ecb2d, signed off for DRC and LVS, W6 from
-reading their repair, and W7 from a DRC report on main at 3a877fc that the sign-off did not show. I1 is the finding of that name in *Design review of the watl plan* (Review of the
-fifth change to the plan), which binds the mixer's benches. B1 to B5 are the findings of the same names
-in the same review (sixth change), on the bias cell and its start-up bench.
+a probe of our own added M1. The study of npn13G2 found M2 and M3. A review of what landed with the
+first layouts (pair, ring and gilbert core) asked for five repairs: the wording of this opening, and G1
+to G4. D1 was found while the mirror was drawn. U1 to U4 were found by using the library from the README
+and the Python API alone, as a new user would, on main at 4accc08, and U5 by two random draws of
+primitive calls on the same commit. P1 to P4 are the findings of the same names in *Design review of the
+watl plan* (Review of the fourth change to the plan), on the composition of primitives. W1 to W5 came
+from two random draws of 300 cells composed through the public API on main at d1ecb2d, signed off for
+DRC and LVS, W6 from reading their repair, and W7 from a DRC report on main at 3a877fc that the sign-off
+did not show. I1 is the finding of that name in *Design review of the watl plan* (Review of the fifth
+change to the plan), which binds the mixer's benches. B1 to B5 are the findings of the same names in the
+same review (sixth change), on the bias cell and its start-up bench.
 
 This table keeps every finding with the test or run that covers it. Where the part is not built yet,
 the last column names the step of the plan that adds it, and the item stays on ``signoff/pending``.

@@ -2,7 +2,7 @@ import pya
 import pytest
 
 from watl import pdk, prims
-from watl.check import geometry
+from watl.check import geometry, wide
 from watl.prims.draw import Canvas, bbox_um
 from watl.prims.errors import BadArgument
 from watl.prims.primitive import Primitive
@@ -93,7 +93,7 @@ def test_ntap_ring_at_least_clearance_keeps_substrate_ties_away(inside):
 # TOPMETAL1
 
 @pytest.mark.parametrize("clearance,width", [(1.0, 0.8), (0.5, 0.66)])
-def test_ring_around_a_cap_array(clearance, width):
+def test_ring_around_a_cap_array(clearance, width, tmp_path):
     inside = prims.caparray(dev="cap_cmim", w=2.0, l=2.0, ratio=(1, 1), name="c11")
     assert inside.pins["vss"][0][0] == "TopMetal1"
     made = prims.ring(inside, kind="ptap", clearance=clearance, width=width)
@@ -117,6 +117,9 @@ def test_ring_around_a_cap_array(clearance, width):
     reached = geometry.trace(sheet, own(made, "Metal1.drawing"))
     assert (cuts - reached["Metal5"]).is_empty()
     assert not top.interacting(pya.Region(sheet.box(inside.pins["vss"][0][1]))).interacting(cuts).is_empty()
+    # and the written cell passes the wide-metal check that stands in for the kit's deck
+    made.write(tmp_path)
+    assert wide.check(tmp_path / f"{made.name}.gds") == []
 
 
 @pytest.mark.parametrize("clearance,moved", [(0.52, False), (0.515, True)])

@@ -98,15 +98,15 @@ extraction does not give next to an HBT (see *Wiring resistance* in `doc/`).
 
 ## Known issues
 
-- The sign-off's DRC runs the kit's deck, which checks M1.e, M1.f, Mn.e, Mn.f and TM2.bR in one way:
-  as the separation between a metal and its own wide part. KLayout 0.30.8 reports no pair there when
-  the line facing the wide one is wide too. The deck (`ihp-sg13g2.drc`, flat, BEOL only), run on
-  2026-12-24 on a test cell with two Metal5 pairs 0.21 um apart, reported M5.e for a 5 um square beside
-  a 0.19 um line and nothing for the same square beside a 1.59 by 1.64 um pad; the other rules of that
-  form were not run this way. So two wide lines at the least spacing pass the sign-off. `watl.check.wide` stands in for
-  these rules in `make check-layout` on every built cell. The planted fault `ring_landing_mn_b` of
-  `signoff run signoff/prims.toml` puts a ring's Metal5 landing 0.21 um beside the bottom plate of
-  `caparray_c11_ptap`, and the check must report it as M5.e at (49.745, -0.820).
+- The sign-off's DRC runs the kit's deck, which checks M1.e, M1.f, Mn.e, Mn.f and TM2.bR in one way: as
+  the separation between a metal and its own wide part. KLayout 0.30.8 reports no pair there when the line
+  facing the wide one is wide too. The deck (`ihp-sg13g2.drc`, flat, BEOL only), run on 2026-12-24 on a
+  test cell with two Metal5 pairs 0.21 um apart, reported M5.e for a 5 um square beside a 0.19 um line and
+  nothing for the same square beside a 1.59 by 1.64 um pad; the other rules of that form were not run this
+  way. So two wide lines at the least spacing pass the sign-off. `watl.check.wide` stands in for these
+  rules in `make check-layout` on every built cell. The planted fault `ring_landing_mn_b` of `signoff run
+  signoff/prims.toml` puts a ring's Metal5 landing 0.21 um beside the bottom plate of `caparray_c11_ptap`,
+  and the check must report it as M5.e at (49.745, -0.820).
 
 ## The HBT study
 

@@ -186,17 +186,17 @@ the cell's other metal on that layer, which covers the wider spacing beside wide
 widths. Each such pin is carried out on its own metal to the ring by a bridge as wide as the pin's
 narrow side, or the ring's width where the face is longer, at the middle of its face. A vertical track
 thus meets the ring with 0.8 um, never with its whole length, which would be wide metal. The bridges of
-one side whose spans overlap share one via stack down to Metal1. A pin on TopMetal1 lands on Metal5 through TopVia1
-cuts that sit partly over the clearance, because the ring side is narrower than TopMetal1's enclosure
-of the via allows. The landing is wide metal, so it keeps Mn_e (0.24 um) from the cell's Metal5, or
-Mn_f (0.6 um) where a shape wider than 10 um takes part. With Mn_e one cut needs 1.18 um from the cell's
-edge to the ring's outer edge (Mn_e, 0.1 um of Metal5 around the cut, the 0.42 um cut and 0.42 um of
-TopMetal1 around it). Where the clearance and width asked for come to less, the left and right sides
-of the ring move out to that distance; the ring around the capacitor array at the least clearance and
-width (0.5 and 0.66 um) lies 1.18 um out on those sides. A TopMetal1 pin narrower than 1.26 um (one cut
-and its enclosure) is refused (`--around`). Where the net is a port of the cell inside and none of its pins can be reached, the
-ring is refused (`--net`, exit status 2), because the ring would otherwise form a second net of the same
-name.
+one side whose spans overlap share one via stack down to Metal1. A pin on TopMetal1 lands on Metal5
+through TopVia1 cuts that sit partly over the clearance, because the ring side is narrower than
+TopMetal1's enclosure of the via allows. The landing is wide metal, so it keeps Mn_e (0.24 um) from the
+cell's Metal5, or Mn_f (0.6 um) where a shape wider than 10 um takes part. With Mn_e one cut needs 1.18
+um from the cell's edge to the ring's outer edge (Mn_e, 0.1 um of Metal5 around the cut, the 0.42 um cut
+and 0.42 um of TopMetal1 around it). Where the clearance and width asked for come to less, the left and
+right sides of the ring move out to that distance; the ring around the capacitor array at the least
+clearance and width (0.5 and 0.66 um) lies 1.18 um out on those sides. A TopMetal1 pin narrower than
+1.26 um (one cut and its enclosure) is refused (`--around`). Where the net is a port of the cell inside
+and none of its pins can be reached, the ring is refused (`--net`, exit status 2), because the ring
+would otherwise form a second net of the same name.
 
 An ntap ring moves out, side by side, wherever the cell inside would come too close to its n-well.
 
